@@ -1,0 +1,22 @@
+CONFIG := signoff/ldo.toml
+BENCH ?= regulation
+CORNER ?= tt
+SCHEMATICS := $(wildcard xschem/*.sch)
+
+.PHONY: all netlist sim test
+
+all: netlist
+	tclsh scripts/typical.tcl $(CONFIG)
+
+netlist: $(SCHEMATICS)
+	tclsh scripts/netlist.tcl
+
+sim: netlist
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+test: netlist
+	for config in signoff/*.toml; do \
+	    case $$config in *.limits.toml) continue ;; esac; \
+	    signoff run $$config || exit 1; \
+	done
+	tclsh tests/run.tcl

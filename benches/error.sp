@@ -1,0 +1,38 @@
+untrimmed output error at 1 mA
+
+.include spice/ldo_core.spice
+.include spice/ldo.spice
+
+.param vdd=3.3 vset=1.2
+.param vrange={vset > 1.1 ? vdd : 0}
+
+* pins, supply up from the start
+vin vin 0 {vdd}
+vref refsource 0 0.5
+rref refsource vref 10k
+ibias 0 ibias dc 2u
+rbias ibias 0 20meg
+cbias ibias 0 1p
+ven ensource 0 {vdd}
+ren ensource en 1k
+vrange rangesource 0 {vrange}
+rrange rangesource range 1k
+xdut vin 0 vref ibias en range vout ldo
+.nodeset v(vout)={vset}
+vsetpoint setpoint 0 {vset}
+iload vout 0 1m
+cload vout 0 100p
+
+.control
+set num_threads=1
+save v(vout) v(setpoint)
+tran 20n 5u
+let deviation = v(vout) - v(setpoint)
+meas tran early avg deviation from=2u to=2.5u
+meas tran settled avg deviation from=4u to=5u
+let error = settled * 1000
+let drift = (settled - early) * 1000
+echo vout_error_mv = $&error
+echo drift_mv = $&drift
+.endc
+.end

@@ -1,0 +1,56 @@
+load step of 0 to 20 mA and back, 100 ns edges, into 100 pF
+
+.include spice/ldo_core.spice
+.include spice/ldo.spice
+
+.param vdd=3.3 vset=1.2
+.param vrange={vset > 1.1 ? vdd : 0}
+
+* pins
+vin vin 0 {vdd}
+vref refsource 0 0.5
+rref refsource vref 10k
+ibias 0 ibias dc 2u
+rbias ibias 0 20meg
+cbias ibias 0 1p
+ven ensource 0 {vdd}
+ren ensource en 1k
+vrange rangesource 0 {vrange}
+rrange rangesource range 1k
+xdut vin 0 vref ibias en range vout ldo
+.nodeset v(vout)={vset}
+
+* step up at 1 us, release at 6.5 us
+iload vout 0 pwl(0 0 1u 0 1.1u 20m 6.5u 20m 6.6u 0)
+cload vout 0 100p
+
+.control
+set num_threads=1
+save v(vout) @n.xdut.xcore.xstage2.xba.nsg13_hv_nmos[ids]
+tran 1n 12u
+
+* undershoot and overshoot
+meas tran noload avg v(vout) from=0.5u to=1u
+meas tran lowest min v(vout) from=1u to=6.5u
+meas tran released avg v(vout) from=11.5u to=12u
+meas tran highest max v(vout) from=6.5u to=12u
+let undershoot = (noload - lowest) * 1000
+let overshoot = (highest - released) * 1000
+echo undershoot_mv = $&undershoot
+echo overshoot_mv = $&overshoot
+
+* booster a charge in the first microsecond of the step
+* schematic-only figure: an extracted core renames the kit device inside xba
+let booster = @n.xdut.xcore.xstage2.xba.nsg13_hv_nmos[ids]
+meas tran standing avg booster from=0.5u to=1u
+let boost = booster - standing
+meas tran boostcharge integ boost from=1u to=2u
+let charge = boostcharge * 1e12
+echo booster_a_charge_pc = $&charge
+
+set wr_singlescale
+set wr_vecnames
+let output = v(vout)
+wrdata loadstep.txt output
+.endc
+.end

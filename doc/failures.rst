@@ -1,0 +1,46 @@
+Design failures
+===============
+
+Each entry is a failure met while bringing the regulator up on the schematic, with its cause and the fix now in the design.
+
+Pin diode with no bias line
+---------------------------
+
+The first core netlist left the NMOS bias line of stage 2 unconnected from the IBIAS pin diode, so every NMOS sink of stage 2 was off and VOUT sat below ground at 1 mA. The pin node itself is now the NMOS bias line (NB), with no separate port.
+
+Folding sinks in triode at the typical corner
+---------------------------------------------
+
+With the NMOS cascode gate at 1.03 V the folding nodes sat at 0.28 V, which left the degenerated sinks 30 mV of drain voltage. The regulator held VOUT 6.5 mV low at 1 mA. A weaker NCAS diode raised the folding nodes to one saturation voltage above the degeneration.
+
+Inner loop ringing at 20 mA and 100 pF
+--------------------------------------
+
+The first transient at the typical corner rang at about 10 MHz after the 0 to 20 mA step and never settled. The loop gain probed at FB showed 82 degrees of margin at every load, while the loop gain probed at the VOUT connection that feeds the divider, Cm, Ct and Cb showed -1 to -17 degrees at 100 pF from 0.1 mA up. Above gmt/Ct (about 4 MHz) the path through Ct and booster A, and the Miller path through Cm and stage 2, are resistive, so the loop through V2 and the pass device integrates twice before it crosses unity near 25 MHz. Booster drives with a small-signal gain of 3 made it worse.
+
+Two changes fixed it: a local Miller capacitor (CP) from V2 to VOUT in the output block, and drives whose replica diode takes their whole standing current, which sets their small-signal gain near 1 while the coupled PMOS or NMOS still multiplies its current on a large step. CP started at 4 pF and is now 12 pF, because the margin at 1 mA and 100 pF fell to 36 degrees once drive A was made faster (below). The stability bench probes both points, and its figure is the worst of the two.
+
+Pass gate left high after a release
+-----------------------------------
+
+After the 20 to 0 mA edge the only pull-up on V2 was stage 2's mirror, at most 20 uA into about 14 pF, so the pass device stayed on for about 300 ns and VOUT overshot by 550 mV with a slow recovery. Booster C, a PMOS from SB to V2 that shares booster B's gate and source, now pulls V2 up on the same VOUT rise that fires booster B, and Cb was raised to 10 pF to carry its charge. The overshoot fell to 262 mV at the typical corner.
+
+Stage 1 out of headroom at 1.6 V
+--------------------------------
+
+At VIN = 1.6 V the regulator held VOUT 50 mV (fast, 125 C) to 127 mV (slow, 125 C) high at every load. The low-voltage cascode load of stage 1 puts the mirror gate at VIN minus the load degeneration minus one VSG, and at the slow corners that node fell below what the NMOS cascode and the degenerated sink need beneath it. The left branch collapsed into triode and stage 1 gained a large offset. The degeneration was cut to 0.09 V on the PMOS load and 0.15 V on the folding sinks, the load devices were doubled in width, the PMOS cascodes were widened and given their own wells, and the PCAS and NCAS diodes were resized to put each cascode one saturation voltage above its device. Regulation now holds within 7 mV at every locked corner and at fast, 125 C and 1.6 V (schematic, `signoff sim` of the regulation bench at each corner).
+
+Drive A in strong inversion
+---------------------------
+
+The first drives used a 1u/4u PMOS diode at 0.3 uA, which sits about 0.9 V below VIN in strong inversion. A 150 mV drop of V1 raised the drive current only about three times, and GA did not rise until 17 ns into the load step, after VOUT had already fallen 230 mV. Drive A now runs its diode and output device in weak inversion (8u/1u and 80u/1u), with 4 pF of coupling from V1, so the same drop multiplies its current about fifteen times and GA rises within 6 ns. The undershoot at the typical corner fell from 227 mV to 143 mV with CP at 8 pF. The same change on drive B made the release unstable: GB fell to ground, booster B drained SB below V2, and booster C conducted backwards and pulled V2 down, so VOUT rose to VIN. Drive B keeps its strong-inversion devices.
+
+VOUT lifted while the bias is absent
+------------------------------------
+
+With IBIAS absent and EN high, VOUT peaked at 180 to 206 mV during the 10 us VIN ramp. Two causes were found. Below about 0.7 V of VIN the control logic has not resolved, PUB floated up with VIN and the pull-up was off, so V2 lagged VIN and the hot pass device conducted. Above that, CP carries the V2 ramp into VOUT, about 4 uA at 0.33 V/us, which the 240 kOhm divider turns into volts. A 4 pF capacitor from PUB to ground now holds the pull-up on through the ramp, the pull-up is 1 mm wide so that it can follow the ramp at 0.5 to 0.8 V, FE feeds the feed-forward diode while the pull-up is on, and CF (8 pF from VIN to VFF) makes the feed-forward NMOS sink about three times CP's ramp current. The peak is now below 100 mV at the four locked corners.
+
+Bias cut overstressed the mirrors
+---------------------------------
+
+EN low first cut the bias by pulling the PMOS bias lines PB and PCAS to VIN. At 3.6 V this left 3.6 V from gate to drain on every PMOS mirror whose drain falls to ground when its current stops (PC2 reached 3.74 V in the stress bench). The bias now stays on while EN is low. EN low holds the pass device off and pulls VOUT down, and the supply current while disabled is the quiescent current.

@@ -1,0 +1,47 @@
+source [file join [file dirname [file normalize [info script]]] measure.tcl]
+
+front_end {
+    if {![llength $argv]} {
+        error "usage: tclsh scripts/loopgain.tcl FILE \[FILE ...\]"
+    }
+
+    set worst_phase ""
+    set worst_gain ""
+    set count 0
+    foreach path $argv {
+        set margins [loop_gain_margins $path]
+
+        set crossings [dict get $margins unity]
+        if {![llength $crossings]} {
+            error "$path: the loop gain never crosses unity, so its phase margin is unknown"
+        }
+        foreach crossing $crossings {
+            lassign $crossing frequency margin
+            incr count
+            if {$worst_phase eq "" || $margin < $worst_phase} {
+                set worst_phase $margin
+                set worst_unity $frequency
+                set worst_path $path
+            }
+        }
+
+        set phase_crossings [dict get $margins phase]
+        if {![llength $phase_crossings]} {
+            set highest [dict get $margins highest_frequency]
+            note "$path: the phase never reaches -180 degrees, so the gain margin is taken at the highest frequency ([format %.6g $highest] Hz)"
+            set phase_crossings [list [list $highest [dict get $margins highest_margin]]]
+        }
+        foreach crossing $phase_crossings {
+            set margin [lindex $crossing 1]
+            if {$worst_gain eq "" || $margin < $worst_gain} {
+                set worst_gain $margin
+            }
+        }
+    }
+
+    note "worst unity crossing in $worst_path"
+    figure phase_margin_deg $worst_phase
+    figure unity_hz $worst_unity
+    figure crossings $count
+    figure gain_margin_db $worst_gain
+}

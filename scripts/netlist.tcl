@@ -1,0 +1,42 @@
+#!/usr/bin/env tclsh
+# xschem exits 1 without a netlist when HOME has no .xschem folder, so one is made first.
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+set output [file join $root build netlist]
+set rcfile [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech xschem xschemrc]
+
+file mkdir $output [file join $::env(HOME) .xschem]
+if {![file exists $rcfile]} {
+    puts stderr "error: no xschemrc at $rcfile"
+    exit 1
+}
+
+set schematics [lsort [glob -nocomplain -directory [file join $root xschem] *.sch]]
+if {![llength $schematics]} {
+    puts stderr "error: no schematics in xschem/"
+    exit 1
+}
+
+foreach schematic $schematics {
+    set cell [file rootname [file tail $schematic]]
+    set netlist [file join $output $cell.spice]
+    file delete $netlist
+
+    # undo in memory avoids clashes between xschem runs that start together
+    if {[catch {exec xschem -n -s -q -x --rcfile $rcfile \
+            --tcl {set top_is_subckt 1; set undo_type memory} \
+            -o $output -N $cell.spice $schematic 2>@1} message]} {
+        puts stderr "error: xschem failed on $schematic: $message"
+        exit 1
+    }
+
+    # every cell must come out as one complete subcircuit
+    set handle [open $netlist]
+    set text [read $handle]
+    close $handle
+    if {![regexp -line "^\\.subckt $cell " $text] || ![regexp -line {^\.ends} $text]} {
+        puts stderr "error: $netlist holds no complete subcircuit $cell"
+        exit 1
+    }
+    puts "netlisted $cell"
+}

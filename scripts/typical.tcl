@@ -1,0 +1,48 @@
+#!/usr/bin/env tclsh
+# one run of every bench at the typical corner, then one table of the rows they feed
+
+set config [lindex $argv 0]
+if {$config eq ""} {
+    puts stderr "usage: tclsh scripts/typical.tcl CONFIG"
+    exit 2
+}
+set name [file rootname [file tail $config]]
+
+set handle [open $config]
+set text [read $handle]
+close $handle
+set benches [regexp -all -inline {\[\[bench\]\]\s*\nname\s*=\s*"([^"]+)"} $text]
+set benches [lmap {match bench} $benches {set bench}]
+if {![llength $benches]} {
+    puts stderr "error: $config lists no bench"
+    exit 1
+}
+
+set rows {}
+set failed 0
+foreach bench $benches {
+    puts "running $bench at tt"
+    if {[catch {exec signoff sim $config $bench --corner tt 2>@1} output]} {
+        puts $output
+        incr failed
+    }
+    set table [file join build signoff $name.sim.$bench spec table.md]
+    if {![file exists $table]} {
+        puts stderr "error: bench $bench left no table"
+        incr failed
+        continue
+    }
+    set handle [open $table]
+    set lines [split [string trim [read $handle]] \n]
+    close $handle
+    set header [lrange $lines 0 1]
+    lappend rows {*}[lrange $lines 2 end]
+}
+
+set report [join [concat $header $rows] \n]
+file mkdir build
+set handle [open [file join build typical.md] w]
+puts $handle $report
+close $handle
+puts \n$report
+exit [expr {$failed > 0}]

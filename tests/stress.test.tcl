@@ -1,0 +1,223 @@
+set root [file dirname [file dirname [file normalize [info script]]]]
+cd $root
+set script scripts/stress.tcl
+set cases tests/cases/stress
+
+if {![info exists env(PDK_ROOT)]} {
+    set env(PDK_ROOT) /opt/pdk
+}
+set env(PDK) ihp-sg13g2
+
+set base /tmp
+if {[info exists env(TMPDIR)] && [file isdirectory $env(TMPDIR)]} {
+    set base $env(TMPDIR)
+}
+set scratch [file join $base stress-test-[pid]]
+file delete -force $scratch
+file mkdir $scratch
+
+proc result {name ok {why ""}} {
+    if {$ok} {
+        puts "pass $name"
+    } else {
+        puts "fail $name: $why"
+    }
+}
+
+proc slurp {path} {
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    return $text
+}
+
+proc spit {path text} {
+    set handle [open $path w]
+    puts -nonewline $handle $text
+    close $handle
+}
+
+# ngspice runs in the scratch folder so that it finds the kit's .spiceinit
+proc simulate {deck} {
+    global env root scratch
+    set raw [file join $scratch [file rootname [file tail $deck]].raw]
+    file delete $raw
+    set init $env(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit
+    if {![file exists [file join $scratch .spiceinit]]} {
+        if {[catch {file copy $init $scratch}]} {
+            return ""
+        }
+        set handle [open [file join $scratch .spiceinit] a]
+        puts $handle "set num_threads=1"
+        close $handle
+    }
+    cd $scratch
+    set failed [catch {exec ngspice -b [file join $root $deck] >& [file rootname $raw].log}]
+    cd $root
+    if {$failed || ![file exists $raw]} {
+        return ""
+    }
+    return $raw
+}
+
+proc stress {deck raw} {
+    global script scratch
+    set out [file join $scratch stress.out]
+    set err [file join $scratch stress.err]
+    if {[catch {exec tclsh $script $deck $raw > $out 2> $err} message options]} {
+        set code [dict get $options -errorcode]
+        if {[lindex $code 0] eq "CHILDSTATUS"} {
+            set status [lindex $code 2]
+        } else {
+            set status "crash: $message"
+        }
+    } else {
+        set status 0
+    }
+    return [dict create status $status stdout [slurp $out] stderr [slurp $err]]
+}
+
+proc figure {output key} {
+    if {[regexp -line "^$key = (\\S+)\$" $output -> value] && [string is double -strict $value]} {
+        return $value
+    }
+    return ""
+}
+
+proc near {value expected tolerance} {
+    expr {$value ne "" && abs($value - $expected) <= $tolerance}
+}
+
+proc expect_worst {name deck raw stress gateSource gateDrain device pair time} {
+    if {$raw eq ""} {
+        result $name 0 "ngspice gave no raw file"
+        return
+    }
+    set run [stress $deck $raw]
+    set output [dict get $run stdout]
+    if {[dict get $run status] != 0} {
+        result $name 0 "exit [dict get $run status]: [string trim [dict get $run stderr]]"
+        return
+    }
+    set found [figure $output max_gate_stress_v]
+    if {![near $found $stress 1e-3]} {
+        result $name 0 "max_gate_stress_v is '$found', expected $stress"
+        return
+    }
+    set found [figure $output max_gate_source_v]
+    if {![near $found $gateSource 1e-3]} {
+        result $name 0 "max_gate_source_v is '$found', expected $gateSource"
+        return
+    }
+    set found [figure $output max_gate_drain_v]
+    if {![near $found $gateDrain 1e-3]} {
+        result $name 0 "max_gate_drain_v is '$found', expected $gateDrain"
+        return
+    }
+    if {![regexp -line {^note: worst (\S+) (\S+) at (\S+) s$} $output -> foundDevice foundPair foundTime]} {
+        result $name 0 "no worst device line"
+        return
+    }
+    if {$foundDevice ne $device || $foundPair ne $pair} {
+        result $name 0 "worst is $foundDevice $foundPair, expected $device $pair"
+        return
+    }
+    if {![string is double -strict $foundTime] || ![near $foundTime $time 1e-12]} {
+        result $name 0 "worst at $foundTime s, expected $time s"
+        return
+    }
+    result $name 1
+}
+
+proc expect_error {name deck raw pattern} {
+    set run [stress $deck $raw]
+    set output [dict get $run stdout]
+    set message [string trim [dict get $run stderr]]
+    if {[dict get $run status] != 1} {
+        result $name 0 "exit [dict get $run status], expected 1"
+    } elseif {[regexp {max_gate} $output]} {
+        result $name 0 "printed a figure: [string trim $output]"
+    } elseif {![regexp {^error: } $message]} {
+        result $name 0 "stderr does not begin with 'error:': $message"
+    } elseif {![regexp -nocase -- $pattern $message]} {
+        result $name 0 "message '$message' does not match '$pattern'"
+    } else {
+        result $name 1
+    }
+}
+
+# simulated cases
+
+set gdRaw [simulate $cases/gd_first.sp]
+set gsRaw [simulate $cases/gs_second.sp]
+set opRaw [simulate $cases/operating_point.sp]
+
+expect_worst stress_gd_first $cases/gd_first.sp $gdRaw 3.4 2.0 3.4 xfirst.x1.xm1 gd 1e-9
+expect_worst stress_gs_second $cases/gs_second.sp $gsRaw 3.4 3.4 2.0 xsecond.x1.xm1 gs 3e-9
+expect_worst stress_root_include $cases/root_include.sp $gdRaw 3.4 2.0 3.4 xfirst.x1.xm1 gd 1e-9
+
+if {$gdRaw eq ""} {
+    result stress_output_form 0 "ngspice gave no raw file"
+} else {
+    set output [dict get [stress $cases/gd_first.sp $gdRaw] stdout]
+    set keys {}
+    foreach line [split $output \n] {
+        if {[regexp {^\s*(\S+)\s*=\s*[-+]?[0-9.]} $line -> key]} {
+            lappend keys $key
+        }
+    }
+    set expected {max_gate_stress_v max_gate_source_v max_gate_drain_v}
+    result stress_output_form [expr {$keys eq $expected}] "figures printed are {$keys}, expected {$expected}"
+}
+
+# failures
+
+expect_error stress_missing_raw $cases/gd_first.sp [file join $scratch absent.raw] {cannot read raw file}
+
+set empty [file join $scratch empty.sp]
+spit $empty ""
+expect_error stress_empty_deck $empty $gdRaw {is empty}
+
+if {$gdRaw eq ""} {
+    foreach name {stress_truncated_raw stress_garbled_value stress_garbled_header stress_absent_node stress_missing_include
+                  stress_unparsed_line stress_nokit_device stress_no_mos} {
+        result $name 0 "ngspice gave no raw file"
+    }
+} else {
+    set text [slurp $gdRaw]
+    set lines [split $text \n]
+
+    set truncated [file join $scratch truncated.raw]
+    spit $truncated [join [lrange $lines 0 [expr {[llength $lines] * 2 / 3}]] \n]
+    expect_error stress_truncated_raw $cases/gd_first.sp $truncated {ends after}
+
+    set garbled [file join $scratch garbled.raw]
+    if {[regsub {(Values:\n[^\n]*\n\s*)[^\s]+} $text {\1garbled} corrupt]} {
+        spit $garbled $corrupt
+        expect_error stress_garbled_value $cases/gd_first.sp $garbled {garbled}
+    } else {
+        result stress_garbled_value 0 "no Values block in the raw file"
+    }
+
+    set header [file join $scratch header.raw]
+    if {[regsub -line {^No\. Points:.*$} $text {Points are not counted} corrupt]} {
+        spit $header $corrupt
+        expect_error stress_garbled_header $cases/gd_first.sp $header {header}
+    } else {
+        result stress_garbled_header 0 "point count not found in the raw file"
+    }
+
+    expect_error stress_absent_node $cases/absent_node.sp $gdRaw {node spare of device xmspare}
+    expect_error stress_missing_include $cases/missing_include.sp $gdRaw {no_such_cells\.sp}
+    expect_error stress_unparsed_line $cases/unparsed.sp $gdRaw {unparsed\.sp:6: unparsed line}
+    expect_error stress_nokit_device $cases/nokit.sp $gdRaw {nokit_nmos}
+    expect_error stress_no_mos $cases/no_mos.sp $gdRaw {no MOS device}
+}
+
+if {$opRaw eq ""} {
+    result stress_no_time 0 "ngspice gave no raw file"
+} else {
+    expect_error stress_no_time $cases/operating_point.sp $opRaw {no time vector}
+}
+
+file delete -force $scratch

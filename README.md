@@ -1,0 +1,94 @@
+# Elevon-rail
+
+Elevon-rail is an output-capacitorless low-dropout regulator for a power-management chip on IHP SG13G2. It runs from 1.6 to 3.6 V and supplies a digital domain at 1.2 V or 1.0 V (RANGE pin) with 0 to 20 mA into 0 to 100 pF, from -40 to 125 C, with no external capacitor. The loop is a three-stage amplifier with transconductance-with-capacitances feedback compensation (TCFC), a push-pull output and slew-rate enhancement: the compensation capacitors couple an output spike onto current boosters whose gates are driven the opposite way, so they discharge or charge the pass gate during a load step and fall back to their bias once VOUT settles. Every transistor is sg13_hv, every resistor rppd and every capacitor cap_cmim.
+
+The architecture follows "An Output-Capacitorless Low-Dropout Regulator with Slew-Rate Enhancement" (Ni et al., Micromachines 13, 2022), sections 2 and 3, moved to 3.3 V thick-oxide devices.
+
+## Block diagram
+
+```
+            +--------+ V1  +-------------------------------+ V2   +----------------+
+ VREF ----->| stage1 |---->| stage2                        |----->| output         |
+ FB ------->| folded |     |  pair against replica level   |      |  pass PMOS     |--+--> VOUT
+            | cascode|     |  drive A -> booster A (SA)    | VFF  |  FF NMOS       |  |
+            +--------+     |  drive B -> boosters B, C (SB)|----->|  V2 pull-ups,  |  |
+                ^          +--------^-------------^--------+      |  clamp, CP     |  |
+                |                   |SA           |SB             +----------------+  |
+                +---- Cm ----+      +---- Ct --+  +---- Cb --+                         |
+                             +-----------------+-------------+-------------------------+
+ IBIAS --> [ bias: mirrors, cascode lines, BVI ]        ldo_core = bias, stage1, stage2, Cm, Ct, Cb
+ EN, RANGE --> [ control: VL..VIN logic, bias valid, PUB, SEL12, SEL10, VL, VF ]
+ VOUT --> [ divider: 12 x 20 kOhm rppd, tap 5 (1.2 V) or 6 (1.0 V) ] --> FB
+```
+
+| block | form | contents |
+|---|---|---|
+| bias | xschem | IBIAS pin diode (the NMOS bias line), PMOS line, cascode lines, replica for the degenerated sinks, bias-valid current |
+| stage1 | xschem | PMOS pair of four 10u/2u units a side with its n-well on the common source, degenerated folding sinks and load, cascodes |
+| stage2 | xschem | NMOS pair against a replica level, x10 mirror into V2, drives A and B, boosters A, B and C with their source biases |
+| output | xschem | 3.5 mm pass PMOS, feed-forward NMOS, V2 pull-ups, V2 floor clamp, CP (12 pF V2 to VOUT), CF and CU |
+| divider | xschem | twelve matched rppd units of 2 x 154 um, NMOS tap switches into FB |
+| control | xschem | floor rail VL, VF, EN and RANGE entry, bias-valid detector, pull-up gate PUB |
+| ldo_core | SPICE (spice/ldo_core.spice) | bias, stage1, stage2, Cm, Ct, Cb |
+| ldo | SPICE (spice/ldo.spice) | ldo_core, output, divider, control |
+
+## Pins
+
+| pin | direction | range | function |
+|---|---|---|---|
+| VIN | supply | 1.6 to 3.6 V | input and supply of every block |
+| VSS | supply | 0 V | ground and substrate |
+| VREF | input | 0.5 V | reference, through the source's own 10 kOhm |
+| IBIAS | input | 2 uA into the pin | bias current |
+| EN | input | 0 or VIN | high enables; low holds the pass device off and pulls VOUT down |
+| RANGE | input | 0 or VIN | high selects 1.2 V, low selects 1.0 V |
+| VOUT | output | 1.2 or 1.0 V | 0 to 20 mA, 0 to 100 pF |
+
+The bias stays on while EN is low, so the supply current when disabled is the quiescent current.
+
+## Results
+
+Every figure below comes from one `signoff run signoff/ldo.toml` on the schematic netlists (no layout is drawn yet), taken as the worst over the four locked corners (tt: 3.3 V, 27 C; slow_hot: ss, 1.6 V, 125 C; slow_cold: ss, 1.6 V, -40 C; fast_cold: ff, 3.6 V, -40 C), the project's own fast_hot corner (ff, 1.6 V, 125 C) and both settings, unless the row names fewer. Rows that are not met stand in `signoff/pending`.
+
+| row | limit | worst figure | where | status |
+|---|---|---|---|---|
+| regulation at the typical corner | at most 15 mV | 2.33 mV | tt, 1.2 V | met |
+| regulation, 0, 1 and 20 mA | at most 15 mV | 3.23 mV | slow_hot, 1.2 V | met |
+| untrimmed error at 1 mA, mean and 3 sigma of 30 samples | within 15 mV | -11.1 mV | tt, 1.2 V | met |
+| phase margin, 0 to 20 mA, 0 to 100 pF, worst of two probes | at least 45 deg | 50.5 deg | fast_cold, 1 mA, 100 pF | met |
+| start-up from a 10 us VIN ramp | at most 50 us | 6.5 us | slow_cold, 1.2 V | met |
+| start-up from EN | at most 50 us | 22.1 us | slow_cold, 1.2 V | met |
+| undershoot, 0 to 20 mA in 100 ns, 100 pF | at most 150 mV | 267 mV (137 mV at tt) | slow_hot, 1.2 V | not met |
+| settling to 12 mV after each edge | at most 3 us | 4.2 us (2.7 us at tt) | fast_hot, 1.2 V | not met |
+| dropout at 20 mA, slow_hot | at most 250 mV | 145 mV | slow_hot, 1.2 V | met |
+| quiescent current at no load, tt | at most 100 uA | 79.3 uA | tt, 1.2 V | met |
+| PSR at 1 kHz and 20 mA (stretch) | at least 45 dB | 33.8 dB (53.8 dB at tt) | slow_hot, 1.2 V | not met |
+| undershoot reduction by the boosters (stretch) | at least 30 % | 45.8 % | slow_hot, 1.2 V | met |
+| model against transistors | at most 20 % | no model yet | | not built |
+| VOUT with IBIAS absent or 20 us late (project row) | at most 100 mV | 97.9 mV | slow_cold, 1.2 V | met |
+| gate stress over a ramp, EN, RANGE and load step (project row) | at most 3.3 V | 3.61 V | fast_cold | not met |
+
+## Use
+
+The project needs the `signoff` command of this machine, ngspice 45, xschem, Tcl 8.6 and the IHP SG13G2 kit under `$PDK_ROOT`. `signoff` is the project's sign-off: only a last line of SIGNOFF PASS is signed off, and SIGNOFF OPEN means that everything that failed stands in `signoff/pending`.
+
+| command | what it does |
+|---|---|
+| `make` | netlists the schematics into build/netlist and runs every bench once at the typical corner, then prints their rows as one table (build/typical.md) |
+| `make test` | netlists, runs `signoff run` on every configuration in signoff/, then the project's own tests (`tclsh tests/run.tcl`) |
+| `make sim BENCH=loadstep CORNER=slow_hot` | one bench at one corner through `signoff sim` |
+| `make netlist` | only the netlists |
+
+`make` and `make test` do everything on a fresh machine; `.ci/run` installs what they need and calls `make test`.
+
+## Files
+
+| folder | contents |
+|---|---|
+| xschem/ | leaf schematics, one block a file, hand-written |
+| spice/ | ldo_core and ldo, hand-written SPICE composites |
+| benches/ | plain ngspice testbenches, one per bench of the configuration; benches/blocks holds block testbenches run by hand |
+| signoff/ | ldo.toml (cells, benches, project rows), ldo.limits.toml (the locked limits, an exact copy), pending (open items) |
+| scripts/ | Tcl: netlisting, the typical-corner table, and the measurements that benches call after a run (loop gain, settling, dropout, gate stress) |
+| tests/ | tests of those measurements; tests/cases holds their inputs and the script that writes them |
+| doc/ | design review table, design failures, control block |
