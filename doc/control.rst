@@ -27,6 +27,11 @@ With the gate of MLEAK on VIN, MLEAK stayed in triode at 3.6 V, so BVI rose grad
 
 CBVI (38 fF) ties BVI to VL, so BVI follows VL when switching charge lifts VL. CBAD (38 fF) ties bias_bad to VIN, so bias_bad stays high while VIN ramps faster than MLOAD can charge it.
 
+Select lines
+~~~~~~~~~~~~
+
+SEL12 and SEL10 drive the divider's NMOS tap switches, whose sources sit at FB. At start-up FB is near ground while a select line is high, so a select line at 3.6 V would put 3.6 V across a switch's gate. Each line is therefore pulled up by a weak PMOS (0.5/20 um, about 1 uA at 3.6 V) and clamped by three NMOS diodes in series to VSS (MCL12A to MCL12C, MCL10A to MCL10C), which hold it near 2.7 V at 3.6 V and draw nothing below about 2.5 V. The clamp of the high line draws about 0.7 uA at 3.3 V, so the block's static current budget at the typical corner was raised from 3 uA to 4 uA; the regulator's quiescent row still holds. Both lines are driven from the restored inner node of the RANGE input, so a clamped SEL12 never half-opens the driver of SEL10.
+
 Pull-up gate
 ~~~~~~~~~~~~
 
@@ -146,19 +151,19 @@ The figures below are from the schematic, made by ``tclsh benches/blocks/control
      - 0.74 to 0.86
      - 2.61
      - 0.88 to 0.90
-     - 2.23 to 2.74
+     - 2.97 to 3.45
      - 2.63
      - 0.33, 0.28
-     - 0.08, 0.20
+     - 0.14, 0.20
      - 0.61
    * - ss, 125 C, 1.6 V
      - 0.09 to 0.17
      - 1.53
      - 0.57 to 0.59
-     - 0.20 to 0.30
+     - 0.21 to 0.31
      - 2.45
      - 0.10, 0.03
-     - 0.10, 0.88
+     - 0.28, 0.88
      - 0.48
    * - ss, -40 C, 1.6 V
      - 0.03 to 0.20
@@ -167,34 +172,34 @@ The figures below are from the schematic, made by ``tclsh benches/blocks/control
      - 0.06 to 0.17
      - 2.65
      - 0.35, 0.27
-     - 0.22, 0.56
+     - 0.76, 0.56
      - 0.71
    * - ff, -40 C, 3.6 V
      - 0.87 to 0.98
      - 2.75
      - 0.93 to 0.95
-     - 3.62 to 4.53
+     - 5.00 to 5.85
      - 2.76
      - 0.49, 0.44
-     - 0.08, 0.14
+     - 0.12, 0.14
      - 0.62
    * - ff, 125 C, 1.6 V
      - 0.13 to 0.19
      - 1.49
      - 0.53 to 0.54
-     - 0.35 to 0.48
+     - 0.38 to 0.51
      - 2.06
      - 0.07, 0.02
-     - 0.10, 0.68
+     - 0.20, 0.68
      - 0.36
    * - ff, 125 C, 3.6 V
      - 0.80 to 0.89
      - 2.82
      - 0.83 to 0.85
-     - 3.32 to 4.00
+     - 4.44 to 5.07
      - 2.86
      - 0.28, 0.28
-     - 0.08, 0.18
+     - 0.14, 0.18
      - 0.40
 
 The crossings of process, supply, temperature and the passives were run once with ``tclsh benches/blocks/control.tcl crossings``, also on the schematic, and all pass. The res and cap columns name the sections used with the MOS corner.

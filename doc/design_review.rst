@@ -36,7 +36,7 @@ The plan was reviewed before the circuit was designed, by reading and hand calcu
      - At fast_cold and 3.6 V, EN, RANGE and a grounded pass gate would put 3.6 V on oxides rated 3.3 V.
      - serious
      - The control block makes a logic domain between VL = max(0, VIN - 3.0 V) and VIN; pins enter through a PMOS whose gate sits on VL. A floor clamp (NMOS diode from VF to V2) keeps V2 within 3.0 V of VIN, and the weak pull-up's gate sits on VL.
-     - stress bench at fast_cold (project row gate_stress). Not met yet: the tap switches are driven to VIN and see 3.6 V from gate to source while FB is near ground at start-up.
+     - stress bench at fast_cold (project row gate_stress). Not met: with EN low the pass device holds VIN from gate to drain (3.60 V). The tap switches, which saw 3.61 V from gate to source while FB was near ground, now have their select lines clamped below 3 V.
    * - R6
      - With IBIAS absent or late and EN high, V2 floats to 0.7 to 0.85 of VIN and the pass device lifts VOUT toward VIN.
      - serious

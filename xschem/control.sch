@@ -131,27 +131,27 @@ C {lab_pin.sym} 700 600 0 0 {name=l62 lab=range_inv}
 C {lab_pin.sym} 740 630 0 1 {name=l63 lab=VL}
 C {lab_pin.sym} 740 600 0 1 {name=l64 lab=VSS}
 T {as MENKEEP} 680 650 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 960 600 0 0 {name=MSEL12P l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 960 600 0 0 {name=MSEL12P l=20u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 980 570 0 1 {name=l65 lab=VIN}
 C {lab_pin.sym} 940 600 0 0 {name=l66 lab=range_inv}
 C {lab_pin.sym} 980 630 0 1 {name=l67 lab=SEL12}
 C {lab_pin.sym} 980 600 0 1 {name=l68 lab=VIN}
-T {drives a 10/0.5 tap switch gate} 920 650 0 0 0.15 0.15 {}
+T {weak, about 1 uA at 3.6 V, so the clamp holds sel12 near 2.7 V} 920 650 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1200 600 0 0 {name=MSEL12N l=0.6u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 570 0 1 {name=l69 lab=SEL12}
 C {lab_pin.sym} 1180 600 0 0 {name=l70 lab=range_inv}
 C {lab_pin.sym} 1220 630 0 1 {name=l71 lab=VL}
 C {lab_pin.sym} 1220 600 0 1 {name=l72 lab=VSS}
 T {minimum length for 3 V on the gate} 1160 650 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1440 600 0 0 {name=MSEL10P l=0.5u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1440 600 0 0 {name=MSEL10P l=20u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1460 570 0 1 {name=l73 lab=VIN}
-C {lab_pin.sym} 1420 600 0 0 {name=l74 lab=SEL12}
+C {lab_pin.sym} 1420 600 0 0 {name=l74 lab=range_pass}
 C {lab_pin.sym} 1460 630 0 1 {name=l75 lab=SEL10}
 C {lab_pin.sym} 1460 600 0 1 {name=l76 lab=VIN}
-T {drives a 10/0.5 tap switch gate} 1400 650 0 0 0.15 0.15 {}
+T {as MSEL12P, driven from range_pass so that a clamped sel12 never half-opens it} 1400 650 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1680 600 0 0 {name=MSEL10N l=0.6u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1700 570 0 1 {name=l77 lab=SEL10}
-C {lab_pin.sym} 1660 600 0 0 {name=l78 lab=SEL12}
+C {lab_pin.sym} 1660 600 0 0 {name=l78 lab=range_pass}
 C {lab_pin.sym} 1700 630 0 1 {name=l79 lab=VL}
 C {lab_pin.sym} 1700 600 0 1 {name=l80 lab=VSS}
 T {minimum length for 3 V on the gate} 1640 650 0 0 0.15 0.15 {}
@@ -282,3 +282,34 @@ C {lab_pin.sym} 1420 1200 0 0 {name=l138 lab=pub_bar}
 C {lab_pin.sym} 1460 1230 0 1 {name=l139 lab=VL}
 C {lab_pin.sym} 1460 1200 0 1 {name=l140 lab=VSS}
 T {minimum length for 3 V on the gate} 1400 1250 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2400 600 0 0 {name=MCL12A l=2u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2420 570 0 1 {name=l155 lab=SEL12}
+C {lab_pin.sym} 2380 600 0 0 {name=l156 lab=SEL12}
+C {lab_pin.sym} 2420 630 0 1 {name=l157 lab=sel12_mid}
+C {lab_pin.sym} 2420 600 0 1 {name=l158 lab=VSS}
+T {three diodes hold a select line below about 2.7 V, so a tap switch never sees 3.3 V while fb is still at ground; three, because body effect lifts each one higher} 2340 650 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2400 840 0 0 {name=MCL12B l=2u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2420 810 0 1 {name=l159 lab=sel12_mid}
+C {lab_pin.sym} 2380 840 0 0 {name=l160 lab=sel12_mid}
+C {lab_pin.sym} 2420 870 0 1 {name=l161 lab=sel12_low}
+C {lab_pin.sym} 2420 840 0 1 {name=l162 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2400 1080 0 0 {name=MCL12C l=2u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2420 1050 0 1 {name=l163 lab=sel12_low}
+C {lab_pin.sym} 2380 1080 0 0 {name=l164 lab=sel12_low}
+C {lab_pin.sym} 2420 1110 0 1 {name=l165 lab=VSS}
+C {lab_pin.sym} 2420 1080 0 1 {name=l166 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2640 600 0 0 {name=MCL10A l=2u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2660 570 0 1 {name=l167 lab=SEL10}
+C {lab_pin.sym} 2620 600 0 0 {name=l168 lab=SEL10}
+C {lab_pin.sym} 2660 630 0 1 {name=l169 lab=sel10_mid}
+C {lab_pin.sym} 2660 600 0 1 {name=l170 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2640 840 0 0 {name=MCL10B l=2u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2660 810 0 1 {name=l171 lab=sel10_mid}
+C {lab_pin.sym} 2620 840 0 0 {name=l172 lab=sel10_mid}
+C {lab_pin.sym} 2660 870 0 1 {name=l173 lab=sel10_low}
+C {lab_pin.sym} 2660 840 0 1 {name=l174 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2640 1080 0 0 {name=MCL10C l=2u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2660 1050 0 1 {name=l175 lab=sel10_low}
+C {lab_pin.sym} 2620 1080 0 0 {name=l176 lab=sel10_low}
+C {lab_pin.sym} 2660 1110 0 1 {name=l177 lab=VSS}
+C {lab_pin.sym} 2660 1080 0 1 {name=l178 lab=VSS}

@@ -67,7 +67,7 @@ set limits {
     pin_current_max_na   {}      10    {}
     bias_on_ua           0.05    0.6   {}
     bias_off_ua          0.01    {}    {}
-    iq_max_ua            {}      3.0   tt_27c_3v3
+    iq_max_ua            {}      4.0   tt_27c_3v3
 }
 set reported {
     iq_min_ua vl_min_v vl_max_v vf_above_vl_min_v vf_above_vl_max_v

@@ -73,8 +73,14 @@ set table = ( $table mrgn xdut.range_pass xdut.range_inv vl )
 set table = ( $table mrgkeep xdut.range_inv xdut.range_pass vl )
 set table = ( $table msel12p xdut.range_inv sel12 vin )
 set table = ( $table msel12n xdut.range_inv sel12 vl )
-set table = ( $table msel10p sel12 sel10 vin )
-set table = ( $table msel10n sel12 sel10 vl )
+set table = ( $table msel10p xdut.range_pass sel10 vin )
+set table = ( $table msel10n xdut.range_pass sel10 vl )
+set table = ( $table mcl12a sel12 sel12 xdut.sel12_mid )
+set table = ( $table mcl12b xdut.sel12_mid xdut.sel12_mid xdut.sel12_low )
+set table = ( $table mcl12c xdut.sel12_low xdut.sel12_low vss )
+set table = ( $table mcl10a sel10 sel10 xdut.sel10_mid )
+set table = ( $table mcl10b xdut.sel10_mid xdut.sel10_mid xdut.sel10_low )
+set table = ( $table mcl10c xdut.sel10_low xdut.sel10_low vss )
 set table = ( $table mleak xdut.leak_gate bvi vl )
 set table = ( $table mclamp1 bvi bvi xdut.clamp_mid )
 set table = ( $table mclamp2 xdut.clamp_mid xdut.clamp_mid xdut.clamp_low )
@@ -221,9 +227,21 @@ while k < 15
     let top = v(xtable.vin)[i]
     let bottom = v(xtable.vl)[i]
     let swing = top - bottom
+    * the select lines are clamped near 2.7 V, so they are held to 2.4 V where vin is higher
+    let clamped = top
+    if clamped > 2.4
+      let clamped = 2.4
+    end
     let j = 0
     foreach output enh enb sel12 sel10 pub
-      let errors[j] = wants[j] * (top - v(xtable.$output)[i]) + (1 - wants[j]) * (v(xtable.$output)[i] - bottom)
+      let high = top
+      if j = 2 or j = 3
+        let high = clamped
+      end
+      let errors[j] = wants[j] * (high - v(xtable.$output)[i]) + (1 - wants[j]) * (v(xtable.$output)[i] - bottom)
+      if errors[j] < 0
+        let errors[j] = 0
+      end
       let j = j + 1
     end
     let level = 100 * vecmax(errors) / swing
