@@ -202,7 +202,7 @@ The figures below are from the schematic, made by ``tclsh benches/blocks/control
      - 0.14, 0.18
      - 0.40
 
-The crossings of process, supply, temperature and the passives were run once with ``tclsh benches/blocks/control.tcl crossings``, also on the schematic, and all pass. The res and cap columns name the sections used with the MOS corner.
+The crossings of process, supply, temperature and the passives were run once with ``tclsh benches/blocks/control.tcl crossings``, also on the schematic, and all passed. That run predates the select-line clamps and has not been repeated, so its static currents are about 0.7 uA low at 3.3 V and above. The res and cap columns name the sections used with the MOS corner.
 
 .. list-table::
    :header-rows: 1
@@ -257,7 +257,7 @@ The crossings of process, supply, temperature and the passives were run once wit
      - 2.83
      - 0.31, 0.31
 
-At 3.6 V the static current is 2.5 to 4.5 uA over all runs, against 2.2 to 2.7 uA at the typical corner and 3.3 V.
+At 3.6 V the static current is 4.4 to 5.9 uA in the corner runs above, against 3.0 to 3.5 uA at the typical corner and 3.3 V.
 
 Known limits
 ------------
