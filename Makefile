@@ -3,7 +3,7 @@ BENCH ?= regulation
 CORNER ?= tt
 SCHEMATICS := $(wildcard xschem/*.sch)
 
-.PHONY: all netlist sim test
+.PHONY: all netlist sim test control
 
 all: netlist
 	tclsh scripts/typical.tcl $(CONFIG)
@@ -20,3 +20,6 @@ test: netlist
 	    signoff run $$config || exit 1; \
 	done
 	tclsh tests/run.tcl
+
+control:
+	tclsh benches/blocks/control.tcl
