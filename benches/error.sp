@@ -6,30 +6,31 @@ untrimmed output error at 1 mA
 .param vdd=3.3 vset=1.2
 .param vrange={vset > 1.1 ? vdd : 0}
 
-* pins, supply up from the start
-vin vin 0 {vdd}
+* pins, from a supply ramp
+* an operating point at full supply can come out unsettled (ngspice's transient fallback), and at
+* slow_cold some mismatch samples then need about 100 us to recover, so the run powers up instead
+vin vin 0 pwl(0 0 10u {vdd})
 vref refsource 0 0.5
 rref refsource vref 10k
 ibias 0 ibias dc 2u
 rbias ibias 0 20meg
 cbias ibias 0 1p
-ven ensource 0 {vdd}
+ven ensource 0 pwl(0 0 10u {vdd})
 ren ensource en 1k
-vrange rangesource 0 {vrange}
+vrange rangesource 0 pwl(0 0 10u {vrange})
 rrange rangesource range 1k
 xdut vin 0 vref ibias en range vout ldo
-.nodeset v(vout)={vset}
 vsetpoint setpoint 0 {vset}
-iload vout 0 1m
+rload vout 0 {vset / 1m}
 cload vout 0 100p
 
 .control
 set num_threads=1
 save v(vout) v(setpoint)
-tran 20n 5u
+tran 20n 30u
 let deviation = v(vout) - v(setpoint)
-meas tran early avg deviation from=2u to=2.5u
-meas tran settled avg deviation from=4u to=5u
+meas tran early avg deviation from=24u to=25u
+meas tran settled avg deviation from=29u to=30u
 let error = settled * 1000
 let drift = (settled - early) * 1000
 echo vout_error_mv = $&error

@@ -28,7 +28,7 @@ After the 20 to 0 mA edge the only pull-up on V2 was stage 2's mirror, at most 2
 Stage 1 out of headroom at 1.6 V
 --------------------------------
 
-At VIN = 1.6 V the regulator held VOUT 50 mV (fast, 125 C) to 127 mV (slow, 125 C) high at every load. The low-voltage cascode load of stage 1 puts the mirror gate at VIN minus the load degeneration minus one VSG, and at the slow corners that node fell below what the NMOS cascode and the degenerated sink need beneath it. The left branch collapsed into triode and stage 1 gained a large offset. The degeneration was cut to 0.09 V on the PMOS load and 0.15 V on the folding sinks, the load devices were doubled in width, the PMOS cascodes were widened and given their own wells, and the PCAS and NCAS diodes were resized to put each cascode one saturation voltage above its device. Regulation now holds within 7 mV at every locked corner and at fast, 125 C and 1.6 V (schematic, `signoff sim` of the regulation bench at each corner).
+At VIN = 1.6 V the regulator held VOUT 50 mV (fast, 125 C) to 127 mV (slow, 125 C) high at every load. The low-voltage cascode load of stage 1 puts the mirror gate at VIN minus the load degeneration minus one VSG, and at the slow corners that node fell below what the NMOS cascode and the degenerated sink need beneath it. The left branch collapsed into triode and stage 1 gained a large offset. The degeneration was cut to 0.09 V on the PMOS load and 0.15 V on the folding sinks, the load devices were widened, and the NCAS diode was resized to put the NMOS cascodes one saturation voltage above the sinks. The PMOS cascodes, first widened and given their own wells, were later removed (see the next-but-one entry). Regulation now holds within 7 mV at every locked corner and at fast, 125 C and 1.6 V (schematic, `signoff sim` of the regulation bench at each corner).
 
 Drive A in strong inversion
 ---------------------------
@@ -44,3 +44,8 @@ Bias cut overstressed the mirrors
 ---------------------------------
 
 EN low first cut the bias by pulling the PMOS bias lines PB and PCAS to VIN. At 3.6 V this left 3.6 V from gate to drain on every PMOS mirror whose drain falls to ground when its current stops (PC2 reached 3.74 V in the stress bench). The bias now stays on while EN is low. EN low holds the pass device off and pulls VOUT down, and the supply current while disabled is the quiescent current.
+
+Error samples stuck after an unsettled operating point
+------------------------------------------------------
+
+The error bench first started each mismatch sample from a DC operating point at full supply and measured after 5 us. At slow_cold about a third of the samples at the 1.0 V setting read 60 to 72 mV, because ngspice found the operating point only by its transient fallback and left V1 near 0.68 V with stage 2 cut off. One such sample, run for 200 us, recovered to 0.7 mV, so the state was not a second stable point but a slow start from a wrong one. The bench now powers the regulator up with a 10 us ramp of VIN, EN and RANGE and measures from 29 to 30 us, with a 1 mA resistive load. While this was being traced, the PMOS cascodes of stage 1 and their PCAS line were removed; the error stayed within its limit without them, and the load mirror keeps more headroom at 1.6 V. One sample at fast_cold then stopped on a too-small timestep during the ramp, which an rshunt of 1e12 Ohm in the simulator options cured.

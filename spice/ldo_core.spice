@@ -1,8 +1,8 @@
 * elevon-rail core: bias, error amplifier, second stage with boosters, compensation
 
 .subckt ldo_core VIN VSS VREF IBIAS FB VOUT V2 VFF BVI GA GB
-xbias VIN VSS IBIAS NSD NCAS PB PCAS BVI bias
-xstage1 VIN VSS VREF FB V1 PB PCAS NCAS NSD stage1
+xbias VIN VSS IBIAS NSD NCAS PB BVI bias
+xstage1 VIN VSS VREF FB V1 PB NCAS NSD stage1
 xstage2 VIN VSS V1 V2 VFF SA SB GA GB PB IBIAS stage2
 
 * tcfc network, also the booster coupling

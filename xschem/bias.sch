@@ -11,7 +11,6 @@ C {iopin.sym} -400 -260 0 0 {name=p3 lab=IBIAS}
 C {opin.sym} -400 -200 0 0 {name=p5 lab=NSD}
 C {opin.sym} -400 -170 0 0 {name=p6 lab=NCAS}
 C {opin.sym} -400 -140 0 0 {name=p7 lab=PB}
-C {opin.sym} -400 -110 0 0 {name=p8 lab=PCAS}
 C {opin.sym} -400 -80 0 0 {name=p9 lab=BVI}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 0 0 0 {name=NB0 l=4u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=IBIAS}
@@ -25,13 +24,7 @@ C {lab_pin.sym} 240 0 0 0 {name=l6 lab=IBIAS}
 C {lab_pin.sym} 280 30 0 1 {name=l7 lab=VSS}
 C {lab_pin.sym} 280 0 0 1 {name=l8 lab=VSS}
 T {1:1 into the pmos line} 200 50 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 520 0 0 0 {name=NB2 l=4u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 540 -30 0 1 {name=l9 lab=PCAS}
-C {lab_pin.sym} 500 0 0 0 {name=l10 lab=IBIAS}
-C {lab_pin.sym} 540 30 0 1 {name=l11 lab=VSS}
-C {lab_pin.sym} 540 0 0 1 {name=l12 lab=VSS}
-T {1 uA for the pmos cascode line} 460 50 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 780 0 0 0 {name=NC0 l=10u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 780 0 0 0 {name=NC0 l=10u w=0.8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 800 -30 0 1 {name=l13 lab=NCAS}
 C {lab_pin.sym} 760 0 0 0 {name=l14 lab=NCAS}
 C {lab_pin.sym} 800 30 0 1 {name=l15 lab=VSS}
@@ -53,12 +46,6 @@ C {lab_pin.sym} 240 -240 0 0 {name=l24 lab=PB}
 C {lab_pin.sym} 280 -210 0 1 {name=l25 lab=PB}
 C {lab_pin.sym} 280 -240 0 1 {name=l26 lab=VIN}
 T {pmos line diode, 2 uA unit of 4u/4u} 200 -190 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 780 -240 0 0 {name=PC0 l=2u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 800 -270 0 1 {name=l31 lab=VIN}
-C {lab_pin.sym} 760 -240 0 0 {name=l32 lab=PCAS}
-C {lab_pin.sym} 800 -210 0 1 {name=l33 lab=PCAS}
-C {lab_pin.sym} 800 -240 0 1 {name=l34 lab=VIN}
-T {puts pcas one vsg plus 0.25 V below vin, so the load mirror keeps its vdsat} 720 -190 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1300 -240 0 0 {name=PB1 l=4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1320 -270 0 1 {name=l39 lab=VIN}
 C {lab_pin.sym} 1280 -240 0 0 {name=l40 lab=PB}

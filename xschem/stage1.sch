@@ -11,7 +11,6 @@ C {ipin.sym} -400 -260 0 0 {name=p3 lab=VREF}
 C {ipin.sym} -400 -230 0 0 {name=p4 lab=FB}
 C {opin.sym} -400 -200 0 0 {name=p5 lab=V1}
 C {ipin.sym} -400 -170 0 0 {name=p6 lab=PB}
-C {ipin.sym} -400 -140 0 0 {name=p7 lab=PCAS}
 C {ipin.sym} -400 -110 0 0 {name=p8 lab=NCAS}
 C {ipin.sym} -400 -80 0 0 {name=p9 lab=NSD}
 C {sg13g2_pr/sg13_hv_pmos.sym} 900 -240 0 0 {name=PT l=4u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
@@ -61,16 +60,16 @@ C {lab_pin.sym} 1840 -30 0 1 {name=l33 lab=CS}
 C {lab_pin.sym} 1800 0 0 0 {name=l34 lab=VREF}
 C {lab_pin.sym} 1840 30 0 1 {name=l35 lab=DR}
 C {lab_pin.sym} 1840 0 0 1 {name=l36 lab=CS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2200 -240 0 0 {name=PL1 l=4u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2200 -240 0 0 {name=PL1 l=4u w=16u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 2220 -270 0 1 {name=l37 lab=QL}
 C {lab_pin.sym} 2180 -240 0 0 {name=l38 lab=AL}
-C {lab_pin.sym} 2220 -210 0 1 {name=l39 lab=PL}
+C {lab_pin.sym} 2220 -210 0 1 {name=l39 lab=AL}
 C {lab_pin.sym} 2220 -240 0 1 {name=l40 lab=VIN}
-T {load mirror 3 uA, long for low offset, wide for 1.6 V headroom} 2140 -190 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2460 -240 0 0 {name=PL2 l=4u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {load mirror 3 uA, long and degenerated for low offset, wide for 1.6 V headroom; no pmos cascodes, which left too little headroom at slow_cold and 1.6 V} 2140 -190 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2460 -240 0 0 {name=PL2 l=4u w=16u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 2480 -270 0 1 {name=l41 lab=QR}
 C {lab_pin.sym} 2440 -240 0 0 {name=l42 lab=AL}
-C {lab_pin.sym} 2480 -210 0 1 {name=l43 lab=PR}
+C {lab_pin.sym} 2480 -210 0 1 {name=l43 lab=V1}
 C {lab_pin.sym} 2480 -240 0 1 {name=l44 lab=VIN}
 C {sg13g2_pr/rppd.sym} 2200 -460 0 0 {name=RPL w=2e-6 l=230e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2200 -490 0 0 {name=l45 lab=VIN}
@@ -79,17 +78,6 @@ T {30 kOhm, 0.09 V of degeneration: more leaves the mirror no headroom at slow_c
 C {sg13g2_pr/rppd.sym} 2460 -460 0 0 {name=RPR w=2e-6 l=230e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2460 -490 0 0 {name=l47 lab=VIN}
 C {lab_pin.sym} 2460 -430 0 0 {name=l48 lab=QR}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2200 0 0 0 {name=PC1 l=1u w=16u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 2220 -30 0 1 {name=l49 lab=PL}
-C {lab_pin.sym} 2180 0 0 0 {name=l50 lab=PCAS}
-C {lab_pin.sym} 2220 30 0 1 {name=l51 lab=AL}
-C {lab_pin.sym} 2220 0 0 1 {name=l52 lab=PL}
-T {pmos cascodes, wide and on their own wells to save headroom at 1.6 V} 2140 50 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2460 0 0 0 {name=PC2 l=1u w=16u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 2480 -30 0 1 {name=l53 lab=PR}
-C {lab_pin.sym} 2440 0 0 0 {name=l54 lab=PCAS}
-C {lab_pin.sym} 2480 30 0 1 {name=l55 lab=V1}
-C {lab_pin.sym} 2480 0 0 1 {name=l56 lab=PR}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2200 240 0 0 {name=NC1 l=2u w=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 2220 210 0 1 {name=l57 lab=AL}
 C {lab_pin.sym} 2180 240 0 0 {name=l58 lab=NCAS}

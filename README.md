@@ -16,15 +16,15 @@ The architecture follows "An Output-Capacitorless Low-Dropout Regulator with Sle
                 |                   |SA           |SB             +----------------+  |
                 +---- Cm ----+      +---- Ct --+  +---- Cb --+                         |
                              +-----------------+-------------+-------------------------+
- IBIAS --> [ bias: mirrors, cascode lines, BVI ]        ldo_core = bias, stage1, stage2, Cm, Ct, Cb
+ IBIAS --> [ bias: mirrors, cascode line, BVI ]         ldo_core = bias, stage1, stage2, Cm, Ct, Cb
  EN, RANGE --> [ control: VL..VIN logic, bias valid, PUB, SEL12, SEL10, VL, VF ]
  VOUT --> [ divider: 12 x 20 kOhm rppd, tap 5 (1.2 V) or 6 (1.0 V) ] --> FB
 ```
 
 | block | form | contents |
 |---|---|---|
-| bias | xschem | IBIAS pin diode (the NMOS bias line), PMOS line, cascode lines, replica for the degenerated sinks, bias-valid current |
-| stage1 | xschem | PMOS pair of four 10u/2u units a side with its n-well on the common source, degenerated folding sinks and load, cascodes |
+| bias | xschem | IBIAS pin diode (the NMOS bias line), PMOS line, NMOS cascode line, replica for the degenerated sinks, bias-valid current |
+| stage1 | xschem | PMOS pair of four 10u/2u units a side with its n-well on the common source, degenerated folding sinks with NMOS cascodes, degenerated PMOS mirror load |
 | stage2 | xschem | NMOS pair against a replica level, x10 mirror into V2, drives A and B, boosters A, B and C with their source biases |
 | output | xschem | 3.5 mm pass PMOS, feed-forward NMOS, V2 pull-ups, V2 floor clamp, CP (12 pF V2 to VOUT), CF and CU |
 | divider | xschem | twelve matched rppd units of 2 x 154 um, NMOS tap switches into FB |
@@ -78,6 +78,7 @@ The project needs the `signoff` command of this machine, ngspice 45, xschem, Tcl
 | `make test` | netlists, runs `signoff run` on every configuration in signoff/, then the project's own tests (`tclsh tests/run.tcl`) |
 | `make sim BENCH=loadstep CORNER=slow_hot` | one bench at one corner through `signoff sim` |
 | `make netlist` | only the netlists |
+| `make control` | the control block's own testbench at six corners (about 30 s, not part of CI) |
 
 `make` and `make test` do everything on a fresh machine; `.ci/run` installs what they need and calls `make test`.
 
