@@ -49,3 +49,8 @@ Error samples stuck after an unsettled operating point
 ------------------------------------------------------
 
 The error bench first started each mismatch sample from a DC operating point at full supply and measured after 5 us. At slow_cold about a third of the samples at the 1.0 V setting read 60 to 72 mV, because ngspice found the operating point only by its transient fallback and left V1 near 0.68 V with stage 2 cut off. One such sample, run for 200 us, recovered to 0.7 mV, so the state was not a second stable point but a slow start from a wrong one. The bench now powers the regulator up with a 10 us ramp of VIN, EN and RANGE and measures from 29 to 30 us, with a 1 mA resistive load. While this was being traced, the PMOS cascodes of stage 1 and their PCAS line were removed; the error stayed within its limit without them, and the load mirror keeps more headroom at 1.6 V. One sample at fast_cold then stopped on a too-small timestep during the ramp, which an rshunt of 1e12 Ohm in the simulator options cured.
+
+PSR read from an unsettled operating point
+------------------------------------------
+
+With the options of the previous entry, the PSR bench at fast_cold and 1.0 V read -14 dB: its operating point also came from ngspice's transient fallback, which by default runs for only 10 us and left the loop unsettled. The fallback now runs for 200 us (an optran line in the simulator's start-up file), and the same run reads 52 dB.
