@@ -324,6 +324,34 @@ proc dropout_point {inputs outputs reference_input fraction} {
     error "the output never falls below $threshold V ([expr {$fraction * 100}]% under $reference_output V)"
 }
 
+# worst of named figures
+
+proc worst_of {lines names mode} {
+    if {$mode ni {max min}} {
+        error "the worst is max or min, not $mode"
+    }
+    set found {}
+    foreach line $lines {
+        if {[regexp {^\s*(\w+)\s*=\s*(\S+)\s*$} $line -> name value] && $name in $names} {
+            if {[dict exists $found $name]} {
+                error "$name is given twice"
+            }
+            dict set found $name [parse_number $value $name]
+        }
+    }
+    set worst ""
+    foreach name $names {
+        if {![dict exists $found $name]} {
+            error "no figure $name"
+        }
+        set value [dict get $found $name]
+        if {$worst eq "" || ($mode eq "max" ? $value > $worst : $value < $worst)} {
+            set worst $value
+        }
+    }
+    return $worst
+}
+
 # front ends
 
 proc figure {name value} {

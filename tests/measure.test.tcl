@@ -384,6 +384,54 @@ case dropout_bad_inputs_fail {
     }
 }
 
+# worst of named figures
+
+proc figure_file {name text} {
+    set path [file join $::scratch $name]
+    set handle [open $path w]
+    puts -nonewline $handle $text
+    close $handle
+    return $path
+}
+
+case worst_picks_either_order {
+    foreach text [list "settling_rise_us = 2.5\nsettling_fall_us = 4.125\n" "settling_fall_us = 4.125\nsettling_rise_us = 2.5\n"] {
+        set path [figure_file order.txt $text]
+        set found [figures [run worst --from $path settling_us max settling_rise_us settling_fall_us]]
+        expect_names $found {settling_rise_us settling_fall_us settling_us}
+        expect_near $found settling_us 4.125 1e-9
+        expect_near $found settling_rise_us 2.5 1e-9
+        set found [figures [run worst --from $path lowest_us min settling_rise_us settling_fall_us]]
+        expect_near $found lowest_us 2.5 1e-9
+    }
+}
+
+case worst_negative_values {
+    set path [figure_file negative.txt "first = -3\nsecond = -7.5\nother = 100\n"]
+    set found [figures [run worst --from $path most max first second]]
+    expect_near $found most -3 1e-9
+    set found [figures [run worst --from $path least min first second]]
+    expect_near $found least -7.5 1e-9
+}
+
+case worst_bad_inputs_fail {
+    set good [figure_file good.txt "a = 1\nb = 2\n"]
+    set twice [figure_file twice.txt "a = 1\na = 3\nb = 2\n"]
+    set garbled [figure_file garbled.txt "a = 1\nb = fast\n"]
+    foreach {arguments fragment} [list \
+        [list --from $good out max a c] "no figure c" \
+        [list --from $twice out max a b] "given twice" \
+        [list --from $garbled out max a b] "not a number" \
+        [list --from $good out biggest a b] "max or min" \
+        [list --from $good out max] usage \
+        [list --from [file join $::scratch absent.txt] out max a b] "no such file" \
+    ] {
+        if {[catch {expect_failure [run worst {*}$arguments] $fragment} reason]} {
+            error "$arguments: $reason"
+        }
+    }
+}
+
 # committed cases match their generator
 
 case measure_cases_current {

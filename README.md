@@ -48,25 +48,26 @@ The bias stays on while EN is low, so the supply current when disabled is the qu
 
 ## Results
 
-Every figure below comes from one `signoff run signoff/ldo.toml` on the schematic netlists (no layout is drawn yet), taken as the worst over the four locked corners (tt: 3.3 V, 27 C; slow_hot: ss, 1.6 V, 125 C; slow_cold: ss, 1.6 V, -40 C; fast_cold: ff, 3.6 V, -40 C), the project's own fast_hot corner (ff, 1.6 V, 125 C) and both settings, unless the row names fewer. Rows that are not met stand in `signoff/pending`.
+Every figure below comes from one `make test` (its `signoff run signoff/ldo.toml`) on a clean clone of this tree, on the schematic netlists; no layout is drawn yet. Each is the worst over the four locked corners (tt: 3.3 V, 27 C; slow_hot: ss, 1.6 V, 125 C; slow_cold: ss, 1.6 V, -40 C; fast_cold: ff, 3.6 V, -40 C), the project's own fast_hot corner (ff, 1.6 V, 125 C) and both settings, unless the row names fewer. Rows that are not met stand in `signoff/pending` with their reasons.
 
 | row | limit | worst figure | where | status |
 |---|---|---|---|---|
-| regulation at the typical corner | at most 15 mV | 2.33 mV | tt, 1.2 V | met |
-| regulation, 0, 1 and 20 mA | at most 15 mV | 3.23 mV | slow_hot, 1.2 V | met |
-| untrimmed error at 1 mA, mean and 3 sigma of 30 samples | within 15 mV | -11.1 mV | tt, 1.2 V | met |
-| phase margin, 0 to 20 mA, 0 to 100 pF, worst of two probes | at least 45 deg | 50.5 deg | fast_cold, 1 mA, 100 pF | met |
-| start-up from a 10 us VIN ramp | at most 50 us | 6.5 us | slow_cold, 1.2 V | met |
-| start-up from EN | at most 50 us | 22.1 us | slow_cold, 1.2 V | met |
-| undershoot, 0 to 20 mA in 100 ns, 100 pF | at most 150 mV | 267 mV (137 mV at tt) | slow_hot, 1.2 V | not met |
-| settling to 12 mV after each edge | at most 3 us | 4.2 us (2.7 us at tt) | fast_hot, 1.2 V | not met |
-| dropout at 20 mA, slow_hot | at most 250 mV | 145 mV | slow_hot, 1.2 V | met |
-| quiescent current at no load, tt | at most 100 uA | 79.3 uA | tt, 1.2 V | met |
-| PSR at 1 kHz and 20 mA (stretch) | at least 45 dB | 33.8 dB (53.8 dB at tt) | slow_hot, 1.2 V | not met |
+| regulation at the typical corner | at most 15 mV | 1.83 mV | tt, 1.2 V | met |
+| regulation, 0, 1 and 20 mA | at most 15 mV | 1.94 mV | slow_hot, 1.2 V | met |
+| untrimmed error at 1 mA, mean and 3 sigma of 30 samples | within 15 mV | -12.2 mV | tt, 1.2 V | met |
+| the same at fast_hot (project row) | within 15 mV | -12.8 mV | fast_hot, 1.2 V | met |
+| phase margin, 0 to 20 mA, 0 to 100 pF, worst of two probes | at least 45 deg | 50.6 deg | fast_cold, 1 mA, 100 pF | met |
+| start-up from a 10 us VIN ramp | at most 50 us | 5.8 us | slow_cold, 1.2 V | met |
+| start-up from EN | at most 50 us | 21.8 us | slow_cold, 1.2 V | met |
+| undershoot, 0 to 20 mA in 100 ns, 100 pF | at most 150 mV | 267 mV (159 mV at tt) | slow_hot, 1.2 V | not met |
+| settling to 12 mV after each edge | at most 3 us | 4.1 us (3.3 us at tt) | fast_hot, 1.2 V | not met |
+| dropout at 20 mA, slow_hot | at most 250 mV | 146 mV | slow_hot, 1.2 V | met |
+| quiescent current at no load, tt | at most 100 uA | 79.4 uA | tt, 1.2 V | met |
+| PSR at 1 kHz and 20 mA (stretch) | at least 45 dB | 42.9 dB (53.0 dB at tt) | slow_hot, 1.2 V | not met |
 | undershoot reduction by the boosters (stretch) | at least 30 % | 45.8 % | slow_hot, 1.2 V | met |
 | model against transistors | at most 20 % | no model yet | | not built |
-| VOUT with IBIAS absent or 20 us late (project row) | at most 100 mV | 97.9 mV | slow_cold, 1.2 V | met |
-| gate stress over a ramp, EN, RANGE and load step (project row) | at most 3.3 V | 3.61 V | fast_cold | not met |
+| VOUT with IBIAS absent or 20 us late (project row) | at most 100 mV | 98.0 mV | slow_cold, 1.2 V | met |
+| gate stress over a ramp, EN, RANGE and load step (project row) | at most 3.3 V | 3.60 V | fast_cold | not met |
 
 ## Use
 
@@ -90,6 +91,6 @@ The project needs the `signoff` command of this machine, ngspice 45, xschem, Tcl
 | spice/ | ldo_core and ldo, hand-written SPICE composites |
 | benches/ | plain ngspice testbenches, one per bench of the configuration; benches/blocks holds block testbenches run by hand |
 | signoff/ | ldo.toml (cells, benches, project rows), ldo.limits.toml (the locked limits, an exact copy), pending (open items) |
-| scripts/ | Tcl: netlisting, the typical-corner table, and the measurements that benches call after a run (loop gain, settling, dropout, gate stress) |
+| scripts/ | Tcl: netlisting, the typical-corner table, and the measurements that benches call after a run (loop gain, settling, the worst of named figures, dropout, gate stress) |
 | tests/ | tests of those measurements; tests/cases holds their inputs and the script that writes them |
 | doc/ | design review table, design failures, control block |
