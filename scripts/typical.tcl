@@ -22,9 +22,14 @@ set rows {}
 set failed 0
 foreach bench $benches {
     puts "running $bench at tt"
-    if {[catch {exec signoff sim $config $bench --corner tt 2>@1} output]} {
-        puts $output
-        incr failed
+    # signoff sim also exits non-zero when a row is missed, which the table shows; only a bench
+    # that leaves a row unmeasured or no table counts as a failure here
+    catch {exec signoff sim $config $bench --corner tt 2>@1} output
+    foreach line [split $output \n] {
+        if {[regexp {^row \S+, not measured} $line] || [regexp {^error:} $line]} {
+            puts $line
+            incr failed
+        }
     }
     set table [file join build signoff $name.sim.$bench spec table.md]
     if {![file exists $table]} {

@@ -75,7 +75,7 @@ The project needs the `signoff` command of this machine, ngspice 45, xschem, Tcl
 
 | command | what it does |
 |---|---|
-| `make` | netlists the schematics into build/netlist and runs every bench once at the typical corner, then prints their rows as one table (build/typical.md) |
+| `make` | netlists the schematics into build/netlist and runs every bench once at the typical corner, then prints their rows as one table (build/typical.md); it fails only where a bench cannot run, and missed rows show in the table |
 | `make test` | netlists, runs `signoff run` on every configuration in signoff/, then the project's own tests (`tclsh tests/run.tcl`) |
 | `make sim BENCH=loadstep CORNER=slow_hot` | one bench at one corner through `signoff sim` |
 | `make netlist` | only the netlists |
