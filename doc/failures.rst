@@ -28,7 +28,7 @@ After the 20 to 0 mA edge the only pull-up on V2 was stage 2's mirror, at most 2
 Stage 1 out of headroom at 1.6 V
 --------------------------------
 
-At VIN = 1.6 V the regulator held VOUT 50 mV (fast, 125 C) to 127 mV (slow, 125 C) high at every load. The low-voltage cascode load of stage 1 puts the mirror gate at VIN minus the load degeneration minus one VSG, and at the slow corners that node fell below what the NMOS cascode and the degenerated sink need beneath it. The left branch collapsed into triode and stage 1 gained a large offset. The degeneration was cut to 0.09 V on the PMOS load and 0.15 V on the folding sinks, the load devices were widened, and the NCAS diode was resized to put the NMOS cascodes one saturation voltage above the sinks. The PMOS cascodes, first widened and given their own wells, were later removed (see the next-but-one entry). Regulation now holds within 7 mV at every locked corner and at fast, 125 C and 1.6 V (schematic, `signoff sim` of the regulation bench at each corner).
+At VIN = 1.6 V the regulator held VOUT 50 mV (fast, 125 C) to 127 mV (slow, 125 C) high at every load. The low-voltage cascode load of stage 1 puts the mirror gate at VIN minus the load degeneration minus one VSG, and at the slow corners that node fell below what the NMOS cascode and the degenerated sink need beneath it. The left branch collapsed into triode and stage 1 gained a large offset. The degeneration was cut to 0.09 V on the PMOS load and 0.15 V on the folding sinks, the load devices were widened, and the NCAS diode was resized to put the NMOS cascodes one saturation voltage above the sinks. The PMOS cascodes, first widened and given their own wells, were later removed (see "Error samples stuck after an unsettled operating point"). Regulation now holds within 1.9 mV at every locked corner and at the project's fast_hot corner (ff, 125 C, 1.6 V), in the schematic run of `make test` whose figures the README gives.
 
 Drive A in strong inversion
 ---------------------------
