@@ -2,6 +2,9 @@ untrimmed output error at 1 mA
 
 .include spice/ldo_core.spice
 .include spice/ldo.spice
+.include build/netlist/output.spice
+.include build/netlist/divider.spice
+.include build/netlist/control.spice
 
 .param vdd=3.3 vset=1.2
 .param vrange={vset > 1.1 ? vdd : 0}

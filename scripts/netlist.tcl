@@ -40,3 +40,16 @@ foreach schematic $schematics {
     }
     puts "netlisted $cell"
 }
+
+# the drawn core's schematic view: its leaf blocks and the hand-written composite in one file
+set core [file join $output ldo_core.spice]
+set handle [open $core w]
+puts $handle "* ldo_core schematic view, written by scripts/netlist.tcl from the leaf netlists and spice/ldo_core.spice"
+foreach part [list [file join $output bias.spice] [file join $output stage1.spice] \
+        [file join $output stage2.spice] [file join $root spice ldo_core.spice]] {
+    set source [open $part]
+    puts $handle [string trimright [read $source]]
+    close $source
+}
+close $handle
+puts "composed ldo_core"
