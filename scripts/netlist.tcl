@@ -42,13 +42,18 @@ foreach schematic $schematics {
 }
 
 # the drawn core's schematic view: its leaf blocks and the hand-written composite in one file
+# the estimated wire loads are left out, since extraction supplies the real ones and lvs refuses them
 set core [file join $output ldo_core.spice]
 set handle [open $core w]
 puts $handle "* ldo_core schematic view, written by scripts/netlist.tcl from the leaf netlists and spice/ldo_core.spice"
 foreach part [list [file join $output bias.spice] [file join $output stage1.spice] \
         [file join $output stage2.spice] [file join $root spice ldo_core.spice]] {
     set source [open $part]
-    puts $handle [string trimright [read $source]]
+    foreach line [split [string trimright [read $source]] \n] {
+        if {![regexp -nocase {^x\S+\s.*\scparasitic\s} $line]} {
+            puts $handle $line
+        }
+    }
     close $source
 }
 close $handle
