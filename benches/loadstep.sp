@@ -20,20 +20,20 @@ rrange rangesource range 1k
 xdut vin 0 vref ibias en range vout ldo
 .nodeset v(vout)={vset}
 
-* step up at 1 us, release at 6.5 us
-iload vout 0 pwl(0 0 1u 0 1.1u 20m 6.5u 20m 6.6u 0)
+* step up at 1 us, release at 22 us, each edge followed by 21 us at its load
+iload vout 0 pwl(0 0 1u 0 1.1u 20m 22u 20m 22.1u 0)
 cload vout 0 100p
 
 .control
 set num_threads=1
 save v(vout) @n.xdut.xcore.xstage2.xba.nsg13_hv_nmos[ids]
-tran 1n 12u
+tran 1n 43u
 
 * undershoot and overshoot
 meas tran noload avg v(vout) from=0.5u to=1u
-meas tran lowest min v(vout) from=1u to=6.5u
-meas tran released avg v(vout) from=11.5u to=12u
-meas tran highest max v(vout) from=6.5u to=12u
+meas tran lowest min v(vout) from=1u to=22u
+meas tran released avg v(vout) from=42u to=43u
+meas tran highest max v(vout) from=22u to=43u
 let undershoot = (noload - lowest) * 1000
 let overshoot = (highest - released) * 1000
 echo undershoot_mv = $&undershoot

@@ -218,27 +218,24 @@ proc clip_record {times values end} {
     list $clipped_times $clipped_values
 }
 
-# time-weighted mean over the last 2% of the record, from at least 2 points
-proc final_value {times values} {
-    set last [expr {[llength $times] - 1}]
+# time-weighted mean and peak-to-peak swing over the last stretch of the record
+proc settled_level {times values window} {
     set end [lindex $times end]
-    set begin [expr {$end - 0.02 * ($end - [lindex $times 0])}]
-    set first [lsearch -sorted -real -bisect $times $begin]
-    if {$first < 0 || [lindex $times $first] < $begin} {
-        incr first
+    set begin [expr {$end - $window}]
+    if {$begin < [lindex $times 0]} {
+        error "the record is shorter than the [format %g [expr {$window * 1e6}]] us over which its final value is taken"
     }
-    set first [expr {min($first, $last - 1)}]
+    set first [expr {[lsearch -sorted -real -bisect $times $begin] + 1}]
+    set tail_times [concat [list $begin] [lrange $times $first end]]
+    set tail_values [concat [list [value_at $times $values $begin]] [lrange $values $first end]]
 
-    set span [expr {$end - [lindex $times $first]}]
-    if {$span <= 0} {
-        return [expr {[tcl::mathop::+ {*}[lrange $values $first end]] / ($last - $first + 1.0)}]
-    }
     set area 0.0
-    for {set index $first} {$index < $last} {incr index} {
-        set area [expr {$area + ([lindex $times $index+1] - [lindex $times $index]) \
-            * ([lindex $values $index] + [lindex $values $index+1]) / 2.0}]
+    for {set index 1} {$index < [llength $tail_times]} {incr index} {
+        set area [expr {$area + ([lindex $tail_times $index] - [lindex $tail_times $index-1]) \
+            * ([lindex $tail_values $index] + [lindex $tail_values $index-1]) / 2.0}]
     }
-    expr {$area / $span}
+    set swing [expr {[tcl::mathfunc::max {*}$tail_values] - [tcl::mathfunc::min {*}$tail_values]}]
+    list [expr {$area / $window}] $swing
 }
 
 proc settling_time {times values start band final} {

@@ -282,37 +282,37 @@ set first_edge [expr {0.5e-6 * log(0.1 / 0.012)}]
 set second_edge [expr {0.2e-6 * log(0.15 / 0.012)}]
 
 case settle_first_edge {
-    set found [figures [run settle $steps v(vout) 1e-6 0.012 --end 5e-6]]
+    set found [figures [run settle $steps v(vout) 1e-6 0.012 --end 24e-6]]
     expect_names $found settling_s
     expect_near $found settling_s $first_edge 5e-9
 }
 
 case settle_second_edge {
-    set found [figures [run settle $steps v(vout) 5e-6 0.012]]
+    set found [figures [run settle $steps v(vout) 24e-6 0.012]]
     expect_names $found settling_s
     expect_near $found settling_s $second_edge 3e-9
 }
 
 case settle_named_and_scaled {
-    set found [figures [run settle $steps v(vout) 1e-6 0.012 --end 5e-6 --name settling_us --scale 1e6]]
+    set found [figures [run settle $steps v(vout) 1e-6 0.012 --end 24e-6 --name settling_us --scale 1e6]]
     expect_names $found settling_us
     expect_near $found settling_us [expr {$first_edge * 1e6}] 0.005
 }
 
 case settle_band_in_percent {
     foreach band {1% 0.012} {
-        set found [figures [run settle $steps v(vout) 1e-6 $band 1.2 --end 5e-6]]
+        set found [figures [run settle $steps v(vout) 1e-6 $band 1.2 --end 24e-6]]
         expect_near $found settling_s $first_edge 1e-9
     }
 }
 
 case settle_final_given {
-    set found [figures [run settle $steps v(vout) 1e-6 0.012 1.19 --end 5e-6]]
+    set found [figures [run settle $steps v(vout) 1e-6 0.012 1.19 --end 24e-6]]
     expect_near $found settling_s [expr {0.5e-6 * log(0.1 / 0.022)}] 1e-9
 }
 
 case settle_inside_from_start {
-    set found [figures [run settle $steps v(vout) 3e-6 0.012 --end 5e-6]]
+    set found [figures [run settle $steps v(vout) 3e-6 0.012 --end 24e-6]]
     expect_near $found settling_s 0 0
 }
 
@@ -323,13 +323,56 @@ case settle_last_exit_below_and_above {
     }
 }
 
+proc settled_note {result} {
+    if {![regexp -line {^note: settled value (\S+), (\S+) mV peak to peak} [dict get $result output] -> level swing]} {
+        error "no note on the settled value"
+    }
+    list $level $swing
+}
+
+# the final value is the mean of 1.2 + 50 mV exp(-t / 5 us) from 20 to 21 us after the edge
+case settle_slow_tail {
+    set tail $cases/settle_slow_tail.txt
+    set level [expr {1.2 + 0.05 * 5 * (exp(-4.0) - exp(-4.2))}]
+    set expected [expr {5e-6 * log(0.05 / (0.012 + $level - 1.2))}]
+    set result [run settle $tail v(vout) 1e-6 0.012 --end 22e-6]
+    set found [figures $result]
+    expect_near $found settling_s $expected 5e-9
+    lassign [settled_note $result] noted swing
+    if {abs($noted - $level) > 2e-6 || abs($swing - 0.166) > 0.001} {
+        error "settled value $noted with $swing mV, expected [format %.6g $level] with 0.166 mV"
+    }
+    expect_failure [run settle $tail v(vout) 1e-6 0.012 --end 6.5e-6] "short of the 20 us"
+}
+
+case settle_tail_not_flat_fails {
+    expect_failure [run settle $cases/settle_ringing_tail.txt v(vout) 1e-6 0.012] "7.94 mV peak to peak"
+}
+
+# a creep of 0.9 mV over the last microsecond passes, 1.1 mV either way fails
+case settle_flatness_limit {
+    set result [run settle $cases/settle_creep.txt v(under) 1e-6 0.012]
+    set found [figures $result]
+    expect_near $found settling_s [expr {0.5e-6 * log(0.1 / (0.012 - 0.9e-3 * 5.5))}] 5e-9
+    lassign [settled_note $result] noted swing
+    if {abs($noted - (1.2 + 0.9e-3 * 5.5)) > 1e-6 || abs($swing - 0.9) > 1e-3} {
+        error "settled value $noted with $swing mV, expected 1.20495 with 0.9 mV"
+    }
+    foreach column {v(over) v(falling)} {
+        if {[catch {expect_failure [run settle $cases/settle_creep.txt $column 1e-6 0.012] "1.1 mV peak to peak"} reason]} {
+            error "$column: $reason"
+        }
+    }
+}
+
 case settle_bad_inputs_fail {
     foreach {arguments fragment} [list \
-        [list $steps v(vout) 1e-6 0.012 1.2 --end 1.5e-6] "never settled" \
-        [list $steps v(vout) 1e-6 0.012 --end 2e-5] "after the record" \
+        [list $steps v(vout) 1e-6 0.012 1.25 --end 24e-6] "never settled" \
+        [list $steps v(vout) 1e-6 0.012 --end 20e-6] "short of the 20 us" \
+        [list $steps v(vout) 1e-6 0.012 --end 5e-5] "after the record" \
         [list $steps v(vout) 5e-6 0.012 --end 1e-6] "not after start" \
         [list $steps v(vin) 1e-6 0.012] "no column \"v(vin)\"" \
-        [list $steps v(vout) 2e-5 0.012] "outside the record" \
+        [list $steps v(vout) 5e-5 0.012] "outside the record" \
         [list $steps v(vout) 1e-6 abc] "not a number" \
         [list $steps v(vout) 1e-6 0] "must be positive" \
         [list $steps v(vout) 1e-6 -1%] "must be positive" \
@@ -339,6 +382,7 @@ case settle_bad_inputs_fail {
         [list $steps v(vout) 1e-6 0.012 --scale 0] "must be positive" \
         [list $steps v(vout) 1e-6 0.012 --name] "needs a value" \
         [list $steps v(vout) 1e-6] usage \
+        [list $cases/settle_text.txt v(vout) 1e-6 0.012] "line 207 field is not a number" \
         [list $cases/loop_empty.txt v(vout) 1e-6 0.012] "empty file" \
         [list $cases/settle_missing.txt v(vout) 1e-6 0.012] "no such file" \
     ] {

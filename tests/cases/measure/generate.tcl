@@ -109,16 +109,28 @@ foreach {name bad} {loop_nan.txt -nan loop_text.txt 1.0x loop_short_row.txt ""} 
     close $handle
 }
 
-# load step: down 0.1 V at 1 us (tau 0.5 us), up 0.15 V at 5 us (tau 0.2 us)
+# times in units of 10 ns: fine around the edges, coarse on the flat stretches
+proc time_grid {segments} {
+    set times {0.0}
+    foreach {end step} $segments {
+        set tick [expr {round([lindex $times end] / 1e-8)}]
+        while {$tick < $end} {
+            incr tick $step
+            lappend times [expr {$tick * 1e-8}]
+        }
+    }
+    return $times
+}
+
+# load step: down 0.1 V at 1 us (tau 0.5 us), up 0.15 V at 24 us (tau 0.2 us)
 set rows {}
-for {set index 0} {$index <= 1000} {incr index} {
-    set time [expr {$index * 1e-8}]
-    if {$index <= 100} {
+foreach time [time_grid {500 1 2300 10 2800 1 4500 10}] {
+    if {$time <= 1e-6 + 1e-15} {
         set value 1.2
-    } elseif {$index <= 500} {
+    } elseif {$time <= 24e-6 + 1e-15} {
         set value [expr {1.2 - 0.1 * exp(-($time - 1e-6) / 0.5e-6)}]
     } else {
-        set value [expr {1.2 + 0.15 * exp(-($time - 5e-6) / 0.2e-6)}]
+        set value [expr {1.2 + 0.15 * exp(-($time - 24e-6) / 0.2e-6)}]
     }
     lappend rows [list $time $value]
 }
@@ -126,11 +138,60 @@ write_case settle_steps.txt {time v(vout)} $rows
 
 # ringing, last outside the band below (low) or above (high)
 set rows {}
-for {set index 0} {$index <= 100} {incr index} {
-    set value [piecewise {0 1.0 10 1.3 20 1.15 30 1.2 100 1.2} $index]
+for {set index 0} {$index <= 210} {incr index} {
+    set value [piecewise {0 1.0 10 1.3 20 1.15 30 1.2 210 1.2} $index]
     lappend rows [list [expr {$index * 1e-7}] $value [expr {2.4 - $value}]]
 }
 write_case settle_ringing.txt {time v(low) v(high)} $rows
+
+# 50 mV above a 1.2 V level at 1 us, falling with tau 5 us. Read against its value at 6.5 us
+# it settles to 12 mV in 2.8 us, against its settled value in 6.8 us.
+set rows {}
+foreach time [time_grid {2200 5}] {
+    if {$time < 1e-6} {
+        set value 1.2
+    } else {
+        set value [expr {1.2 + 0.05 * exp(-($time - 1e-6) / 5e-6)}]
+    }
+    lappend rows [list $time $value]
+}
+write_case settle_slow_tail.txt {time v(vout)} $rows
+
+# ringing at 2 MHz from 1 us, decaying with tau 8 us, still 8 mV peak to peak at 21 us
+set rows {}
+foreach time [time_grid {2200 2}] {
+    if {$time < 1e-6} {
+        set value 1.2
+    } else {
+        set elapsed [expr {$time - 1e-6}]
+        set value [expr {1.2 + 0.05 * exp(-$elapsed / 8e-6) * sin(2 * $pi * 2e6 * $elapsed)}]
+    }
+    lappend rows [list $time $value]
+}
+write_case settle_ringing_tail.txt {time v(vout)} $rows
+
+# down 0.1 V at 1 us (tau 0.5 us), then a creep from 15 us of 0.9 mV/us (under), 1.1 mV/us (over)
+# and -1.1 mV/us (falling)
+set rows {}
+foreach time [time_grid {500 1 2100 10}] {
+    set edge [expr {$time <= 1e-6 + 1e-15 ? 0.0 : -0.1 * exp(-($time - 1e-6) / 0.5e-6)}]
+    set creep [expr {max(0.0, $time - 15e-6) * 1e6}]
+    lappend rows [list $time [expr {1.2 + $edge + 0.9e-3 * $creep}] \
+        [expr {1.2 + $edge + 1.1e-3 * $creep}] [expr {1.2 + $edge - 1.1e-3 * $creep}]]
+}
+write_case settle_creep.txt {time v(under) v(over) v(falling)} $rows
+
+# settled record with a garbled value in its last microsecond
+set handle [open [file join $folder settle_text.txt] w]
+puts $handle [format " %-15s %-15s" time v(vout)]
+foreach time [time_grid {2100 10}] {
+    set value [format %.9e 1.2]
+    if {abs($time - 20.5e-6) < 1e-12} {
+        set value 1.2x
+    }
+    puts $handle [format " %.9e %s" $time $value]
+}
+close $handle
 
 # input ramp from 2 V to 1 V, regulating above 1.45 V
 set rows {}
