@@ -3,7 +3,7 @@ BENCH ?= regulation
 CORNER ?= tt
 SCHEMATICS := $(wildcard xschem/*.sch)
 
-.PHONY: all netlist sim test control
+.PHONY: all netlist sim test control booster
 
 all: netlist
 	tclsh scripts/typical.tcl $(CONFIG)
@@ -23,3 +23,6 @@ test: netlist
 
 control:
 	tclsh benches/blocks/control.tcl
+
+booster: netlist
+	tclsh benches/blocks/booster.tcl

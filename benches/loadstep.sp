@@ -26,7 +26,7 @@ cload vout 0 100p
 
 .control
 set num_threads=1
-save v(vout) @n.xdut.xcore.xstage2.xba.nsg13_hv_nmos[ids]
+save v(vout)
 tran 1n 43u
 
 * undershoot and overshoot
@@ -38,15 +38,6 @@ let undershoot = (noload - lowest) * 1000
 let overshoot = (highest - released) * 1000
 echo undershoot_mv = $&undershoot
 echo overshoot_mv = $&overshoot
-
-* booster a charge in the first microsecond of the step
-* schematic-only figure: an extracted core renames the kit device inside xba
-let booster = @n.xdut.xcore.xstage2.xba.nsg13_hv_nmos[ids]
-meas tran standing avg booster from=0.5u to=1u
-let boost = booster - standing
-meas tran boostcharge integ boost from=1u to=2u
-let charge = boostcharge * 1e12
-echo booster_a_charge_pc = $&charge
 
 set wr_singlescale
 set wr_vecnames

@@ -21,7 +21,7 @@ The plan was reviewed before the circuit was designed, by reading and hand calcu
      - Booster A's charge beyond its bias leaves SA through Ct, so Ct = 4 pF with a gain of 1 gives 1.2 pC at 150 mV against the 4.5 to 6 pC that V2 needs.
      - serious
      - Ct = 12 pF. Drive A's coupled PMOS runs in weak inversion and multiplies its current on a large V1 drop, so GA rises while SA falls. The undershoot shows the bound still acts (see R3).
-     - loadstep bench prints booster_a_charge_pc
+     - booster block testbench (`make booster`) prints booster_a_charge_pc at tt and slow_hot
    * - R3
      - VOUT falls 150 mV within 12.6 ns of the 0.2 mA/ns edge, and at 125 C the booster needs 215 mV of VGS swing for fifty times its bias.
      - serious

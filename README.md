@@ -80,6 +80,7 @@ The project needs the `signoff` command of this machine, ngspice 45, xschem, Tcl
 | `make sim BENCH=loadstep CORNER=slow_hot` | one bench at one corner through `signoff sim` |
 | `make netlist` | only the netlists |
 | `make control` | the control block's own testbench at six corners (about 30 s, not part of CI) |
+| `make booster` | booster A's charge above its standing current over the rising load edge, at tt and slow_hot, on the schematic netlists (a few seconds, not part of CI) |
 
 `make` and `make test` do everything on a fresh machine; `.ci/run` installs what they need and calls `make test`.
 
