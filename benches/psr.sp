@@ -21,11 +21,20 @@ xdut vin 0 vref ibias en range vout ldo
 .nodeset v(vout)={vset}
 iload vout 0 20m
 cload vout 0 100p
+.csparam vset={vset}
 
 .control
 set num_threads=1
 save v(vout)
+option keepopinfo
 ac dec 20 10 100meg
+
+* vout of the operating point that the ac run linearizes about
+let opvout = op1.v(vout)
+let operror = (opvout - vset) * 1000
+echo op_vout_v = $&opvout
+echo op_error_mv = $&operror
+
 meas ac transfer find vdb(vout) at=1k
 let rejection = -transfer
 echo psr_db = $&rejection

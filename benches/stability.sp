@@ -34,13 +34,22 @@ iprobeout 0 vout dc 0 ac 0
 iload vout 0 {iload}
 .nodeset v(vout)={vset} v(sense)={vset}
 cload vout 0 {cload}
+.csparam vset={vset}
 
 .control
 set num_threads=1
 save v(tap) v(vout) i(vprobetap) i(vprobeout)
+option keepopinfo
 
 alter vprobetap acmag = 1
 ac dec 50 1m 1g
+
+* vout of the operating point that the ac runs linearize about
+let opvout = op1.v(vout)
+let operror = (opvout - vset) * 1000
+echo op_vout_v = $&opvout
+echo op_error_mv = $&operror
+
 alter vprobetap acmag = 0
 alter iprobetap acmag = 1
 ac dec 50 1m 1g
