@@ -16,6 +16,12 @@ set ignoredCards {
     .func .model .csparam .width .title .endl
 }
 
+# The SG13G2 Process Specification (Rev. 1.2, sections 2.4 HV-NMOS and 2.5 HV-PMOS) rates VGS
+# at 3.3 V only for L of at least 0.6 um (NMOS) and 0.5 um (PMOS). The project holds a shorter
+# hv device to 3.0 V from gate to source and from gate to drain.
+set ratedLength {sg13_hv_nmos 0.6e-6 sg13_hv_pmos 0.5e-6}
+set shortLimit 3.0
+
 proc fail {message} {
     puts stderr "error: $message"
     exit 1
@@ -269,16 +275,49 @@ proc node_name {node prefix ports} {
     return $prefix$node
 }
 
-proc add_device {name terminals where prefix ports} {
-    global devices
+# a SPICE number with an optional scale factor, as in l=0.45u or l=4.5e-7
+proc spice_number {text} {
+    set scales {t 1e12 g 1e9 meg 1e6 k 1e3 mil 25.4e-6 m 1e-3 u 1e-6 n 1e-9 p 1e-12 f 1e-15}
+    if {![regexp {^([-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:e[-+]?[0-9]+)?)(meg|mil|[tgkmunpf])?[a-z]*$} $text -> number scale]} {
+        return ""
+    }
+    set value [scan $number %g]
+    if {$scale ne ""} {
+        set value [expr {$value * [dict get $scales $scale]}]
+    }
+    return $value
+}
+
+proc add_device {name terminals model parameters where prefix ports} {
+    global devices ratedLength
     if {[llength $terminals] != 4} {
         fail "$where: MOS device $name needs four terminals (d g s b)"
     }
-    lassign $terminals drain gate source
-    lappend devices [list $prefix$name \
-        [node_name $drain $prefix $ports] \
-        [node_name $gate $prefix $ports] \
-        [node_name $source $prefix $ports]]
+
+    # length, for the rating of short devices
+    set rated ""
+    set length ""
+    if {[dict exists $ratedLength $model]} {
+        set rated [dict get $ratedLength $model]
+        set text ""
+        foreach parameter $parameters {
+            if {[regexp {^l=(.*)$} $parameter -> text]} {
+                set length [spice_number $text]
+            }
+        }
+        if {$text eq ""} {
+            fail "$where: MOS device $name gives no length (l=)"
+        }
+        if {$length eq "" || $length <= 0} {
+            fail "$where: cannot read the length l=$text of MOS device $name"
+        }
+    }
+
+    set nodes {}
+    foreach node $terminals {
+        lappend nodes [node_name $node $prefix $ports]
+    }
+    lappend devices [list $prefix$name {*}$nodes $rated $length]
 }
 
 proc flatten {body prefix ports stack} {
@@ -299,7 +338,7 @@ proc flatten {body prefix ports stack} {
                 set model [lindex $head end]
                 set nodes [lrange $head 0 end-1]
                 if {$model in $kitMos} {
-                    add_device $name $nodes $where $prefix $ports
+                    add_device $name $nodes $model [lrange $text [llength $head]+1 end] $where $prefix $ports
                 } elseif {$model in $kitOther} {
                     continue
                 } elseif {$model in $stack} {
@@ -322,7 +361,11 @@ proc flatten {body prefix ports stack} {
                 if {[llength $text] < 6} {
                     fail "$where: MOS device $name needs four terminals and a model"
                 }
-                add_device $name [lrange $text 1 4] $where $prefix $ports
+                set model [lindex $text 5]
+                if {$model ni $kitMos} {
+                    fail "$where: MOS device $name has model $model, whose rating is unknown"
+                }
+                add_device $name [lrange $text 1 4] $model [lrange $text 6 end] $where $prefix $ports
             }
             n {
                 fail "$where: cannot tell whether device $name is a MOS device"
@@ -413,17 +456,19 @@ proc measure {path} {
     set slots [list $timeSlot]
     set terminals {}
     foreach device $devices {
-        set row [list [lindex $device 0]]
-        foreach node [lrange $device 1 3] {
+        lassign $device name drain gate source bulk rated length
+        set row [list $name]
+        foreach node [list $drain $gate $source $bulk] {
             if {$node eq "0"} {
                 lappend row $width
             } elseif {[dict exists $columns $node]} {
                 lappend row [expr {[dict get $columns $node] + 1}]
             } else {
-                fail "$path: node $node of device [lindex $device 0] is not in the raw file"
+                fail "$path: node $node of device $name is not in the raw file"
             }
         }
         lappend slots {*}[lrange $row 1 end]
+        lappend row [expr {$rated ne "" && $length < $rated * (1 - 1e-9)}]
         lappend terminals $row
     }
 
@@ -433,6 +478,8 @@ proc measure {path} {
     # nan and inf.
     set best(gs) -1.0
     set best(gd) -1.0
+    set best(gb) -1.0
+    set shortest [dict create]
     set point 0
     set words {}
     set carry ""
@@ -465,16 +512,23 @@ proc measure {path} {
             if {[catch {
                 set time [expr {double([lindex $row $timeSlot])}]
                 foreach terminal $terminals {
-                    lassign $terminal name drain gate source
-                    set gs [expr {abs([lindex $row $gate] - [lindex $row $source])}]
-                    set gd [expr {abs([lindex $row $gate] - [lindex $row $drain])}]
-                    if {$gs > $best(gs)} {
-                        set best(gs) $gs
-                        set where(gs) [list $name $time]
+                    lassign $terminal name drain gate source bulk short
+                    set vg [lindex $row $gate]
+                    set gs [expr {abs($vg - [lindex $row $source])}]
+                    set gd [expr {abs($vg - [lindex $row $drain])}]
+                    set gb [expr {abs($vg - [lindex $row $bulk])}]
+                    foreach pair {gs gd gb} {
+                        if {[set $pair] > $best($pair)} {
+                            set best($pair) [set $pair]
+                            set where($pair) [list $name $time]
+                        }
                     }
-                    if {$gd > $best(gd)} {
-                        set best(gd) $gd
-                        set where(gd) [list $name $time]
+                    if {$short} {
+                        set pair [expr {$gd > $gs ? "gd" : "gs"}]
+                        set stress [set $pair]
+                        if {![dict exists $shortest $name] || $stress > [lindex [dict get $shortest $name] 0]} {
+                            dict set shortest $name [list $stress $pair $time]
+                        }
                     }
                 }
             }]} {
@@ -497,7 +551,7 @@ proc measure {path} {
         fail "$path: data after the last point, only one plot can be read"
     }
     close $handle
-    return [list $best(gs) $where(gs) $best(gd) $where(gd)]
+    return [list [array get best] [array get where] $shortest]
 }
 
 # main
@@ -516,16 +570,43 @@ if {![llength $devices]} {
     fail "no MOS device found in $deck"
 }
 
-lassign [measure $raw] gateSource gateSourceAt gateDrain gateDrainAt
-if {$gateDrain > $gateSource} {
-    set worst [list $gateDrain gd {*}$gateDrainAt]
-} else {
-    set worst [list $gateSource gs {*}$gateSourceAt]
+lassign [measure $raw] best where shortest
+set stress -1.0
+foreach pair {gs gd gb} {
+    if {[dict get $best $pair] > $stress} {
+        set stress [dict get $best $pair]
+        set worstPair $pair
+    }
 }
-lassign $worst stress pair device time
+lassign [dict get $where $worstPair] device time
+
+# short devices over their limit, the worst first
+set lengths [dict create]
+foreach entry $devices {
+    dict set lengths [lindex $entry 0] [lindex $entry end]
+}
+set short {}
+dict for {name record} $shortest {
+    lappend short [list $name {*}$record]
+}
+set short [lsort -real -decreasing -index 1 $short]
+set over {}
+foreach entry $short {
+    if {[lindex $entry 1] > $shortLimit} {
+        lappend over $entry
+    }
+}
 
 puts [format "max_gate_stress_v = %.4f" $stress]
-puts [format "max_gate_source_v = %.4f" $gateSource]
-puts [format "max_gate_drain_v = %.4f" $gateDrain]
-puts [format "note: worst %s %s at %.6g s" $device $pair $time]
-puts "note: [llength $devices] MOS devices checked"
+puts [format "max_gate_source_v = %.4f" [dict get $best gs]]
+puts [format "max_gate_drain_v = %.4f" [dict get $best gd]]
+puts [format "max_gate_bulk_v = %.4f" [dict get $best gb]]
+puts "short_gate_over_3v_count = [llength $over]"
+puts [format "note: worst %s %s at %.6g s" $device $worstPair $time]
+if {[llength $short]} {
+    lassign [lindex $short 0] name value pair time
+    set verdict [expr {[llength $over] ? "above" : "within"}]
+    puts [format "note: worst short device %s %s %.4f V at %.6g s, L = %.3g um, %s %.1f V" \
+        $name $pair $value $time [expr {[dict get $lengths $name] * 1e6}] $verdict $shortLimit]
+}
+puts "note: [llength $devices] MOS devices checked, [llength $short] of them shorter than their rated length"

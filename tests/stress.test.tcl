@@ -88,7 +88,7 @@ proc near {value expected tolerance} {
     expr {$value ne "" && abs($value - $expected) <= $tolerance}
 }
 
-proc expect_worst {name deck raw stress gateSource gateDrain device pair time} {
+proc expect_worst {name deck raw stress gateSource gateDrain gateBulk device pair time} {
     if {$raw eq ""} {
         result $name 0 "ngspice gave no raw file"
         return
@@ -114,6 +114,11 @@ proc expect_worst {name deck raw stress gateSource gateDrain device pair time} {
         result $name 0 "max_gate_drain_v is '$found', expected $gateDrain"
         return
     }
+    set found [figure $output max_gate_bulk_v]
+    if {![near $found $gateBulk 1e-3]} {
+        result $name 0 "max_gate_bulk_v is '$found', expected $gateBulk"
+        return
+    }
     if {![regexp -line {^note: worst (\S+) (\S+) at (\S+) s$} $output -> foundDevice foundPair foundTime]} {
         result $name 0 "no worst device line"
         return
@@ -124,6 +129,38 @@ proc expect_worst {name deck raw stress gateSource gateDrain device pair time} {
     }
     if {![string is double -strict $foundTime] || ![near $foundTime $time 1e-12]} {
         result $name 0 "worst at $foundTime s, expected $time s"
+        return
+    }
+    result $name 1
+}
+
+proc expect_short {name deck raw count device pair stress time verdict} {
+    if {$raw eq ""} {
+        result $name 0 "ngspice gave no raw file"
+        return
+    }
+    set run [stress $deck $raw]
+    set output [dict get $run stdout]
+    if {[dict get $run status] != 0} {
+        result $name 0 "exit [dict get $run status]: [string trim [dict get $run stderr]]"
+        return
+    }
+    set found [figure $output short_gate_over_3v_count]
+    if {![string is integer -strict $found] || $found != $count} {
+        result $name 0 "short_gate_over_3v_count is '$found', expected $count"
+        return
+    }
+    if {![regexp -line {^note: worst short device (\S+) (\S+) (\S+) V at (\S+) s, L = \S+ um, (\S+) 3\.0 V$} $output \
+            -> foundDevice foundPair foundStress foundTime foundVerdict]} {
+        result $name 0 "no worst short device line"
+        return
+    }
+    if {$foundDevice ne $device || $foundPair ne $pair || $foundVerdict ne $verdict} {
+        result $name 0 "worst short device is $foundDevice $foundPair ($foundVerdict), expected $device $pair ($verdict)"
+        return
+    }
+    if {![near $foundStress $stress 1e-3] || ![string is double -strict $foundTime] || ![near $foundTime $time 1e-12]} {
+        result $name 0 "worst short device at $foundStress V and $foundTime s, expected $stress V at $time s"
         return
     }
     result $name 1
@@ -151,10 +188,21 @@ proc expect_error {name deck raw pattern} {
 set gdRaw [simulate $cases/gd_first.sp]
 set gsRaw [simulate $cases/gs_second.sp]
 set opRaw [simulate $cases/operating_point.sp]
+set gbFirstRaw [simulate $cases/gb_first.sp]
+set gbLastRaw [simulate $cases/gb_last.sp]
+set shortFirstRaw [simulate $cases/short_first.sp]
+set shortLastRaw [simulate $cases/short_last.sp]
 
-expect_worst stress_gd_first $cases/gd_first.sp $gdRaw 3.4 2.0 3.4 xfirst.x1.xm1 gd 1e-9
-expect_worst stress_gs_second $cases/gs_second.sp $gsRaw 3.4 3.4 2.0 xsecond.x1.xm1 gs 3e-9
-expect_worst stress_root_include $cases/root_include.sp $gdRaw 3.4 2.0 3.4 xfirst.x1.xm1 gd 1e-9
+expect_worst stress_gd_first $cases/gd_first.sp $gdRaw 3.4 2.0 3.4 3.4 xfirst.x1.xm1 gd 1e-9
+expect_worst stress_gs_second $cases/gs_second.sp $gsRaw 3.4 3.4 2.0 3.4 xsecond.x1.xm1 gs 3e-9
+expect_worst stress_root_include $cases/root_include.sp $gdRaw 3.4 2.0 3.4 3.4 xfirst.x1.xm1 gd 1e-9
+expect_worst stress_gb_first $cases/gb_first.sp $gbFirstRaw 3.6 2.5 2.5 3.6 xfirst.x1.xm1 gb 1e-9
+expect_worst stress_gb_last $cases/gb_last.sp $gbLastRaw 3.6 2.5 2.5 3.6 xsecond.x1.xm1 gb 3e-9
+
+# short devices: nmos below 0.6 um and pmos below 0.5 um over 3.0 V, gate to bulk left out
+expect_short stress_short_first $cases/short_first.sp $shortFirstRaw 2 xm1 gs 3.2 1e-9 above
+expect_short stress_short_last $cases/short_last.sp $shortLastRaw 2 xm5 gd 3.2 9e-9 above
+expect_short stress_short_gate_bulk $cases/gb_last.sp $gbLastRaw 0 xfirst.x1.xm1 gs 2.5 1e-9 within
 
 if {$gdRaw eq ""} {
     result stress_output_form 0 "ngspice gave no raw file"
@@ -166,7 +214,7 @@ if {$gdRaw eq ""} {
             lappend keys $key
         }
     }
-    set expected {max_gate_stress_v max_gate_source_v max_gate_drain_v}
+    set expected {max_gate_stress_v max_gate_source_v max_gate_drain_v max_gate_bulk_v short_gate_over_3v_count}
     result stress_output_form [expr {$keys eq $expected}] "figures printed are {$keys}, expected {$expected}"
 }
 
@@ -180,7 +228,8 @@ expect_error stress_empty_deck $empty $gdRaw {is empty}
 
 if {$gdRaw eq ""} {
     foreach name {stress_truncated_raw stress_garbled_value stress_garbled_header stress_absent_node stress_missing_include
-                  stress_unparsed_line stress_nokit_device stress_no_mos} {
+                  stress_unparsed_line stress_nokit_device stress_no_mos stress_bad_length stress_no_length
+                  stress_unknown_model} {
         result $name 0 "ngspice gave no raw file"
     }
 } else {
@@ -212,6 +261,9 @@ if {$gdRaw eq ""} {
     expect_error stress_unparsed_line $cases/unparsed.sp $gdRaw {unparsed\.sp:6: unparsed line}
     expect_error stress_nokit_device $cases/nokit.sp $gdRaw {nokit_nmos}
     expect_error stress_no_mos $cases/no_mos.sp $gdRaw {no MOS device}
+    expect_error stress_bad_length $cases/bad_length.sp $gdRaw {bad_length\.sp:3: cannot read the length l=\{lgate\}}
+    expect_error stress_no_length $cases/no_length.sp $gdRaw {no_length\.sp:3: MOS device xm1 gives no length}
+    expect_error stress_unknown_model $cases/unknown_model.sp $gdRaw {model nch, whose rating is unknown}
 }
 
 if {$opRaw eq ""} {

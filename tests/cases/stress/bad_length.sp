@@ -1,0 +1,4 @@
+device whose length is an expression
+Vg1 g1 0 3.4
+XM1 0 g1 0 0 sg13_hv_nmos w=1u l={lgate}
+.end
