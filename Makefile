@@ -2,8 +2,10 @@ CONFIG := signoff/ldo.toml
 BENCH ?= regulation
 CORNER ?= tt
 SCHEMATICS := $(wildcard xschem/*.sch)
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+PYTHON_EXE ?= python3
 
-.PHONY: all netlist sim test control
+.PHONY: all netlist sim test control layout picture
 
 all: netlist
 	tclsh scripts/typical.tcl $(CONFIG)
@@ -14,7 +16,7 @@ netlist: $(SCHEMATICS)
 sim: netlist
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
-test: netlist
+test: netlist layout
 	for config in signoff/*.toml; do \
 	    case $$config in *.limits.toml) continue ;; esac; \
 	    signoff run $$config || exit 1; \
@@ -23,3 +25,18 @@ test: netlist
 
 control:
 	tclsh benches/blocks/control.tcl
+
+layout: build/layout/ldo_core.gds
+
+# magic reads no stdin, so a script error ends the run instead of waiting at a prompt
+build/layout/ldo_core.gds: layout/ldo_core.tcl layout/extblock.py
+	rm -rf build/layout
+	mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/ldo_core.tcl \
+	    < /dev/null > magic.log 2>&1
+	$(PYTHON_EXE) layout/extblock.py $@
+
+picture: doc/ldo_core_layout.png
+
+doc/ldo_core_layout.png: build/layout/ldo_core.gds layout/plot.py
+	$(PYTHON_EXE) layout/plot.py $< $@ 900
