@@ -5,7 +5,7 @@ SCHEMATICS := $(wildcard xschem/*.sch)
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON_EXE ?= python3
 
-.PHONY: all netlist sim test control booster layout picture
+.PHONY: all netlist sim test control booster layout rules picture
 
 all: netlist
 	tclsh scripts/typical.tcl $(CONFIG)
@@ -16,7 +16,7 @@ netlist: $(SCHEMATICS)
 sim: netlist
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
-test: netlist layout
+test: netlist rules
 	for config in signoff/*.toml; do \
 	    case $$config in *.limits.toml) continue ;; esac; \
 	    signoff run $$config || exit 1; \
@@ -38,6 +38,9 @@ build/layout/ldo_core.gds: layout/ldo_core.tcl layout/extblock.py
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/ldo_core.tcl \
 	    < /dev/null > magic.log 2>&1
 	$(PYTHON_EXE) layout/extblock.py $@
+
+rules: layout
+	$(PYTHON_EXE) scripts/rules.py build/layout/ldo_core.gds ldo_core
 
 picture: doc/ldo_core_layout.png
 

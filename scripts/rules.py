@@ -21,7 +21,9 @@ LAYERS = {
     "Metal5": (67, 0),
     "TopMetal2": (134, 0),
 }
-OPTIONAL = {"nSD.block", "NWell", "PWell.block"}
+# a metal that the cell does not use has no spacing to judge
+OPTIONAL = {"nSD.block", "NWell", "PWell.block", "Metal1", "Metal2", "Metal3", "Metal4", "Metal5",
+            "TopMetal2"}
 
 TIE_DISTANCE = 20.0
 
@@ -152,6 +154,10 @@ def latch_up(layout, layers):
 def wide_spacing(layout, layers, name, layer, width, run, space):
     dbu = layout.dbu
     metal = layers[layer]
+    if metal.is_empty():
+        return [f"{name}_min_um = none",
+                f"{name}_violations = 0",
+                f"note: {name} not judged, {layer} holds no shapes"], 0
     half = round(width / 2 / dbu)
     wide = metal.sized(-half).sized(half)
 

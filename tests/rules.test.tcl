@@ -271,8 +271,8 @@ case rules_empty_layout {
 case rules_no_tie {
     expect_error [build lu_b_no_tie] {no substrate tie}
 }
-case rules_missing_layer {
-    expect_error [build no_topmetal2] {no TopMetal2 \(134/0\)}
+case rules_unused_metal {
+    expect no_topmetal2 0 {topmetal2_wide_space_min_um none topmetal2_wide_space_violations 0}
 }
 case rules_missing_cell {
     expect_error [build lu_b_15] {no cell ldo_core} ldo_core
