@@ -22,6 +22,11 @@ set ignoredCards {
 set ratedLength {sg13_hv_nmos 0.6e-6 sg13_hv_pmos 0.5e-6}
 set shortLimit 3.0
 
+# A channel formed at either end holds the surface between the source and drain potentials, so
+# the oxide sees no more than gate to source or gate to drain. Gate to bulk therefore counts only
+# while the channel is formed at neither end. 1.0 V lies above the hv threshold at every corner.
+set inversion 1.0
+
 proc fail {message} {
     puts stderr "error: $message"
     exit 1
@@ -317,7 +322,8 @@ proc add_device {name terminals model parameters where prefix ports} {
     foreach node $terminals {
         lappend nodes [node_name $node $prefix $ports]
     }
-    lappend devices [list $prefix$name {*}$nodes $rated $length]
+    set polarity [expr {[string match *pmos $model] ? -1 : 1}]
+    lappend devices [list $prefix$name {*}$nodes $polarity $rated $length]
 }
 
 proc flatten {body prefix ports stack} {
@@ -426,7 +432,7 @@ proc raw_header {handle path} {
 }
 
 proc measure {path} {
-    global devices
+    global devices inversion
     set handle [open $path]
     set header [raw_header $handle $path]
     set count [dict get $header {No. Variables}]
@@ -456,7 +462,7 @@ proc measure {path} {
     set slots [list $timeSlot]
     set terminals {}
     foreach device $devices {
-        lassign $device name drain gate source bulk rated length
+        lassign $device name drain gate source bulk polarity rated length
         set row [list $name]
         foreach node [list $drain $gate $source $bulk] {
             if {$node eq "0"} {
@@ -468,7 +474,7 @@ proc measure {path} {
             }
         }
         lappend slots {*}[lrange $row 1 end]
-        lappend row [expr {$rated ne "" && $length < $rated * (1 - 1e-9)}]
+        lappend row [expr {$rated ne "" && $length < $rated * (1 - 1e-9)}] $polarity
         lappend terminals $row
     }
 
@@ -512,11 +518,16 @@ proc measure {path} {
             if {[catch {
                 set time [expr {double([lindex $row $timeSlot])}]
                 foreach terminal $terminals {
-                    lassign $terminal name drain gate source bulk short
+                    lassign $terminal name drain gate source bulk short polarity
                     set vg [lindex $row $gate]
-                    set gs [expr {abs($vg - [lindex $row $source])}]
-                    set gd [expr {abs($vg - [lindex $row $drain])}]
-                    set gb [expr {abs($vg - [lindex $row $bulk])}]
+                    set overSource [expr {$polarity * ($vg - [lindex $row $source])}]
+                    set overDrain [expr {$polarity * ($vg - [lindex $row $drain])}]
+                    set gs [expr {abs($overSource)}]
+                    set gd [expr {abs($overDrain)}]
+                    set gb 0.0
+                    if {$overSource <= $inversion && $overDrain <= $inversion} {
+                        set gb [expr {abs($vg - [lindex $row $bulk])}]
+                    }
                     foreach pair {gs gd gb} {
                         if {[set $pair] > $best($pair)} {
                             set best($pair) [set $pair]

@@ -6,7 +6,11 @@ xstage1 VIN VSS VREF FB V1 PB NCAS NSD stage1
 xstage2 VIN VSS V1 V2 VFF SA SB GA GB PB IBIAS stage2
 
 * tcfc network, also the booster coupling
-xcm V1 VOUT cap_cmim w=89.4e-6 l=89.4e-6 m=1
-xct SA VOUT cap_cmim w=89.4e-6 l=89.4e-6 m=1
-xcb SB VOUT cap_cmim w=81.6e-6 l=81.6e-6 m=1
+* each capacitor is two equal units, since one mim device may not exceed 5,625 um2
+xcm1 V1 VOUT cap_cmim w=63.2e-6 l=63.2e-6 m=1
+xcm2 V1 VOUT cap_cmim w=63.2e-6 l=63.2e-6 m=1
+xct1 SA VOUT cap_cmim w=63.2e-6 l=63.2e-6 m=1
+xct2 SA VOUT cap_cmim w=63.2e-6 l=63.2e-6 m=1
+xcb1 SB VOUT cap_cmim w=57.7e-6 l=57.7e-6 m=1
+xcb2 SB VOUT cap_cmim w=57.7e-6 l=57.7e-6 m=1
 .ends

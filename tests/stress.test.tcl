@@ -114,8 +114,14 @@ proc expect_worst {name deck raw stress gateSource gateDrain gateBulk device pai
         result $name 0 "max_gate_drain_v is '$found', expected $gateDrain"
         return
     }
+    # a bound such as <1.1 where gate to bulk is only met on a ramp through the threshold
     set found [figure $output max_gate_bulk_v]
-    if {![near $found $gateBulk 1e-3]} {
+    if {[regexp {^<(.*)$} $gateBulk -> bound]} {
+        if {$found eq "" || $found >= $bound} {
+            result $name 0 "max_gate_bulk_v is '$found', expected below $bound"
+            return
+        }
+    } elseif {![near $found $gateBulk 1e-3]} {
         result $name 0 "max_gate_bulk_v is '$found', expected $gateBulk"
         return
     }
@@ -190,14 +196,16 @@ set gsRaw [simulate $cases/gs_second.sp]
 set opRaw [simulate $cases/operating_point.sp]
 set gbFirstRaw [simulate $cases/gb_first.sp]
 set gbLastRaw [simulate $cases/gb_last.sp]
+set gbInvertedRaw [simulate $cases/gb_inverted.sp]
 set shortFirstRaw [simulate $cases/short_first.sp]
 set shortLastRaw [simulate $cases/short_last.sp]
 
-expect_worst stress_gd_first $cases/gd_first.sp $gdRaw 3.4 2.0 3.4 3.4 xfirst.x1.xm1 gd 1e-9
-expect_worst stress_gs_second $cases/gs_second.sp $gsRaw 3.4 3.4 2.0 3.4 xsecond.x1.xm1 gs 3e-9
-expect_worst stress_root_include $cases/root_include.sp $gdRaw 3.4 2.0 3.4 3.4 xfirst.x1.xm1 gd 1e-9
+expect_worst stress_gd_first $cases/gd_first.sp $gdRaw 3.4 2.0 3.4 <1.1 xfirst.x1.xm1 gd 1e-9
+expect_worst stress_gs_second $cases/gs_second.sp $gsRaw 3.4 3.4 2.0 <1.1 xsecond.x1.xm1 gs 3e-9
+expect_worst stress_root_include $cases/root_include.sp $gdRaw 3.4 2.0 3.4 <1.1 xfirst.x1.xm1 gd 1e-9
 expect_worst stress_gb_first $cases/gb_first.sp $gbFirstRaw 3.6 2.5 2.5 3.6 xfirst.x1.xm1 gb 1e-9
 expect_worst stress_gb_last $cases/gb_last.sp $gbLastRaw 3.6 2.5 2.5 3.6 xsecond.x1.xm1 gb 3e-9
+expect_worst stress_gb_inverted $cases/gb_inverted.sp $gbInvertedRaw 2.8 2.8 2.8 2.0 xfirst.x1.xm1 gs 1e-9
 
 # short devices: nmos below 0.6 um and pmos below 0.5 um over 3.0 V, gate to bulk left out
 expect_short stress_short_first $cases/short_first.sp $shortFirstRaw 2 xm1 gs 3.2 1e-9 above

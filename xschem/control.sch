@@ -17,8 +17,7 @@ C {ipin.sym} -400 -110 0 0 {name=p4 lab=RANGE}
 C {ipin.sym} -400 -80 0 0 {name=p5 lab=BVI}
 C {opin.sym} -400 -50 0 0 {name=p6 lab=VL}
 C {opin.sym} -400 -20 0 0 {name=p7 lab=VF}
-C {opin.sym} -400 10 0 0 {name=p8 lab=ENH}
-C {opin.sym} -400 40 0 0 {name=p9 lab=ENB}
+C {opin.sym} -400 40 0 0 {name=p9 lab=PDN}
 C {opin.sym} -400 70 0 0 {name=p10 lab=PUB}
 C {opin.sym} -400 100 0 0 {name=p11 lab=SEL12}
 C {opin.sym} -400 130 0 0 {name=p12 lab=SEL10}
@@ -86,27 +85,15 @@ and loses to MENPASS on a rising pin} 680 350 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 960 300 0 0 {name=MENHP l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 980 270 0 1 {name=l33 lab=VIN}
 C {lab_pin.sym} 940 300 0 0 {name=l34 lab=en_inv}
-C {lab_pin.sym} 980 330 0 1 {name=l35 lab=ENH}
+C {lab_pin.sym} 980 330 0 1 {name=l35 lab=enh}
 C {lab_pin.sym} 980 300 0 1 {name=l36 lab=VIN}
 T {drives 30 fF and two gates} 920 350 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1200 300 0 0 {name=MENHN l=0.6u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1220 270 0 1 {name=l37 lab=ENH}
+C {lab_pin.sym} 1220 270 0 1 {name=l37 lab=enh}
 C {lab_pin.sym} 1180 300 0 0 {name=l38 lab=en_inv}
 C {lab_pin.sym} 1220 330 0 1 {name=l39 lab=VL}
 C {lab_pin.sym} 1220 300 0 1 {name=l40 lab=VSS}
 T {minimum length for 3 V on the gate} 1160 350 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1440 300 0 0 {name=MENBP l=0.5u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1460 270 0 1 {name=l41 lab=VIN}
-C {lab_pin.sym} 1420 300 0 0 {name=l42 lab=ENH}
-C {lab_pin.sym} 1460 330 0 1 {name=l43 lab=ENB}
-C {lab_pin.sym} 1460 300 0 1 {name=l44 lab=VIN}
-T {drives 30 fF} 1400 350 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1680 300 0 0 {name=MENBN l=0.6u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1700 270 0 1 {name=l45 lab=ENB}
-C {lab_pin.sym} 1660 300 0 0 {name=l46 lab=ENH}
-C {lab_pin.sym} 1700 330 0 1 {name=l47 lab=VL}
-C {lab_pin.sym} 1700 300 0 1 {name=l48 lab=VSS}
-T {minimum length for 3 V on the gate} 1640 350 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 600 0 0 {name=MRGPASS l=0.5u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 570 0 1 {name=l49 lab=RANGE}
 C {lab_pin.sym} -20 600 0 0 {name=l50 lab=VL}
@@ -243,19 +230,19 @@ T {NMOS half of the cap on leak_gate,
 with the body effect that MLEAK sees} 440 1550 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 1200 0 0 {name=MNANDPA l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 1170 0 1 {name=l115 lab=VIN}
-C {lab_pin.sym} -20 1200 0 0 {name=l116 lab=ENH}
-C {lab_pin.sym} 20 1230 0 1 {name=l117 lab=pub_bar}
+C {lab_pin.sym} -20 1200 0 0 {name=l116 lab=enh}
+C {lab_pin.sym} 20 1230 0 1 {name=l117 lab=PDN}
 C {lab_pin.sym} 20 1200 0 1 {name=l118 lab=VIN}
 T {one gate and CPUB to drive} -40 1250 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 240 1200 0 0 {name=MNANDPB l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 260 1170 0 1 {name=l119 lab=VIN}
 C {lab_pin.sym} 220 1200 0 0 {name=l120 lab=bias_ok}
-C {lab_pin.sym} 260 1230 0 1 {name=l121 lab=pub_bar}
+C {lab_pin.sym} 260 1230 0 1 {name=l121 lab=PDN}
 C {lab_pin.sym} 260 1200 0 1 {name=l122 lab=VIN}
 T {as MNANDPA} 200 1250 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 480 1200 0 0 {name=MNANDNA l=0.6u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 500 1170 0 1 {name=l123 lab=pub_bar}
-C {lab_pin.sym} 460 1200 0 0 {name=l124 lab=ENH}
+C {lab_pin.sym} 500 1170 0 1 {name=l123 lab=PDN}
+C {lab_pin.sym} 460 1200 0 0 {name=l124 lab=enh}
 C {lab_pin.sym} 500 1230 0 1 {name=l125 lab=nand_mid}
 C {lab_pin.sym} 500 1200 0 1 {name=l126 lab=VSS}
 T {minimum length for 3 V on the gate} 440 1250 0 0 0.15 0.15 {}
@@ -266,19 +253,19 @@ C {lab_pin.sym} 740 1230 0 1 {name=l129 lab=VL}
 C {lab_pin.sym} 740 1200 0 1 {name=l130 lab=VSS}
 T {minimum length for 3 V on the gate} 680 1250 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cmim.sym} 960 1200 0 0 {name=CPUB model=cap_cmim w=5e-6 l=5e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 960 1170 0 1 {name=l131 lab=pub_bar}
+C {lab_pin.sym} 960 1170 0 1 {name=l131 lab=PDN}
 C {lab_pin.sym} 960 1230 0 1 {name=l132 lab=VIN}
-T {38 fF to VIN keeps pub_bar high,
+T {38 fF to VIN keeps PDN high,
 so PUB low, while VIN ramps} 920 1250 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1200 1200 0 0 {name=MPUBP l=0.5u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 1170 0 1 {name=l133 lab=VIN}
-C {lab_pin.sym} 1180 1200 0 0 {name=l134 lab=pub_bar}
+C {lab_pin.sym} 1180 1200 0 0 {name=l134 lab=PDN}
 C {lab_pin.sym} 1220 1230 0 1 {name=l135 lab=PUB}
 C {lab_pin.sym} 1220 1200 0 1 {name=l136 lab=VIN}
 T {drives the 10/0.5 pull-up gate} 1160 1250 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1440 1200 0 0 {name=MPUBN l=0.6u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1460 1170 0 1 {name=l137 lab=PUB}
-C {lab_pin.sym} 1420 1200 0 0 {name=l138 lab=pub_bar}
+C {lab_pin.sym} 1420 1200 0 0 {name=l138 lab=PDN}
 C {lab_pin.sym} 1460 1230 0 1 {name=l139 lab=VL}
 C {lab_pin.sym} 1460 1200 0 1 {name=l140 lab=VSS}
 T {minimum length for 3 V on the gate} 1400 1250 0 0 0.15 0.15 {}

@@ -13,6 +13,7 @@ C {opin.sym} -400 -200 0 0 {name=p5 lab=VOUT}
 C {ipin.sym} -400 -170 0 0 {name=p6 lab=PUB}
 C {ipin.sym} -400 -140 0 0 {name=p7 lab=VL}
 C {ipin.sym} -400 -110 0 0 {name=p8 lab=VF}
+C {ipin.sym} -400 -80 0 0 {name=p9 lab=PDN}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 -240 0 0 {name=MP l=0.5u w=3500u ng=350 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -270 0 1 {name=l1 lab=VIN}
 C {lab_pin.sym} -20 -240 0 0 {name=l2 lab=V2}
@@ -51,22 +52,37 @@ C {lab_pin.sym} 760 -240 0 0 {name=l18 lab=VL}
 C {lab_pin.sym} 800 -210 0 1 {name=l19 lab=V2}
 C {lab_pin.sym} 800 -240 0 1 {name=l20 lab=VIN}
 T {always-on weak pull-up, about 0.1 uA; gate on vl keeps its oxide below 3 V} 720 -190 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 260 0 0 0 {name=FE l=1u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 280 -30 0 1 {name=l29 lab=VIN}
-C {lab_pin.sym} 240 0 0 0 {name=l30 lab=PUB}
-C {lab_pin.sym} 280 30 0 1 {name=l31 lab=VFF}
-C {lab_pin.sym} 280 0 0 1 {name=l32 lab=VIN}
-T {while v2 is held high, feeds the feed-forward diode so vout is pulled down: CP and the pass gate would otherwise couple a vin ramp onto vout} 200 50 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 260 0 0 0 {name=PD l=0.6u w=20u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 280 -30 0 1 {name=l29 lab=VOUT}
+C {lab_pin.sym} 240 0 0 0 {name=l30 lab=PDN}
+C {lab_pin.sym} 280 30 0 1 {name=l31 lab=vlb}
+C {lab_pin.sym} 280 0 0 1 {name=l32 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 520 0 0 0 {name=LF l=1u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 540 -30 0 1 {name=l42 lab=VIN}
+C {lab_pin.sym} 500 0 0 0 {name=l43 lab=VF}
+C {lab_pin.sym} 540 30 0 1 {name=l44 lab=vlb}
+C {lab_pin.sym} 540 0 0 1 {name=l45 lab=VSS}
+T {follower: vlb near vl, and it sources the divider's current, which vl itself cannot} 460 50 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 780 0 0 0 {name=LK l=40u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 800 -30 0 1 {name=l46 lab=vlb}
+C {lab_pin.sym} 760 0 0 0 {name=l47 lab=VF}
+C {lab_pin.sym} 800 30 0 1 {name=l48 lab=VSS}
+C {lab_pin.sym} 800 0 0 1 {name=l49 lab=VSS}
+T {holds vlb at ground while vin is too low for the follower} 720 50 0 0 0.15 0.15 {}
+T {while v2 is held high, pulls vout down to vlb, near vl and not ground, so the pass device holds less than 3 V from gate to drain} 200 90 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 780 240 0 0 {name=FC l=1u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 800 210 0 1 {name=l21 lab=VF}
 C {lab_pin.sym} 760 240 0 0 {name=l22 lab=VF}
 C {lab_pin.sym} 800 270 0 1 {name=l23 lab=V2}
 C {lab_pin.sym} 800 240 0 1 {name=l24 lab=VSS}
 T {floor clamp: v2 stays within 3 V of vin} 720 290 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 260 -240 0 0 {name=CP model=cap_cmim w=89.4e-6 l=89.4e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 260 -240 0 0 {name=CP1 model=cap_cmim w=63.2e-6 l=63.2e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 260 -270 0 0 {name=l25 lab=V2}
 C {lab_pin.sym} 260 -210 0 0 {name=l26 lab=VOUT}
-T {12 pF local miller: the inner tcfc loop needs it to hold 45 degrees at 1 mA and 100 pF} 280 -100 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 380 -240 0 0 {name=CP2 model=cap_cmim w=63.2e-6 l=63.2e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 380 -270 0 0 {name=l40 lab=V2}
+C {lab_pin.sym} 380 -210 0 0 {name=l41 lab=VOUT}
+T {12 pF local miller in two units (5,625 um2 at most a device): the inner tcfc loop needs it to hold 45 degrees at 1 mA and 100 pF} 280 -100 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cpara.sym} 1100 0 0 0 {name=W1 model=cparasitic C=300f spiceprefix=X}
 C {lab_pin.sym} 1100 -30 0 0 {name=l27 lab=VOUT}
 C {lab_pin.sym} 1100 30 0 0 {name=l28 lab=VSS}

@@ -23,6 +23,12 @@ C {lab_pin.sym} -20 -240 0 0 {name=l2 lab=X2}
 C {lab_pin.sym} 20 -210 0 1 {name=l3 lab=X2}
 C {lab_pin.sym} 20 -240 0 1 {name=l4 lab=VIN}
 T {mirror diode 2 uA} -60 -190 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 0 0 0 {name=N2X l=8u w=0.6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 -30 0 1 {name=l107 lab=X2}
+C {lab_pin.sym} -20 0 0 0 {name=l108 lab=NB}
+C {lab_pin.sym} 20 30 0 1 {name=l109 lab=VSS}
+C {lab_pin.sym} 20 0 0 1 {name=l110 lab=VSS}
+T {0.3 uA keeps x2 a diode drop below vin while the pair is off, so n2a never holds vin from gate to drain} -60 50 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 260 -240 0 0 {name=P2V l=2u w=40u ng=10 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 280 -270 0 1 {name=l5 lab=VIN}
 C {lab_pin.sym} 240 -240 0 0 {name=l6 lab=X2}
@@ -101,12 +107,12 @@ C {sg13g2_pr/rppd.sym} 1300 500 0 0 {name=RA w=1e-6 l=77e-6 model=rppd body=VSS 
 C {lab_pin.sym} 1300 470 0 0 {name=l53 lab=RA}
 C {lab_pin.sym} 1300 530 0 0 {name=l54 lab=VSS}
 T {20 kOhm: more raises the drive's small-signal gain and costs inner-loop margin} 1320 500 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1560 240 0 0 {name=BA l=0.5u w=100u ng=10 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1560 240 0 0 {name=BA l=0.6u w=100u ng=10 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1580 210 0 1 {name=l55 lab=V2}
 C {lab_pin.sym} 1540 240 0 0 {name=l56 lab=GA}
 C {lab_pin.sym} 1580 270 0 1 {name=l57 lab=SA}
 C {lab_pin.sym} 1580 240 0 1 {name=l58 lab=VSS}
-T {booster a, also the tcfc buffer: weak inversion at 20 uA, mA at its peak} 1500 290 0 0 0.15 0.15 {}
+T {booster a, also the tcfc buffer: weak inversion at 20 uA, mA at its peak; 0.6 um since a release takes v2 to vin} 1500 290 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1820 240 0 0 {name=NSA l=4u w=20u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1840 210 0 1 {name=l59 lab=SA}
 C {lab_pin.sym} 1800 240 0 0 {name=l60 lab=NB}

@@ -19,12 +19,11 @@ rrange rangedrive range 1k
 gbias vss bvi biasdrive vss 1e-6
 rbias bvi vss 20meg
 vtap tap vss 0.5
-xdut vin vss en range bvi vl vf enh enb pub sel12 sel10 control
+xdut vin vss en range bvi vl vf pdn pub sel12 sel10 control
 xpullup supply pub supply supply sg13_hv_pmos w=10u l=0.5u ng=1 m=1
 xtap12 tap sel12 tap vss sg13_hv_nmos w=10u l=0.5u ng=1 m=1
 xtap10 tap sel10 tap vss sg13_hv_nmos w=10u l=0.5u ng=1 m=1
-xloadh enh vss cap_cmim w=4.47e-6 l=4.47e-6 m=1
-xloadb enb vss cap_cmim w=4.47e-6 l=4.47e-6 m=1
+xpulldown vl pdn vl vss sg13_hv_nmos w=20u l=0.6u ng=2 m=1
 .ends
 
 * truth table, 3 us a state, one input moving at each step
@@ -63,10 +62,8 @@ set table = ( $table menpass vl xdut.en_pass en )
 set table = ( $table menp xdut.en_pass xdut.en_inv vin )
 set table = ( $table menn xdut.en_pass xdut.en_inv vl )
 set table = ( $table menkeep xdut.en_inv xdut.en_pass vl )
-set table = ( $table menhp xdut.en_inv enh vin )
-set table = ( $table menhn xdut.en_inv enh vl )
-set table = ( $table menbp enh enb vin )
-set table = ( $table menbn enh enb vl )
+set table = ( $table menhp xdut.en_inv xdut.enh vin )
+set table = ( $table menhn xdut.en_inv xdut.enh vl )
 set table = ( $table mrgpass vl xdut.range_pass range )
 set table = ( $table mrgp xdut.range_pass xdut.range_inv vin )
 set table = ( $table mrgn xdut.range_pass xdut.range_inv vl )
@@ -92,12 +89,12 @@ set table = ( $table mokn xdut.bias_bad xdut.bias_ok vl )
 set table = ( $table mgatep vl xdut.leak_gate vin )
 set table = ( $table mgatep2 xdut.gate_mid xdut.gate_mid xdut.leak_gate )
 set table = ( $table mgaten xdut.gate_mid xdut.gate_mid vl )
-set table = ( $table mnandpa enh xdut.pub_bar vin )
-set table = ( $table mnandpb xdut.bias_ok xdut.pub_bar vin )
-set table = ( $table mnandna enh xdut.pub_bar xdut.nand_mid )
+set table = ( $table mnandpa xdut.enh pdn vin )
+set table = ( $table mnandpb xdut.bias_ok pdn vin )
+set table = ( $table mnandna xdut.enh pdn xdut.nand_mid )
 set table = ( $table mnandnb xdut.bias_ok xdut.nand_mid vl )
-set table = ( $table mpubp xdut.pub_bar pub vin )
-set table = ( $table mpubn xdut.pub_bar pub vl )
+set table = ( $table mpubp pdn pub vin )
+set table = ( $table mpubn pdn pub vl )
 
 * a net that is not found leaves the -1 in place and is counted
 let stress = 0
@@ -155,7 +152,7 @@ let release = vecmax((away gt 0) * v(xramp.vin))
 echo ramp_release_vin_v = $&release
 meas tran rampvin find v(xramp.vin) at=44u
 meas tran rampvl find v(xramp.vl) at=44u
-meas tran rampenh find v(xramp.enh) at=44u
+meas tran rampenh find v(xramp.xdut.enh) at=44u
 meas tran ramppub find v(xramp.pub) at=44u
 let rampswing = rampvin - rampvl
 let rampenherror = 100 * (rampvin - rampenh) / rampswing
@@ -186,7 +183,7 @@ echo bias_off_ua = $&biasoff
 * state k starts at 3 us times k with one input edge; the outputs are judged at
 * the deadline after it (1 us for a pin, 2 us for BVI) and just before the next
 * edge, and each output that moves is timed to its last mid-swing crossing
-linearize v(xtable.vin) v(xtable.vl) v(xtable.vf) v(xtable.enh) v(xtable.enb) v(xtable.pub) v(xtable.sel12) v(xtable.sel10) v(xtable.en) v(tableen) v(xtable.range) v(tablerange) i(v.xtable.vsense)
+linearize v(xtable.vin) v(xtable.vl) v(xtable.vf) v(xtable.xdut.enh) v(xtable.pdn) v(xtable.pub) v(xtable.sel12) v(xtable.sel10) v(xtable.en) v(tableen) v(xtable.range) v(tablerange) i(v.xtable.vsense)
 compose stateen values 0 0 1 1 1 0 0 1 1 0 0 1 1 0 0
 compose staterange values 0 0 0 1 1 1 1 1 0 0 0 0 1 1 0
 compose statebias values 0 1 1 1 0 0 1 1 1 1 0 0 0 0 0
@@ -210,13 +207,13 @@ let k = 0
 while k < 15
   let before = wants
   let wants[0] = stateen[k]
-  let wants[1] = 1 - stateen[k]
+  let wants[1] = 1 - stateen[k] * statebias[k]
   let wants[2] = staterange[k]
   let wants[3] = 1 - staterange[k]
   let wants[4] = stateen[k] * statebias[k]
   let edge = 3e-6 * k
 
-  * levels, in the order enh enb sel12 sel10 pub
+  * levels, in the order enh pdn sel12 sel10 pub
   let pass = 0
   while pass < 2
     let instant = edge + 2.95e-6
@@ -233,7 +230,7 @@ while k < 15
       let clamped = 2.4
     end
     let j = 0
-    foreach output enh enb sel12 sel10 pub
+    foreach output xdut.enh pdn sel12 sel10 pub
       let high = top
       if j = 2 or j = 3
         let high = clamped
@@ -256,7 +253,7 @@ while k < 15
 
   * response times
   let j = 0
-  foreach output enh enb sel12 sel10 pub
+  foreach output xdut.enh pdn sel12 sel10 pub
     if k > 0 and abs(wants[j] - before[j]) > 0.5
       let direction = 2 * wants[j] - 1
       let wrong = (time ge edge) * (time lt edge + 2.9e-6) * ((direction * (v(xtable.$output) - middle)) le 0)
