@@ -16,6 +16,7 @@ C {iopin.sym} -400 -110 0 0 {name=p8 lab=GA}
 C {iopin.sym} -400 -80 0 0 {name=p9 lab=GB}
 C {ipin.sym} -400 -50 0 0 {name=p10 lab=PB}
 C {ipin.sym} -400 -20 0 0 {name=p11 lab=NB}
+C {ipin.sym} -400 10 0 0 {name=p12 lab=VOUT}
 T {gain path} 0 -420 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 -240 0 0 {name=P2D l=2u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -270 0 1 {name=l1 lab=VIN}
@@ -189,3 +190,50 @@ C {lab_pin.sym} 3050 30 0 0 {name=l104 lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 3200 0 0 0 {name=W6 model=cparasitic C=50f spiceprefix=X}
 C {lab_pin.sym} 3200 -30 0 0 {name=l105 lab=VFF}
 C {lab_pin.sym} 3200 30 0 0 {name=l106 lab=VSS}
+T {release path: off at rest; a vout rise above a dead zone pulls v2 and vff up in proportion} 0 640 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 800 0 0 {name=RF l=4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 770 0 1 {name=l201 lab=VIN}
+C {lab_pin.sym} -20 800 0 0 {name=l202 lab=PB}
+C {lab_pin.sym} 20 830 0 1 {name=l203 lab=G4}
+C {lab_pin.sym} 20 800 0 1 {name=l204 lab=VIN}
+T {0.5 uA into the sense diode} -60 850 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 260 800 0 0 {name=RD l=2u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 280 770 0 1 {name=l205 lab=G4}
+C {lab_pin.sym} 240 800 0 0 {name=l206 lab=G4}
+C {lab_pin.sym} 280 830 0 1 {name=l207 lab=VSS}
+C {lab_pin.sym} 280 800 0 1 {name=l208 lab=VSS}
+T {sense diode, 2u/2u unit: long, so its mirror keeps ratio at 3.6 V} 200 850 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 520 800 0 0 {name=RC model=cap_cmim w=44.7e-6 l=44.7e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 520 770 0 0 {name=l209 lab=VOUT}
+C {lab_pin.sym} 520 830 0 0 {name=l210 lab=G4}
+T {3 pF couples a vout rise onto g4, 0.3 pF of gates below it} 540 800 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 780 800 0 0 {name=RS l=2u w=24u ng=12 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 800 770 0 1 {name=l211 lab=D4}
+C {lab_pin.sym} 760 800 0 0 {name=l212 lab=G4}
+C {lab_pin.sym} 800 830 0 1 {name=l213 lab=VSS}
+C {lab_pin.sym} 800 800 0 1 {name=l214 lab=VSS}
+T {12 units of the diode: 6 uA at rest} 720 850 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1040 800 0 0 {name=RL l=4u w=16u ng=16 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1060 770 0 1 {name=l215 lab=VIN}
+C {lab_pin.sym} 1020 800 0 0 {name=l216 lab=PB}
+C {lab_pin.sym} 1060 830 0 1 {name=l217 lab=D4}
+C {lab_pin.sym} 1060 800 0 1 {name=l218 lab=VIN}
+T {16 units of rf, 8 uA: the 6 uA sink leaves d4 at vin until vout rises about 15 mV} 980 850 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1300 800 0 0 {name=RM l=0.5u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1320 770 0 1 {name=l219 lab=VIN}
+C {lab_pin.sym} 1280 800 0 0 {name=l220 lab=D4}
+C {lab_pin.sym} 1320 830 0 1 {name=l221 lab=D4}
+C {lab_pin.sym} 1320 800 0 1 {name=l222 lab=VIN}
+T {mirror input: takes the sink's excess, so the pull-up is proportional and d4 stays a vsg below vin} 1240 850 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2340 800 0 0 {name=RU l=0.5u w=80u ng=40 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2360 770 0 1 {name=l235 lab=VIN}
+C {lab_pin.sym} 2320 800 0 0 {name=l236 lab=D4}
+C {lab_pin.sym} 2360 830 0 1 {name=l237 lab=V2}
+C {lab_pin.sym} 2360 800 0 1 {name=l238 lab=VIN}
+T {x40 of rm: pulls v2 up, pass device off} 2280 850 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2600 800 0 0 {name=RV l=0.5u w=40u ng=20 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2620 770 0 1 {name=l239 lab=VIN}
+C {lab_pin.sym} 2580 800 0 0 {name=l240 lab=D4}
+C {lab_pin.sym} 2620 830 0 1 {name=l241 lab=VFF}
+C {lab_pin.sym} 2620 800 0 1 {name=l242 lab=VIN}
+T {x20 of rm: pulls vff up, pull-down on} 2540 850 0 0 0.15 0.15 {}
