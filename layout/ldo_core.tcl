@@ -349,8 +349,8 @@ proc stage2 {x0 base} {
 
     set nmos [list [dummies VSS 4 4] [fet T2 IBIAS VSS 4 4] \
             [dummies VSS 10 2] [fet X2 V1 T2 10 2] [fet VIN VR T2 10 2] [dummies VSS 10 2] \
-            [fet VR VR RR 10 2] [fet PGA IBIAS VSS 0.6 8] [fet GA GA RA 2 0.5] \
-            [fet V2 GA SA 100 0.5 10] [fet SA IBIAS VSS 20 4 4] \
+            [fet VR VR RR 10 2] [fet X2 IBIAS VSS 0.6 8] [fet PGA IBIAS VSS 0.6 8] [fet GA GA RA 2 0.5] \
+            [fet V2 GA SA 100 0.6 10] [fet SA IBIAS VSS 20 4 4] \
             [fet NGB NGB VSS 0.3 4] [fet GB NGB VSS 3 4] [dummies VSS 3 4]]
     lassign [mosrow sg13_hv_nmos $nmos $x0 [expr {$top + 2}] VSS 1] top right2
 
@@ -363,11 +363,25 @@ proc stage2 {x0 base} {
             [fet SB PB VIN 20 4 2] [fet NGB PB VIN 0.6 4] [fet GB GB RB 20 0.5 2] [dummies VIN 4 4]]
     lassign [mosrow sg13_hv_pmos $boost $x0 [expr {$top + 2}] VIN] top right4
 
+    # release path: RD among the RS units, RF among the RL units, RM among RU and RV
+    set sink [list [dummies VSS 2 2] [fet D4 G4 VSS 12 2 6] [fet G4 G4 VSS 2 2] \
+            [fet D4 G4 VSS 12 2 6] [dummies VSS 2 2]]
+    lassign [mosrow sg13_hv_nmos $sink $x0 [expr {$top + 2}] VSS] top right5
+
+    set load [list [dummies VIN 1 4] [fet D4 PB VIN 8 4 8] [fet G4 PB VIN 1 4] \
+            [fet D4 PB VIN 8 4 8] [dummies VIN 1 4]]
+    lassign [mosrow sg13_hv_pmos $load $x0 [expr {$top + 2}] VIN] top right6
+
+    set lift [fet V2 D4 VIN 40 0.5 20]
+    set feed [fet VFF D4 VIN 20 0.5 10]
+    set pull [list [dummies VIN 2 0.5] $lift $feed [fet D4 D4 VIN 2 0.5] $feed $lift [dummies VIN 2 0.5]]
+    lassign [mosrow sg13_hv_pmos $pull $x0 [expr {$top + 1}] VIN] top right7
+
     # V2 stays on its two neighbouring tracks, joined next to the row's left end
     jumper V2 [expr {$x0 + 2.5}]
 
-    lappend mim {51.6 1 V1 PGA} {25.8 1 V1 NGB}
-    return [list $top [expr {max($right1, $right2, $right3, $right4)}]]
+    lappend mim {51.6 1 V1 PGA} {25.8 1 V1 NGB} {44.7 1 VOUT G4}
+    return [list $top [expr {max($right1, $right2, $right3, $right4, $right5, $right6, $right7)}]]
 }
 
 # compensation capacitors: MIM units in columns, plates brought down to one channel
