@@ -377,7 +377,7 @@ proc stage2 {x0 base} {
     set pull [list [dummies VIN 2 0.5] $lift $feed [fet D4 D4 VIN 2 0.5] $feed $lift [dummies VIN 2 0.5]]
     lassign [mosrow sg13_hv_pmos $pull $x0 [expr {$top + 1}] VIN] top right7
 
-    # V2 stays on its two neighbouring tracks, joined next to the row's left end
+    # V2 stays on its own tracks in three rows, joined next to their left ends
     jumper V2 [expr {$x0 + 2.5}]
 
     lappend mim {51.6 1 V1 PGA} {25.8 1 V1 NGB} {44.7 1 VOUT G4}
