@@ -25,14 +25,17 @@ proc spit {path text} {
 
 # corners: name, models, temperature, supply
 set corners {
-    tt       mos_tt res_typ cap_typ  27 3.3
-    slow_hot mos_ss res_wcs cap_wcs 125 1.6
+    tt        mos_tt res_typ cap_typ  27 3.3
+    slow_hot  mos_ss res_wcs cap_wcs 125 1.6
+    slow_cold mos_ss res_wcs cap_wcs -40 1.6
+    fast_cold mos_ff res_bcs cap_bcs -40 3.6
+    fast_hot  mos_ff res_bcs cap_bcs 125 1.6
 }
 if {$argc} {
     puts stderr "usage: tclsh benches/blocks/booster.tcl"
     exit 2
 }
-set figures {booster_a_standing_ua booster_a_charge_pc}
+set figures {booster_a_standing_ua booster_a_charge_pc v2_travel_mv v2_edge_fraction vout_drop_at_edge_end_mv recovery_mv_per_us}
 
 # kit and netlists
 if {![info exists ::env(PDK_ROOT)]} {
@@ -126,7 +129,7 @@ foreach corner $jobs {
     spit [file join $output $corner.log] $log
     set found {}
     foreach line [split $log \n] {
-        if {[regexp {^([a-z_]+) = (\S+)\s*$} $line -> name value] && [string is double -strict $value]} {
+        if {[regexp {^([a-z_0-9]+) = (\S+)\s*$} $line -> name value] && [string is double -strict $value]} {
             dict set found $name $value
         }
     }
@@ -159,11 +162,11 @@ foreach corner $jobs {
     }
 }
 
-set format "%-10s %22s %20s  %s"
-puts [format $format corner booster_a_standing_ua booster_a_charge_pc verdict]
+set format "%-10s %22s %20s %13s %17s %25s %19s  %s"
+puts [format $format corner {*}$figures verdict]
 foreach row $rows {
     puts [format $format {*}$row]
 }
-puts "booster A's drain current above its standing current, integrated from 1.0 to 1.2 us on a 0 to 20 mA step with 100 ns edges at the 1.2 V setting, from the schematic netlists; logs in build/booster"
+puts "0 to 20 mA step with 100 ns edges at the 1.2 V setting, from the schematic netlists: booster A's drain current above its standing current integrated from 1.0 to 1.2 us, V2's settled travel, the part of it done by the end of the edge, VOUT's drop there and its rise over the next 200 ns; logs in build/booster"
 puts [format "%d of %d corners failed, %.1f s" $failures [llength $jobs] [expr {([clock milliseconds] - $started) / 1000.0}]]
 exit [expr {$failures > 0}]
