@@ -342,7 +342,7 @@ proc stage1 {x0 base} {
     return [list $top [expr {max($right, $right2, $right3, $right4, $right5)}]]
 }
 
-# stage2: pair against the replica level, drives and boosters
+# stage2: pair against the replica level, drives, boosters and the slope sink
 proc stage2 {x0 base} {
     global mim
     lassign [resbank {{1 288 6 RR VSS} {1 77 2 RA VSS} {1 192 4 VIN RB}} $x0 $base] top right1
@@ -364,12 +364,14 @@ proc stage2 {x0 base} {
     lassign [mosrow sg13_hv_pmos $boost $x0 [expr {$top + 2}] VIN] top right4
 
     # release path: RD among the RS units, RF among the RL units, RM among RU and RV
-    set sink [list [dummies VSS 2 2] [fet D4 G4 VSS 12 2 6] [fet G4 G4 VSS 2 2] \
-            [fet D4 G4 VSS 12 2 6] [dummies VSS 2 2]]
+    # the slope sink shares the row, past the end dummy
+    set sink [list [dummies VSS 2 2] [fet D4 G4 VSS 12 2 6] [fet G4 G4 VSS 4 2 2] \
+            [fet D4 G4 VSS 12 2 6] [dummies VSS 2 2] \
+            [fet PGA IBIAS ZV 2 1] [fet ZV ZV VSS 2 1] [fet ZV IBIAS VSS 0.6 32]]
     lassign [mosrow sg13_hv_nmos $sink $x0 [expr {$top + 2}] VSS] top right5
 
-    set load [list [dummies VIN 1 4] [fet D4 PB VIN 8 4 8] [fet G4 PB VIN 1 4] \
-            [fet D4 PB VIN 8 4 8] [dummies VIN 1 4]]
+    set load [list [dummies VIN 1 4] [fet D4 PB VIN 9 4 9] [fet G4 PB VIN 2 4 2] \
+            [fet D4 PB VIN 9 4 9] [dummies VIN 1 4]]
     lassign [mosrow sg13_hv_pmos $load $x0 [expr {$top + 2}] VIN] top right6
 
     set lift [fet V2 D4 VIN 40 0.5 20]
@@ -380,7 +382,7 @@ proc stage2 {x0 base} {
     # V2 stays on its own tracks in three rows, joined next to their left ends
     jumper V2 [expr {$x0 + 2.5}]
 
-    lappend mim {51.6 1 V1 PGA} {25.8 1 V1 NGB} {44.7 1 VOUT G4}
+    lappend mim {51.6 1 V1 PGA} {25.8 1 V1 NGB} {44.7 1 VOUT G4} {51.6 1 VIN ZV}
     return [list $top [expr {max($right1, $right2, $right3, $right4, $right5, $right6, $right7)}]]
 }
 
