@@ -28,9 +28,18 @@ set corners {
     tt       mos_tt res_typ cap_typ  27 3.3
     slow_hot mos_ss res_wcs cap_wcs 125 1.6
 }
+# a configuration's own [[corner]] tables can stand in, with the runs under build/NAME/booster
 if {$argc} {
-    puts stderr "usage: tclsh benches/blocks/booster.tcl"
-    exit 2
+    set config [lindex $argv 0]
+    if {$argc != 1 || ![file isfile $config]} {
+        puts stderr "usage: tclsh benches/blocks/booster.tcl ?CONFIG?"
+        exit 2
+    }
+    source [file join $root scripts corners.tcl]
+    if {[catch {bench_corners $config} corners]} {
+        fail $corners
+    }
+    set output [file join $root build [file rootname [file tail $config]] booster]
 }
 set figures {booster_a_standing_ua booster_a_charge_pc}
 
@@ -159,11 +168,11 @@ foreach corner $jobs {
     }
 }
 
-set format "%-10s %22s %20s  %s"
+set format "%-14s %22s %20s  %s"
 puts [format $format corner booster_a_standing_ua booster_a_charge_pc verdict]
 foreach row $rows {
     puts [format $format {*}$row]
 }
-puts "booster A's drain current above its standing current, integrated from 1.0 to 1.2 us on a 0 to 20 mA step with 100 ns edges at the 1.2 V setting, from the schematic netlists; logs in build/booster"
+puts "booster A's drain current above its standing current, integrated from 1.0 to 1.2 us on a 0 to 20 mA step with 100 ns edges at the 1.2 V setting, from the schematic netlists; logs in [string range $output [string length $root/] end]"
 puts [format "%d of %d corners failed, %.1f s" $failures [llength $jobs] [expr {([clock milliseconds] - $started) / 1000.0}]]
 exit [expr {$failures > 0}]

@@ -43,12 +43,21 @@ set crossings {
     ssbcs_m40c_3v6 mos_ss res_bcs cap_bcs -40 3.6
     ffwcs_125c_3v6 mos_ff res_wcs cap_wcs 125 3.6
 }
+# a configuration's own [[corner]] tables can stand in, with the runs under build/NAME/control
 switch -- [lindex $argv 0] {
     "" {}
     crossings {set corners $crossings}
     default {
-        puts stderr "usage: tclsh benches/blocks/control.tcl ?crossings?"
-        exit 2
+        set config [lindex $argv 0]
+        if {$argc != 1 || ![file isfile $config]} {
+            puts stderr "usage: tclsh benches/blocks/control.tcl ?crossings|CONFIG?"
+            exit 2
+        }
+        source [file join $root scripts corners.tcl]
+        if {[catch {bench_corners $config} corners]} {
+            fail $corners
+        }
+        set output [file join $root build [file rootname [file tail $config]] control]
     }
 }
 
@@ -262,6 +271,6 @@ puts [format $format corner vl_min vl_max vin-vl iq_min iq_max stress bias+ bias
 foreach row $rows {
     puts [format $format {*}$row]
 }
-puts "volts, uA and us from the schematic xschem/control.sch; logs in build/control"
+puts "volts, uA and us from the schematic xschem/control.sch; logs in [string range $output [string length $root/] end]"
 puts [format "%d of %d corners failed, %.1f s" $failures [llength $jobs] [expr {([clock milliseconds] - $started) / 1000.0}]]
 exit [expr {$failures > 0}]
