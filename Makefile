@@ -4,8 +4,11 @@ CORNER ?= tt
 SCHEMATICS := $(wildcard xschem/*.sch)
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON_EXE ?= python3
+SAMPLES ?= 200
+SEED ?= 0
+CROSSINGS := benches/crossings.toml
 
-.PHONY: all netlist sim test control booster layout rules picture
+.PHONY: all netlist sim test control booster accuracy crossings layout rules picture
 
 all: netlist
 	tclsh scripts/typical.tcl $(CONFIG)
@@ -28,6 +31,22 @@ control:
 
 booster: netlist
 	tclsh benches/blocks/booster.tcl
+
+# seed 0 is the draw that make test takes, so its 30 samples are the first 30 here
+accuracy: netlist
+	status=0; \
+	signoff sim $(CONFIG) error --corner tt,fast_hot --samples $(SAMPLES) --seed $(SEED) -j 3 \
+	    --out build/accuracy || status=1; \
+	tclsh scripts/accuracy.tcl build/accuracy/spec/error $(SAMPLES) || status=1; \
+	exit $$status
+
+crossings: netlist
+	status=0; \
+	signoff sim $(CROSSINGS) regulation quiescent --corner $$(tclsh scripts/corners.tcl $(CROSSINGS)) \
+	    -j 3 --out build/crossings/regulator || status=1; \
+	tclsh benches/blocks/control.tcl $(CROSSINGS) || status=1; \
+	tclsh benches/blocks/booster.tcl $(CROSSINGS) || status=1; \
+	exit $$status
 
 layout: build/layout/ldo_core.gds
 
