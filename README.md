@@ -81,6 +81,8 @@ The project needs the `signoff` command of this machine, ngspice 45, xschem, Tcl
 | `make netlist` | only the netlists |
 | `make control` | the control block's own testbench at six corners (about 30 s, not part of CI) |
 | `make booster` | booster A's charge above its standing current over the rising load edge, at tt and slow_hot, on the schematic netlists (a few seconds, not part of CI) |
+| `make accuracy` | the error bench with 200 mismatch samples (seed 0) at tt and fast_hot, both settings, and a summary per corner and setting (about 12 minutes on three cores, not part of CI); results in doc/accuracy.rst |
+| `make crossings` | regulation and quiescent, the control block and booster A at the crossing corners of benches/crossings.toml (about 80 s, not part of CI); results in doc/crossings.rst |
 
 `make` and `make test` do everything on a fresh machine; `.ci/run` installs what they need and calls `make test`.
 
@@ -90,8 +92,8 @@ The project needs the `signoff` command of this machine, ngspice 45, xschem, Tcl
 |---|---|
 | xschem/ | leaf schematics, one block a file, hand-written |
 | spice/ | ldo_core and ldo, hand-written SPICE composites |
-| benches/ | plain ngspice testbenches, one per bench of the configuration; benches/blocks holds block testbenches run by hand |
+| benches/ | plain ngspice testbenches, one per bench of the configuration; benches/blocks holds block testbenches run by hand, and crossings.toml the crossing corners |
 | signoff/ | ldo.toml (cells, benches, project rows), ldo.limits.toml (the locked limits, an exact copy), pending (open items) |
 | scripts/ | Tcl: netlisting, the typical-corner table, and the measurements that benches call after a run (loop gain, settling, the worst of named figures, dropout, gate stress) |
 | tests/ | tests of those measurements; tests/cases holds their inputs and the script that writes them |
-| doc/ | design review table, design failures, control block |
+| doc/ | design review table, design failures, control block, accuracy over mismatch, crossings of the ranges |
