@@ -31,9 +31,18 @@ set corners {
     fast_cold mos_ff res_bcs cap_bcs -40 3.6
     fast_hot  mos_ff res_bcs cap_bcs 125 1.6
 }
+# a configuration's own [[corner]] tables can stand in, with the runs under build/NAME/booster
 if {$argc} {
-    puts stderr "usage: tclsh benches/blocks/booster.tcl"
-    exit 2
+    set config [lindex $argv 0]
+    if {$argc != 1 || ![file isfile $config]} {
+        puts stderr "usage: tclsh benches/blocks/booster.tcl ?CONFIG?"
+        exit 2
+    }
+    source [file join $root scripts corners.tcl]
+    if {[catch {bench_corners $config} corners]} {
+        fail $corners
+    }
+    set output [file join $root build [file rootname [file tail $config]] booster]
 }
 set figures {booster_a_standing_ua booster_a_charge_pc v2_travel_mv v2_edge_fraction vout_drop_at_edge_end_mv recovery_mv_per_us}
 
@@ -162,11 +171,11 @@ foreach corner $jobs {
     }
 }
 
-set format "%-10s %22s %20s %13s %17s %25s %19s  %s"
+set format "%-14s %22s %20s %13s %17s %25s %19s  %s"
 puts [format $format corner {*}$figures verdict]
 foreach row $rows {
     puts [format $format {*}$row]
 }
-puts "0 to 20 mA step with 100 ns edges at the 1.2 V setting, from the schematic netlists: booster A's drain current above its standing current integrated from 1.0 to 1.2 us, V2's settled travel, the part of it done by the end of the edge, VOUT's drop there and its rise over the next 200 ns; logs in build/booster"
+puts "0 to 20 mA step with 100 ns edges at the 1.2 V setting, from the schematic netlists: booster A's drain current above its standing current integrated from 1.0 to 1.2 us, V2's settled travel, the part of it done by the end of the edge, VOUT's drop there and its rise over the next 200 ns; logs in [string range $output [string length $root/] end]"
 puts [format "%d of %d corners failed, %.1f s" $failures [llength $jobs] [expr {([clock milliseconds] - $started) / 1000.0}]]
 exit [expr {$failures > 0}]
