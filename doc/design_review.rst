@@ -77,3 +77,118 @@ The plan was reviewed before the circuit was designed, by reading and hand calcu
      - minor
      - Stage 2's input is a pair against a replica level VR = VGS + 0.15 V, so V1 tracks VR rather than a bare VGS. Runs of the regulation bench and of the error bench without mismatch at ff, 125 C (1.6 V and 3.6 V) and at ss, -40 C, 3.6 V held the error within 0.4 mV at 1.6 V and 3.6 mV at 3.6 V (`signoff sim` outside CI, with those corners added to a scratch copy of the configuration).
      - regulation and error benches at ff, 125 C, 1.6 V, run by hand outside CI; no row there is in the configuration yet, because a corner added to it would apply to every row
+
+First schematic
+---------------
+
+The schematic as first brought up was reviewed from its netlists and from probed load-step waveforms at tt and slow_hot. Ten findings (B1 to B10) came from that review. "Extracted" means the run used the drawn core's extraction in place of bias, stage1 and stage2.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - id
+     - failing case
+     - severity
+     - fix in the design
+     - covered by
+   * - B1
+     - slow_hot, 1.2 V, 0 to 20 mA in 100 ns: booster A's charge is bounded by Ct, SA meets V2 and VOUT falls 267 mV.
+     - serious
+     - Not fixed. The charge budget (V2 charge budget document) shows V2 completes its travel within the edge at every corner, so the loss is in the first tens of nanoseconds. Six attempts are recorded with the undershoot row in signoff/pending. The undershoot row stays unmet.
+     - loadstep at every corner, extracted; `make booster` for the budget
+   * - B2
+     - Settling was read against the end of a clipped record, so a slow tail passed.
+     - serious
+     - Each edge is followed by 21 us, the final value is the mean of the last microsecond, which must be flat within 1 mV or the run fails. A measurement test with a slow tail covers the change. The settling row itself is not met.
+     - settling row; tests/measure.test.tcl
+   * - B3
+     - On a falling VIN drive A's gate PGA lagged above VIN, booster A starved and the regulator lost VOUT (VOUT below ground at 20 mA in the first line-transient run).
+     - serious
+     - A supply-slope sink (DAK, 4 pF from VIN, into DAV on PGA) draws what CA would otherwise take from V1, with a clamp and a bleed on its node. The collapse is gone. The line_transient row is not met (deviations of 65 to 142 mV).
+     - line_transient row, every corner, 0 and 20 mA, both settings
+   * - B4
+     - The 20 to 0 mA release took VOUT 280 to 370 mV above its setting.
+     - serious
+     - A release path in stage 2 (RC, RD, RS, RL, RM, RU, RV): a VOUT rise past a dead zone sets a current in RM that RU and RV copy 40 and 20 times onto V2 and VFF. The overshoot row is met except at slow_hot.
+     - overshoot row, every corner, both settings
+   * - B5
+     - With EN low at 3.6 V the pass device held 3.6 V from gate to drain, and booster A (L = 0.5 um) carried pulses at VDS near 2.9 V.
+     - serious
+     - EN low pulls VOUT only to a level near VL (PD into the LF follower), booster A is 0.6 um long, and the stress measurement counts gate to bulk while no channel is formed and the rated length. The bias_absent row now conflicts with the oxide limit at high VIN (see signoff/pending).
+     - gate_stress row at fast_cold; tests/stress.test.tcl
+   * - B6
+     - Cm, Ct, CP and Cb exceeded the 5,625 um2 MIM limit.
+     - serious
+     - Each is two equal units, repeated as instances. The drawn core passes DRC.
+     - drc of signoff/ldo_core.toml
+   * - B7
+     - loadstep probed booster A's device current, which an extraction renames.
+     - minor
+     - The charge figure moved to the booster block bench (schematic only), integrated over the edge; loadstep probes only VOUT.
+     - loadstep on the extracted core; `make booster`
+   * - B8
+     - The AC benches trusted an operating point from the transient fallback.
+     - minor
+     - stability and psr print the operating VOUT, judged by stability_operating_point and psr_operating_point (within 15 mV).
+     - those rows at every corner
+   * - B9
+     - -12.2 mV with 30 samples left little margin for the extracted core's offset.
+     - minor
+     - A 200-sample run at tt and fast_hot outside CI (`make accuracy`), recorded in the accuracy document.
+     - untrimmed_error rows; core_untrimmed_error on the extracted core
+   * - B10
+     - Each picofarad on V2 costs about 17 mV of undershoot at slow_hot.
+     - minor
+     - V2 stays on its own tracks in the core, joined by a metal4 jumper next to the row ends, and leaves the core as a port. Its capacitance is in the extracted netlist that every row runs on.
+     - loadstep on the extracted core
+
+Changed loop
+------------
+
+The change to the loop (a release path, an undershoot detector and a DC path on drive A's gate) was reviewed before it was built, by a reviewer who had not taken part in it and who worked concrete cases through the plan. Seven findings came back.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - id
+     - failing case
+     - severity
+     - resolution
+     - covered by
+   * - F1
+     - The proposed undershoot detector leaves the undershoot above 150 mV at slow_hot.
+     - serious
+     - Confirmed in simulation. The detector was dropped and the undershoot row stays pending with its attempts.
+     - loadstep, extracted
+   * - F2
+     - The release path's PMOS gates reach 3.55 V, and two devices of the detector see 3.6 V and 3.66 V from gate to drain at 3.6 V.
+     - serious
+     - The detector is gone. The release path's gate node D4 is now the drain of a PMOS diode (RM), so it stays one VSG below VIN.
+     - gate_stress at fast_cold
+   * - F3
+     - The release path stays on for 65 to 94 ns and fights booster A.
+     - serious
+     - Confirmed: a trial with a switching (current-source loaded) D4 rang at about 30 MHz and dipped 250 mV below the setting after the release at tt. D4 is now loaded by RM, so the pull-up is proportional to RS's excess current.
+     - loadstep (overshoot and settling after the release)
+   * - F4
+     - D4 has no defined level while the bias is cut.
+     - minor
+     - The bias stays on while EN is low. With IBIAS absent RS carries no current and RM holds D4 near VIN, so RU and RV stay off.
+     - startup (bias absent and late)
+   * - F5
+     - While disabled, the VL level cannot hold VOUT up against a load, so the pass device's gate-drain limit depends on the load.
+     - minor
+     - Not closed. The LF follower supplies the divider's current; a load drawn while EN is low must not pull VOUT below VIN - 3.3 V. Its capacity was not characterised.
+     - gate_stress covers the divider load only
+   * - F6
+     - The dead-zone ratios are thin against mismatch.
+     - serious
+     - Confirmed: with a 1.33 ratio the error bench read -181 to 83 mV at tt (30 samples), because mismatch turned RU on during power-up. The ratio is now 1.5 with two-unit references (RF, RD).
+     - core_untrimmed_error, 30 samples, extracted
+   * - F7
+     - PGA's 0.3 uA DC path cannot follow a 0.2 V/us VIN fall.
+     - serious
+     - Confirmed: VOUT collapsed on the first line-transient run. Fixed by the supply-slope sink (see B3).
+     - line_transient

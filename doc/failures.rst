@@ -54,3 +54,38 @@ PSR read from an unsettled operating point
 ------------------------------------------
 
 With the options of the previous entry, the PSR bench at fast_cold and 1.0 V read -14 dB: its operating point also came from ngspice's transient fallback, which by default runs for only 10 us and left the loop unsettled. The fallback now runs for 200 us (an optran line in the simulator's start-up file), and the same run reads 52 dB.
+
+Release path that switched
+--------------------------
+
+The first release path loaded its gate node D4 with a current source, so D4 switched between VIN and a clamp stack once VOUT rose past the dead zone. In the loadstep bench at tt VOUT rang at about 30 MHz through the release, booster A fired on each dip, and VOUT fell 250 mV below its setting about 100 ns after the edge. A second pull-up on VFF held the feed-forward NMOS on long after the edge, because CF keeps VFF's charge. D4 is now the drain of a PMOS diode (RM) that takes RS's excess current, so RU and RV copy it in proportion and the dip after the release stays within about 70 mV.
+
+Release path turned on by mismatch
+----------------------------------
+
+With the release path's reference devices as single units and a dead zone of 6 uA against 8 uA, the error bench read -181 to 83 mV at tt over 30 samples. In the worst samples D4 sat 0.6 V below VIN during power-up, so RU fed V2 and held the pass device off, and VOUT was still rising at the end of the measurement window. The references are now two units each, on long devices so that the drain voltage does not move the ratio at 3.6 V, and the dead zone is 6 uA against 9 uA. The overshoot at slow_hot rose from 140 to 177 mV as the price.
+
+Regulator lost on a falling supply
+----------------------------------
+
+In the first line-transient run VIN fell from 3.3 to 1.6 V in 10 us at 20 mA, and VOUT fell below ground. Drive A's gate PGA is coupled to V1 by CA and held near VIN only by a PMOS diode against a 0.3 uA sink. A falling VIN needs about 0.8 uA to move CA, so PGA lagged above VIN, drive A and booster A starved, SA reached ground and stage 2 lost V2. Tripling the sink removed the collapse but raised the undershoot at slow_hot from 271 to 372 mV, because it shortens the drive's memory. A capacitor from VIN (DAK, equal to CA) now feeds a source-coupled NMOS (DAV) that sinks from PGA only while VIN falls. An NMOS diode caps its node while VIN rises, so the sink is ready again within microseconds.
+
+Floor follower on the wrong rail
+--------------------------------
+
+Pulling VOUT to ground while disabled put 3.6 V across the pass device at fast_cold. Its pull-down now ends on a follower (LF), whose gate on VF holds VOUT near VL plus a threshold. Moving the follower's gate to VL brought VOUT closer to ground with the bias absent (173 mV at tt instead of 711 mV) but left the pull-down's own gate 3.59 V above its drain at fast_cold, so the gate stays on VF.
+
+Drawing the core
+----------------
+
+The first drawings of the core failed the kit's rule deck or the match in these ways, each fixed in layout/ldo_core.tcl or layout/extblock.py:
+
+- Magic writes rppd without its EXTBlock layer, so the deck saw bare poly resistors. extblock.py adds it over each body and its heads, grown by 0.18 um.
+- Cm, Ct, Cb and CP broke MIM.g until each became two units, and Magic's MIM generator stops at 30 um unless it is given wmax and lmax.
+- The transistor generator takes w per finger, so multi-finger devices first came out several times too wide.
+- The last diffusion strip of a row was left without a label and Magic extracted it as a separate net.
+- Magic run without a window reports no label positions, so the script reads each generated cell's pins back from its saved .mag file, whose units differ between files.
+- Port labels placed in a subcell were not seen as ports; they are now on metal in the top cell.
+- TopVia1 needs 0.42 um of enclosure (TV1.d) where the MIM top plates are brought down.
+- The latch-up rule (LU.a) forced drive A's wide PMOS into 8 fingers of 10 um, and NMOS devices of 0.3 um width need Metal1 pads on their contacts.
+- Putting the 34 um long bleed of the supply-slope sink in the stage-2 NMOS row widened the whole core by about 25 um; it sits in the shorter sink row instead.

@@ -365,12 +365,12 @@ proc stage2 {x0 base} {
 
     # release path: RD among the RS units, RF among the RL units, RM among RU and RV
     # the slope sink shares the row, past the end dummy
-    set sink [list [dummies VSS 2 2] [fet D4 G4 VSS 12 2 6] [fet G4 G4 VSS 4 2 2] \
+    set sink [list [dummies VSS 2 2] [fet D4 G4 VSS 12 2 6] [fet G4 G4 VSS 12 2 6] \
             [fet D4 G4 VSS 12 2 6] [dummies VSS 2 2] \
             [fet PGA IBIAS ZV 2 1] [fet ZV ZV VSS 2 1] [fet ZV IBIAS VSS 0.6 32]]
     lassign [mosrow sg13_hv_nmos $sink $x0 [expr {$top + 2}] VSS] top right5
 
-    set load [list [dummies VIN 1 4] [fet D4 PB VIN 9 4 9] [fet G4 PB VIN 2 4 2] \
+    set load [list [dummies VIN 1 4] [fet D4 PB VIN 9 4 9] [fet G4 PB VIN 6 4 6] \
             [fet D4 PB VIN 9 4 9] [dummies VIN 1 4]]
     lassign [mosrow sg13_hv_pmos $load $x0 [expr {$top + 2}] VIN] top right6
 

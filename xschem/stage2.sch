@@ -191,18 +191,18 @@ C {sg13g2_pr/cap_cpara.sym} 3200 0 0 0 {name=W6 model=cparasitic C=50f spicepref
 C {lab_pin.sym} 3200 -30 0 0 {name=l105 lab=VFF}
 C {lab_pin.sym} 3200 30 0 0 {name=l106 lab=VSS}
 T {release path: off at rest; a vout rise above a dead zone pulls v2 and vff up in proportion} 0 640 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 800 0 0 {name=RF l=4u w=2u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 800 0 0 {name=RF l=4u w=6u ng=6 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 770 0 1 {name=l201 lab=VIN}
 C {lab_pin.sym} -20 800 0 0 {name=l202 lab=PB}
 C {lab_pin.sym} 20 830 0 1 {name=l203 lab=G4}
 C {lab_pin.sym} 20 800 0 1 {name=l204 lab=VIN}
-T {two 1u/4u units, 1 uA into the sense diode} -60 850 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 260 800 0 0 {name=RD l=2u w=4u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {six 1u/4u units, 3 uA into the sense diode: a 10 us supply ramp then lifts g4 only a few mV} -60 850 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 260 800 0 0 {name=RD l=2u w=12u ng=6 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 280 770 0 1 {name=l205 lab=G4}
 C {lab_pin.sym} 240 800 0 0 {name=l206 lab=G4}
 C {lab_pin.sym} 280 830 0 1 {name=l207 lab=VSS}
 C {lab_pin.sym} 280 800 0 1 {name=l208 lab=VSS}
-T {sense diode, two 2u/2u units: long, so its mirror keeps ratio at 3.6 V} 200 850 0 0 0.15 0.15 {}
+T {sense diode, six 2u/2u units: long, so its mirror keeps ratio at 3.6 V} 200 850 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cmim.sym} 520 800 0 0 {name=RC model=cap_cmim w=44.7e-6 l=44.7e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 520 770 0 0 {name=l209 lab=VOUT}
 C {lab_pin.sym} 520 830 0 0 {name=l210 lab=G4}
@@ -212,13 +212,13 @@ C {lab_pin.sym} 800 770 0 1 {name=l211 lab=D4}
 C {lab_pin.sym} 760 800 0 0 {name=l212 lab=G4}
 C {lab_pin.sym} 800 830 0 1 {name=l213 lab=VSS}
 C {lab_pin.sym} 800 800 0 1 {name=l214 lab=VSS}
-T {12 units, 6 uA at rest} 720 850 0 0 0.15 0.15 {}
+T {12 units, x2 of the diode, 6 uA at rest} 720 850 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1040 800 0 0 {name=RL l=4u w=18u ng=18 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1060 770 0 1 {name=l215 lab=VIN}
 C {lab_pin.sym} 1020 800 0 0 {name=l216 lab=PB}
 C {lab_pin.sym} 1060 830 0 1 {name=l217 lab=D4}
 C {lab_pin.sym} 1060 800 0 1 {name=l218 lab=VIN}
-T {18 units, 9 uA: d4 stays at vin until vout rises about 15 mV; 1.5 holds the dead zone past 3 sigma of mismatch} 980 850 0 0 0.15 0.15 {}
+T {18 units, x3 of rf, 9 uA: d4 stays at vin until rs passes 1.5 times its rest current, which holds past 3 sigma of mismatch} 980 850 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1300 800 0 0 {name=RM l=0.5u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1320 770 0 1 {name=l219 lab=VIN}
 C {lab_pin.sym} 1280 800 0 0 {name=l220 lab=D4}

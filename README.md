@@ -25,11 +25,11 @@ The architecture follows "An Output-Capacitorless Low-Dropout Regulator with Sle
 |---|---|---|
 | bias | xschem | IBIAS pin diode (the NMOS bias line), PMOS line, NMOS cascode line, replica for the degenerated sinks, bias-valid current |
 | stage1 | xschem | PMOS pair of four 10u/2u units a side with its n-well on the common source, degenerated folding sinks with NMOS cascodes, degenerated PMOS mirror load |
-| stage2 | xschem | NMOS pair against a replica level, x10 mirror into V2, drives A and B, boosters A, B and C with their source biases |
-| output | xschem | 3.5 mm pass PMOS, feed-forward NMOS, V2 pull-ups, V2 floor clamp, CP (12 pF V2 to VOUT), CF and CU |
+| stage2 | xschem | NMOS pair against a replica level, x10 mirror into V2, drives A and B, boosters A, B and C with their source biases, a release path that pulls V2 and VFF up on a VOUT rise, and a supply-slope sink on drive A's gate |
+| output | xschem | 3.5 mm pass PMOS, feed-forward NMOS, V2 pull-ups, V2 floor clamp, CP (12 pF V2 to VOUT, two units), CF and CU, the disabled pull-down onto a follower near VL |
 | divider | xschem | twelve matched rppd units of 2 x 154 um, NMOS tap switches into FB |
 | control | xschem | floor rail VL, VF, EN and RANGE entry, bias-valid detector, pull-up gate PUB |
-| ldo_core | SPICE (spice/ldo_core.spice) | bias, stage1, stage2, Cm, Ct, Cb |
+| ldo_core | SPICE (spice/ldo_core.spice), drawn in Magic (layout/ldo_core.tcl) | bias, stage1, stage2, Cm, Ct, Cb, each capacitor two MIM units |
 | ldo | SPICE (spice/ldo.spice) | ldo_core, output, divider, control |
 
 ## Pins
@@ -40,7 +40,7 @@ The architecture follows "An Output-Capacitorless Low-Dropout Regulator with Sle
 | VSS | supply | 0 V | ground and substrate |
 | VREF | input | 0.5 V | reference, through the source's own 10 kOhm |
 | IBIAS | input | 2 uA into the pin | bias current |
-| EN | input | 0 or VIN | high enables; low holds the pass device off and pulls VOUT down |
+| EN | input | 0 or VIN | high enables; low holds the pass device off and pulls VOUT down to about VL plus one threshold (0.1 V at 1.6 V, 0.7 V at 3.3 V), so that the pass device never holds more than 3.3 V from gate to drain; a load drawn while disabled must not pull VOUT below VIN - 3.3 V |
 | RANGE | input | 0 or VIN | high selects 1.2 V, low selects 1.0 V |
 | VOUT | output | 1.2 or 1.0 V | 0 to 20 mA, 0 to 100 pF |
 
@@ -71,16 +71,19 @@ Every figure below comes from one `make test` (its `signoff run signoff/ldo.toml
 
 ## Use
 
-The project needs the `signoff` command of this machine, ngspice 45, xschem, Tcl 8.6 and the IHP SG13G2 kit under `$PDK_ROOT`. `signoff` is the project's sign-off: only a last line of SIGNOFF PASS is signed off, and SIGNOFF OPEN means that everything that failed stands in `signoff/pending`.
+The project needs the `signoff` command of this machine, ngspice 45, xschem, Magic, Tcl 8.6, a Python with the klayout module (`$PYTHON_EXE`) and the IHP SG13G2 kit under `$PDK_ROOT`. `signoff` is the project's sign-off: only a last line of SIGNOFF PASS is signed off, and SIGNOFF OPEN means that everything that failed stands in `signoff/pending`.
 
 | command | what it does |
 |---|---|
 | `make` | netlists the schematics into build/netlist and runs every bench once at the typical corner, then prints their rows as one table (build/typical.md); it fails only where a bench cannot run, and missed rows show in the table |
-| `make test` | netlists, runs `signoff run` on every configuration in signoff/, then the project's own tests (`tclsh tests/run.tcl`) |
+| `make test` | netlists, draws the core, measures its latch-up tie distance and wide-line spacing (`make rules`), runs `signoff run` on every configuration in signoff/, then the project's own tests (`tclsh tests/run.tcl`) |
 | `make sim BENCH=loadstep CORNER=slow_hot` | one bench at one corner through `signoff sim` |
 | `make netlist` | only the netlists |
 | `make control` | the control block's own testbench at six corners (about 30 s, not part of CI) |
-| `make booster` | booster A's charge above its standing current over the rising load edge, at tt and slow_hot, on the schematic netlists (a few seconds, not part of CI) |
+| `make booster` | V2's charge budget on the rising load edge (booster A's charge above its standing current, V2's travel and how much of it the edge achieved) at the five corners, on the schematic netlists (about 15 s, not part of CI); results in doc/charge_budget.rst |
+| `make layout` | draws the core in Magic from layout/ldo_core.tcl into build/layout/ldo_core.gds |
+| `make rules` | the project's own measurement of the kit's LU.b and wide-line spacing rules on the drawn core (scripts/rules.py) |
+| `make picture` | redraws doc/ldo_core_layout.png from the GDS |
 | `make accuracy` | the error bench with 200 mismatch samples (seed 0) at tt and fast_hot, both settings, and a summary per corner and setting (about 12 minutes on three cores, not part of CI); results in doc/accuracy.rst |
 | `make crossings` | regulation and quiescent, the control block and booster A at the crossing corners of benches/crossings.toml (about 80 s, not part of CI); results in doc/crossings.rst |
 
@@ -92,8 +95,9 @@ The project needs the `signoff` command of this machine, ngspice 45, xschem, Tcl
 |---|---|
 | xschem/ | leaf schematics, one block a file, hand-written |
 | spice/ | ldo_core and ldo, hand-written SPICE composites |
+| layout/ | the core's Magic Tcl script, and the GDS post-step that adds the rppd marker layer |
 | benches/ | plain ngspice testbenches, one per bench of the configuration; benches/blocks holds block testbenches run by hand, and crossings.toml the crossing corners |
-| signoff/ | ldo.toml (cells, benches, project rows), ldo.limits.toml (the locked limits, an exact copy), pending (open items) |
+| signoff/ | ldo.toml (cells, benches, project rows), ldo_core.toml (the drawn core: DRC, LVS, extraction, its error row and the layout fault), the locked limits files (exact copies), pending (open items) |
 | scripts/ | Tcl: netlisting, the typical-corner table, and the measurements that benches call after a run (loop gain, settling, the worst of named figures, dropout, gate stress) |
-| tests/ | tests of those measurements; tests/cases holds their inputs and the script that writes them |
-| doc/ | design review table, design failures, control block, accuracy over mismatch, crossings of the ranges |
+| tests/ | tests of those measurements and of the rule measurement; tests/cases holds their inputs and the scripts that write them; tests/faults the planted layout fault |
+| doc/ | design review table, design failures, V2 charge budget, control block, accuracy over mismatch, crossings of the ranges, a picture of the drawn core |
