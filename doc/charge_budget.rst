@@ -24,7 +24,7 @@ The table comes from `make booster` (benches/blocks/booster.sp) on the schematic
      - 6.0
      - 0.998
      - 161
-     - 118
+     - 119
    * - slow_hot
      - 708
      - 5.1
@@ -45,7 +45,7 @@ The table comes from `make booster` (benches/blocks/booster.sp) on the schematic
      - 4.6
      - 0.996
      - 140
-     - 133
+     - 134
    * - fast_hot
      - 675
      - 5.3

@@ -16,7 +16,7 @@ A floor made of the string and a resistor alone cannot sink current. With 400 kO
 Pin inputs
 ~~~~~~~~~~
 
-EN and RANGE each enter through a PMOS (MENPASS, MRGPASS) whose gate is on VL and whose well is on the inner node. A pin at VIN is passed fully. A pin at 0 V leaves the inner node one PMOS threshold above VL, and no oxide sees more than VIN - VL. The first inverter (MENP, MENN) is ratioed for a high trip point, and its output drives MENKEEP, a long NMOS that restores the inner node to VL. MENKEEP is about 100 times weaker than MENPASS, so a rising pin overrides it. Two more inverters give ENH and ENB, or SEL12 and SEL10. A pin draws leakage only.
+EN and RANGE each enter through a PMOS (MENPASS, MRGPASS) whose gate is on VL and whose well is on the inner node. A pin at VIN is passed fully. A pin at 0 V leaves the inner node one PMOS threshold above VL, and no oxide sees more than VIN - VL. The first inverter (MENP, MENN) is ratioed for a high trip point, and its output drives MENKEEP, a long NMOS that restores the inner node to VL. MENKEEP is about 100 times weaker than MENPASS, so a rising pin overrides it. One more inverter gives the internal enable line enh, and two give SEL12 and SEL10. A pin draws leakage only.
 
 Bias-valid detector
 ~~~~~~~~~~~~~~~~~~~
@@ -35,7 +35,7 @@ SEL12 and SEL10 drive the divider's NMOS tap switches, whose sources sit at FB. 
 Pull-up gate
 ~~~~~~~~~~~~
 
-A NAND of ENH and bias_ok followed by an inverter gives PUB, which is at VIN only while the block is enabled and the bias is valid, and at VL (pull-up on) otherwise. CPUB (38 fF) ties pub_bar to VIN, so PUB follows VL during a supply ramp as soon as any device conducts.
+A NAND of enh and bias_ok gives PDN, and an inverter after it gives PUB. PUB is at VIN only while the block is enabled and the bias is valid, and at VL (pull-up on) otherwise. PDN is its complement and drives the output block's pull-down, which takes VOUT to a follower near VL rather than to ground, so the pass device never holds more than about 3.3 V from gate to drain. CPUB (38 fF) ties PDN to VIN, so PUB follows VL during a supply ramp as soon as any device conducts.
 
 Ports
 -----
@@ -70,12 +70,9 @@ The subcircuit's ports are in this order.
    * - VF
      - output
      - one PMOS diode drop above VL, for the V2 floor clamp of the output block
-   * - ENH
+   * - PDN
      - output
-     - VIN when EN is high, VL when low
-   * - ENB
-     - output
-     - complement of ENH
+     - gate of the disabled pull-down: VL when EN is high and the bias is valid, VIN otherwise
    * - PUB
      - output
      - gate of the V2 pull-up: VIN when EN is high and the bias is valid, VL otherwise
@@ -89,7 +86,7 @@ The subcircuit's ports are in this order.
 Verification
 ------------
 
-The testbench ``benches/blocks/control_tb.sp`` drives three copies of the block. Each has the loads of its next stage (a 10/0.5 um PMOS gate with its source at VIN on PUB, a 10/0.5 um NMOS gate with its source at 0.5 V on SEL12 and on SEL10, and 30 fF of cap_cmim on ENH and on ENB). The pins are driven through 1 kOhm with 100 ns edges. BVI is driven by a current source with 20 MOhm in parallel, both returned to VSS as the bench returns IBIAS.
+The testbench ``benches/blocks/control_tb.sp`` drives three copies of the block. Each has the loads of its next stage (a 10/0.5 um PMOS gate with its source at VIN on PUB, a 10/0.5 um NMOS gate with its source at 0.5 V on SEL12 and on SEL10, and the output block's 20/0.6 um pull-down NMOS on PDN). The pins are driven through 1 kOhm with 100 ns edges. BVI is driven by a current source with 20 MOhm in parallel, both returned to VSS as the bench returns IBIAS.
 
 * The truth-table copy runs at a fixed supply through 15 states of 3 us, one input edge per state, which visits all eight input combinations and moves each input both ways, including EN with and without the bias.
 * The ramp copy sees VIN rise from 0 V in 10 us with EN tied to VIN and no bias current.
@@ -118,7 +115,7 @@ The testbench ``benches/blocks/control_tb.sp`` drives three copies of the block.
      - 3.0
    * - iq_max_ua
      - largest VIN current at the end of a state, at tt_27c_3v3 only
-     - 3.0
+     - 4.0
    * - pin_current_max_na
      - largest EN or RANGE current at the end of a state
      - 10

@@ -54,9 +54,9 @@ The corners are defined in ``benches/crossings.toml``, which includes the locked
    tclsh benches/blocks/control.tcl benches/crossings.toml
    tclsh benches/blocks/booster.tcl benches/crossings.toml
 
-Bias, stage 1, the output block and the divider have no testbench of their own, so the regulation and quiescent testbenches stand in for them at both settings. The control block and booster A run their block testbenches, which read the corner tables of the same file (``scripts/corners.tcl``) and write under ``build/crossings``. The whole run takes about 80 s on three cores and is not part of ``make test``. It exits 1, because regulation and the control block miss limits at some crossings.
+Bias, stage 1, the output block and the divider have no testbench of their own, so the regulation and quiescent testbenches stand in for them at both settings. The control block and booster A run their block testbenches, which read the corner tables of the same file (``scripts/corners.tcl``) and write under ``build/crossings``. The whole run takes about 80 s on three cores and is not part of ``make test``. It exits 1, because the control block misses one limit at one crossing.
 
-Every figure below comes from the schematic, by ``make crossings`` on the tree whose stage 2 holds the proportional release path (commit bea4a8c).
+Every figure below comes from the schematic netlists (the crossings configuration keeps bias, stage 1 and stage 2 as schematics), by one ``make crossings`` on the tree of this document.
 
 Regulation
 ----------
@@ -75,76 +75,76 @@ The regulation testbench ramps VIN in 10 us and takes VOUT - VSET from 28 to 30 
      - verdict
    * - slow_cold_high
      - 1.2
-     - 63.27
-     - 4.08
-     - -1.74
-     - missed
+     - -1.86
+     - -1.35
+     - -1.50
+     - met
    * - slow_cold_high
      - 1.0
-     - 46.01
-     - -1.37
-     - -1.46
-     - missed
+     - -1.54
+     - -1.10
+     - -1.28
+     - met
    * - fast_hot
      - 1.2
-     - 4.37
-     - -0.26
-     - 0.24
+     - -0.35
+     - -0.33
+     - -0.21
      - met
    * - fast_hot
      - 1.0
-     - -0.11
-     - -0.26
-     - 0.04
+     - -0.29
+     - -0.30
+     - -0.25
      - met
    * - typical_wcs
      - 1.2
-     - 76.39
-     - 0.19
-     - -1.67
-     - missed
+     - -0.79
+     - -1.70
+     - -1.94
+     - met
    * - typical_wcs
      - 1.0
-     - 21.72
-     - -1.61
+     - -0.58
      - -1.44
-     - missed
-   * - typical_bcs
-     - 1.2
-     - 12.85
-     - -1.71
      - -1.65
      - met
    * - typical_bcs
+     - 1.2
+     - 0.19
+     - -1.71
+     - -1.73
+     - met
+   * - typical_bcs
      - 1.0
-     - -0.97
+     - 0.15
      - -1.42
-     - -1.39
+     - -1.43
      - met
    * - slow_hot_bcs
      - 1.2
-     - 8.72
-     - 0.46
-     - 0.95
+     - 0.58
+     - 0.36
+     - 0.53
      - met
    * - slow_hot_bcs
      - 1.0
-     - 0.83
+     - 0.45
+     - 0.26
      - 0.34
-     - 0.62
      - met
    * - fast_cold_wcs
      - 1.2
-     - 40.11
-     - 28.18
-     - -2.19
-     - missed
+     - -2.25
+     - -1.04
+     - -2.30
+     - met
    * - fast_cold_wcs
      - 1.0
-     - 47.09
-     - -0.46
-     - -0.96
-     - missed
+     - -0.98
+     - -0.04
+     - -1.03
+     - met
 
 Quiescent current
 -----------------
@@ -161,54 +161,54 @@ The quiescent testbench holds VIN and EN at their final levels from the start an
      - VOUT - VSET (mV)
    * - slow_cold_high
      - 1.2
-     - 88.18
-     - -1.86
+     - 92.98
+     - -1.84
    * - slow_cold_high
      - 1.0
-     - 85.97
-     - -1.54
+     - 90.76
+     - -1.53
    * - fast_hot
      - 1.2
-     - 77.93
-     - -0.43
+     - 83.02
+     - -0.36
    * - fast_hot
      - 1.0
-     - 76.21
-     - -0.35
+     - 81.29
+     - -0.30
    * - typical_wcs
      - 1.2
-     - 87.67
-     - -2.04
+     - 92.47
+     - -2.02
    * - typical_wcs
      - 1.0
-     - 85.65
-     - -1.68
+     - 90.44
+     - -1.66
    * - typical_bcs
      - 1.2
-     - 86.53
-     - -1.72
+     - 91.36
+     - -1.71
    * - typical_bcs
      - 1.0
-     - 84.40
-     - -1.43
+     - 89.22
+     - -1.42
    * - slow_hot_bcs
      - 1.2
-     - 75.39
-     - 0.26
+     - 80.18
+     - 0.30
    * - slow_hot_bcs
      - 1.0
-     - 73.67
-     - 0.22
+     - 78.45
+     - 0.25
    * - fast_cold_wcs
      - 1.2
-     - 92.58
-     - -2.32
+     - 97.60
+     - -2.30
    * - fast_cold_wcs
      - 1.0
-     - 90.24
-     - -1.04
+     - 95.24
+     - -1.03
 
-Every crossing stays below 100 uA. The highest current is 92.6 uA at fast_cold_wcs.
+Every crossing stays below 100 uA. The highest current is 97.6 uA at fast_cold_wcs.
 
 Control block
 -------------
@@ -288,7 +288,7 @@ No level check failed at any crossing. The largest level error is 3.3% of VIN - 
 Booster A
 ---------
 
-The booster testbench applies the rising edge of the 0 to 20 mA load step at the 1.2 V setting and integrates booster A's drain current above its standing current from 1.0 to 1.2 us. No specification row binds this charge. The testbench only requires a standing current. For reference, ``make booster`` on the same tree gives 6.15 pC at tt and 8.41 pC at slow_hot.
+The booster testbench applies the rising edge of the 0 to 20 mA load step at the 1.2 V setting and integrates booster A's drain current above its standing current from 1.0 to 1.2 us. No specification row binds this charge. The testbench only requires a standing current. For reference, ``make booster`` on the same tree gives 6.02 pC at tt and 8.06 pC at slow_hot.
 
 .. list-table::
    :header-rows: 1
@@ -299,39 +299,37 @@ The booster testbench applies the rising edge of the 0 to 20 mA load step at the
      - charge (pC)
      - verdict
    * - slow_cold_high
-     - 15.79
-     - 5.88
+     - 16.91
+     - 5.75
      - pass
    * - fast_hot
-     - 15.03
-     - 7.14
+     - 16.46
+     - 6.96
      - pass
    * - typical_wcs
-     - 16.15
-     - 6.73
+     - 17.29
+     - 6.61
      - pass
    * - typical_bcs
-     - 15.53
-     - 5.58
+     - 16.68
+     - 5.44
      - pass
    * - slow_hot_bcs
-     - 15.34
-     - 7.12
+     - 16.56
+     - 6.87
      - pass
    * - fast_cold_wcs
-     - 15.39
-     - 5.76
+     - 16.64
+     - 5.61
      - pass
 
-The charge is lowest with bcs capacitors at tt (5.58 pC), which lies inside the 4.5 to 6 pC that the design review (finding R2) estimates V2 must lose on the step.
+The charge is lowest with bcs capacitors at tt (5.44 pC), which lies inside the 4.5 to 6 pC that the design review (finding R2) estimates V2 must lose on the step.
 
 What misses
 -----------
 
-Regulation misses at four of the six crossings: slow_cold_high and typical_wcs at both settings, fast_cold_wcs at both settings, each at no load, and fast_cold_wcs at 1.2 V also at 1 mA. The worst is 76.4 mV at typical_wcs and 1.2 V. In every missed case VOUT is high because it has not recovered from the power-up by the time it is measured. It is not a steady error, since the same runs regulate within 2.2 mV at 20 mA and the quiescent runs, which start at their final supply, regulate within 2.4 mV at every crossing.
+Regulation holds within 2.3 mV at every crossing and setting, and the quiescent current within 100 uA. An earlier version of the release path, whose sense diode carried 0.5 uA against a dead zone of 6 uA to 8 uA, turned on during the 10 us supply ramp, wound V1 down and left VOUT up to 76 mV high at no load when it was measured (typical_wcs, 1.2 V). Its sense current is now 3 uA, so a ramp lifts G4 by a few millivolts only (see the failures document).
 
-The node that shows it is V1, the output of stage 1 (xdut.xcore.v1). After the 10 us ramp it stays between 0.08 and 0.23 V until 20 to 25 us, and reaches its working level near 0.8 V only at 35 to 45 us. Meanwhile VOUT overshoots to 1.28 V at typical_wcs (29 us) and 1.26 V at slow_cold_high (25 to 29 us), and at fast_cold_wcs it still stands at 1.228 V at 39 us, inside the 1 mA window. During the ramp at typical_wcs and 1.2 V the release path's mirror node D4 (xdut.xcore.xstage2.d4) sits at 2.58 to 2.65 V, against 3.13 V at rest, so the release path conducts while VOUT is rising. On the tree before the release path was added (commit 139d3c1), the same twelve regulation runs all stay within 2.32 mV, and V1 stands at 0.88 V at 10 us at typical_wcs.
+The control block misses one limit. At slow_cold_high its ramp copy releases PUB at VIN = 0.808 V, just past the 0.8 V limit. The node is PUB of the ramp copy (xramp.pub), which stands more than 10% of VIN - VL above VL until that point, so the V2 pull-up of the output block is held on only from that supply. The regulator-level row that this limit protects (VOUT with IBIAS absent) was not run at the crossings. The miss stands in signoff/pending.
 
-The control block misses one limit. At slow_cold_high its ramp copy releases PUB at VIN = 0.808 V, just past the 0.8 V limit. The node is PUB of the ramp copy (xramp.pub), which stands more than 10% of VIN - VL above VL until that point, so the V2 pull-up of the output block is held on only from that supply. The regulator-level row that this limit protects (VOUT with IBIAS absent) was not run at the crossings.
-
-Booster A works at every crossing, and every crossing stays within the quiescent limit.
+Booster A works at every crossing.

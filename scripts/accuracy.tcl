@@ -73,5 +73,5 @@ foreach key [lsort [dict keys $groups]] {
         [format %.2f $low] [format %.2f $high] [format %.2f $least] [format %.2f $greatest] \
         [format %.2f $worst] [format %.2f $drift]]
 }
-puts "mV at 1 mA from the schematic; drift is the largest change from 24-25 us to 29-30 us of any sample"
+puts "mV at 1 mA, from the netlists that the configuration names; drift is the largest change from 24-25 us to 29-30 us of any sample"
 exit $short

@@ -40,7 +40,7 @@ The architecture follows "An Output-Capacitorless Low-Dropout Regulator with Sle
 | VSS | supply | 0 V | ground and substrate |
 | VREF | input | 0.5 V | reference, through the source's own 10 kOhm |
 | IBIAS | input | 2 uA into the pin | bias current |
-| EN | input | 0 or VIN | high enables; low holds the pass device off and pulls VOUT down to about VL plus one threshold (0.1 V at 1.6 V, 0.7 V at 3.3 V), so that the pass device never holds more than 3.3 V from gate to drain; a load drawn while disabled must not pull VOUT below VIN - 3.3 V |
+| EN | input | 0 or VIN | high enables; low holds the pass device off and pulls VOUT down onto a follower about one threshold above VL (0.1 to 0.15 V at 1.6 V and 0.7 to 0.9 V at 3.3 to 3.6 V in the startup bench, whose absent bias asserts the same pull-down), so that the pass device never holds more than 3.3 V from gate to drain; a load drawn while disabled must not pull VOUT below VIN - 3.3 V |
 | RANGE | input | 0 or VIN | high selects 1.2 V, low selects 1.0 V |
 | VOUT | output | 1.2 or 1.0 V | 0 to 20 mA, 0 to 100 pF |
 
@@ -48,26 +48,33 @@ The bias stays on while EN is low, so the supply current when disabled is the qu
 
 ## Results
 
-Every figure below comes from one `make test` (its `signoff run signoff/ldo.toml`) on a clean clone of this tree, on the schematic netlists; no layout is drawn yet. Each is the worst over the four locked corners (tt: 3.3 V, 27 C; slow_hot: ss, 1.6 V, 125 C; slow_cold: ss, 1.6 V, -40 C; fast_cold: ff, 3.6 V, -40 C), the project's own fast_hot corner (ff, 1.6 V, 125 C) and both settings, unless the row names fewer. Rows that are not met stand in `signoff/pending` with their reasons.
+Every figure below comes from one `signoff run signoff/ldo.toml` on this tree (the run that `make test` makes). Each row ran with the extracted core: bias, stage1, stage2, Cm, Ct and Cb come from Magic's extraction of the drawn core (wiring capacitance, no wire resistance), while the output block, the divider and the control block are schematic netlists with their estimated wire loads. signoff's own tables call such runs "on the schematic" because some cells are not drawn. Each figure is the worst over the four locked corners (tt: 3.3 V, 27 C; slow_hot: ss, 1.6 V, 125 C; slow_cold: ss, 1.6 V, -40 C; fast_cold: ff, 3.6 V, -40 C), the project's own fast_hot corner (ff, 1.6 V, 125 C) and both settings, unless the row names fewer. Rows that are not met stand in `signoff/pending` with their best figures and the attempts made.
 
 | row | limit | worst figure | where | status |
 |---|---|---|---|---|
-| regulation at the typical corner | at most 15 mV | 1.83 mV | tt, 1.2 V | met |
-| regulation, 0, 1 and 20 mA | at most 15 mV | 1.94 mV | slow_hot, 1.2 V | met |
-| untrimmed error at 1 mA, mean and 3 sigma of 30 samples | within 15 mV | -12.2 mV | tt, 1.2 V | met |
-| the same at fast_hot (project row) | within 15 mV | -12.8 mV | fast_hot, 1.2 V | met |
-| phase margin, 0 to 20 mA, 0 to 100 pF, worst of two probes | at least 45 deg | 50.6 deg | fast_cold, 1 mA, 100 pF | met |
-| start-up from a 10 us VIN ramp | at most 50 us | 5.8 us | slow_cold, 1.2 V | met |
-| start-up from EN | at most 50 us | 21.8 us | slow_cold, 1.2 V | met |
-| undershoot, 0 to 20 mA in 100 ns, 100 pF | at most 150 mV | 267 mV (159 mV at tt) | slow_hot, 1.2 V | not met |
-| settling to 12 mV after each edge | at most 3 us | 4.1 us (3.3 us at tt) | fast_hot, 1.2 V | not met |
-| dropout at 20 mA, slow_hot | at most 250 mV | 146 mV | slow_hot, 1.2 V | met |
-| quiescent current at no load, tt | at most 100 uA | 79.4 uA | tt, 1.2 V | met |
-| PSR at 1 kHz and 20 mA (stretch) | at least 45 dB | 42.9 dB (53.0 dB at tt) | slow_hot, 1.2 V | not met |
-| undershoot reduction by the boosters (stretch) | at least 30 % | 45.8 % | slow_hot, 1.2 V | met |
+| regulation at the typical corner | at most 15 mV | 1.88 mV | tt, 1.2 V | met |
+| regulation, 0, 1 and 20 mA | at most 15 mV | 2.18 mV | slow_cold, 1.2 V | met |
+| untrimmed error at 1 mA, mean and 3 sigma of 30 samples | within 15 mV | 12.4 mV | slow_hot, 1.2 V | met |
+| the same at fast_hot (project row) | within 15 mV | -12.9 mV | fast_hot, 1.2 V | met |
+| phase margin, 0 to 20 mA, 0 to 100 pF, worst of two probes | at least 45 deg | 48.4 deg | slow_cold, 1 mA, 100 pF, 1.0 V | met |
+| start-up from a 10 us VIN ramp | at most 50 us | 7.8 us | slow_cold, 1.2 V | met |
+| start-up from EN | at most 50 us | 21.9 us | slow_cold, 1.2 V | met |
+| undershoot, 0 to 20 mA in 100 ns, 100 pF | at most 150 mV | 282 mV (167 mV at tt) | slow_hot, 1.2 V | not met |
+| settling to 12 mV after each edge | at most 3 us | 7.1 us (4.5 us at tt) | slow_hot, 1.2 V | not met |
+| dropout at 20 mA, slow_hot | at most 250 mV | 152 mV | slow_hot, 1.2 V | met |
+| quiescent current at no load, tt | at most 100 uA | 92.6 uA | tt, 1.2 V | met |
+| PSR at 1 kHz and 20 mA (stretch) | at least 45 dB | 43.4 dB (54.8 dB at best) | slow_hot, 1.2 V | not met |
+| undershoot reduction by the boosters (stretch) | at least 30 % | 42.4 % | slow_hot, 1.2 V | met |
 | model against transistors | at most 20 % | no model yet | | not built |
-| VOUT with IBIAS absent or 20 us late (project row) | at most 100 mV | 98.0 mV | slow_cold, 1.2 V | met |
-| gate stress over a ramp, EN, RANGE and load step (project row) | at most 3.3 V | 3.60 V | fast_cold | not met |
+| overshoot after the 20 to 0 mA release (project row) | at most 150 mV | 221 mV (148 mV at fast_cold) | slow_hot, 1.0 V | not met |
+| VOUT during a 10 us VIN ramp to the other end of the range and back (project row) | within 60 mV | 144 mV | slow_hot, no load, 1.2 V | not met |
+| VOUT with IBIAS absent or 20 us late (project row) | at most 100 mV | 887 mV (106 mV at slow_cold) | fast_cold | not met |
+| gate stress over a ramp, EN, RANGE and load step (project row) | at most 3.3 V | 3.25 V | fast_cold | met |
+| VOUT at the AC benches' operating points (project rows) | within 15 mV | -1.90 mV | fast_cold, 20 mA | met |
+
+The drawn core (`signoff run signoff/ldo_core.toml`) passes DRC, LVS and extraction, its own error row (within 15 mV, 30 samples at tt) and its layout fault, and ends SIGNOFF PASS. It measures 238,870 um2. `make accuracy` (200 samples at tt and fast_hot, extracted core) gives a worst bound of -10.9 mV at fast_hot and 1.2 V (doc/accuracy.rst). Three attempts at the PSR stretch row, made by hand on a copy of the schematic netlist of the psr bench at slow_hot (CF removed, stage 2's mirror and stage 1's load at twice their length), each moved it by less than 0.1 dB: at 1.6 V and 20 mA the pass device works close to triode and the loop's unity crossing falls to about 100 kHz, which leaves little loop gain at 1 kHz.
+
+![drawn core](doc/ldo_core_layout.png)
 
 ## Use
 
