@@ -35,7 +35,7 @@ SEL12 and SEL10 drive the divider's NMOS tap switches, whose sources sit at FB. 
 Pull-up gate
 ~~~~~~~~~~~~
 
-A NAND of enh and bias_ok gives PDN, and an inverter after it gives PUB. PUB is at VIN only while the block is enabled and the bias is valid, and at VL (pull-up on) otherwise. PDN is its complement and drives the output block's pull-down, which takes VOUT to a follower near VL rather than to ground, so the pass device never holds more than about 3.3 V from gate to drain. CPUB (38 fF) ties PDN to VIN, so PUB follows VL during a supply ramp as soon as any device conducts.
+A NAND of enh and bias_ok gives PDN, and an inverter after it gives PUB. PUB is at VIN only while the block is enabled and the bias is valid, and at VL (pull-up on) otherwise. PDN is its complement and drives the output block's pull-down, which takes VOUT to a follower near VL rather than to ground, so the pass device never holds more than about 3.3 V from gate to drain. CPUB (about 200 fF) ties PDN to VIN, so PUB follows VL during a supply ramp as soon as any device conducts. PDN is a capacitive divider of CPUB against the gate loads on it; at 38 fF, PUB was released only at VIN = 0.808 V at slow_cold_high and 3.6 V.
 
 Ports
 -----
@@ -152,16 +152,16 @@ The figures below are from the schematic, made by ``tclsh benches/blocks/control
      - 2.63
      - 0.33, 0.28
      - 0.14, 0.20
-     - 0.61
+     - 0.65
    * - ss, 125 C, 1.6 V
      - 0.09 to 0.17
      - 1.53
      - 0.57 to 0.59
      - 0.21 to 0.31
      - 2.45
-     - 0.10, 0.03
+     - 0.09, 0.03
      - 0.28, 0.88
-     - 0.48
+     - 0.51
    * - ss, -40 C, 1.6 V
      - 0.03 to 0.20
      - 1.57
@@ -169,8 +169,8 @@ The figures below are from the schematic, made by ``tclsh benches/blocks/control
      - 0.06 to 0.17
      - 2.65
      - 0.35, 0.27
-     - 0.76, 0.56
-     - 0.71
+     - 0.76, 0.58
+     - 0.75
    * - ff, -40 C, 3.6 V
      - 0.87 to 0.98
      - 2.75
@@ -179,7 +179,7 @@ The figures below are from the schematic, made by ``tclsh benches/blocks/control
      - 2.76
      - 0.49, 0.44
      - 0.12, 0.14
-     - 0.62
+     - 0.68
    * - ff, 125 C, 1.6 V
      - 0.13 to 0.19
      - 1.49
@@ -187,8 +187,8 @@ The figures below are from the schematic, made by ``tclsh benches/blocks/control
      - 0.38 to 0.51
      - 2.06
      - 0.07, 0.02
-     - 0.20, 0.68
-     - 0.36
+     - 0.20, 0.70
+     - 0.39
    * - ff, 125 C, 3.6 V
      - 0.80 to 0.89
      - 2.82
@@ -197,7 +197,7 @@ The figures below are from the schematic, made by ``tclsh benches/blocks/control
      - 2.86
      - 0.28, 0.28
      - 0.14, 0.18
-     - 0.40
+     - 0.45
 
 The crossings of process, supply, temperature and the passives were run once with ``tclsh benches/blocks/control.tcl crossings``, also on the schematic, and all passed. That run predates the select-line clamps and has not been repeated, so its static currents are about 0.7 uA low at 3.3 V and above. The res and cap columns name the sections used with the MOS corner.
 

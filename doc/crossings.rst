@@ -234,17 +234,17 @@ The control block's testbench and its limits are described under Verification in
      - 3.39 to 4.00
      - 2.80
      - 0.56, 0.50
-     - 0.12, 0.16
-     - 0.808
-     - fail
+     - 0.12, 0.18
+     - 0.786
+     - pass
    * - fast_hot
      - 0.13 to 0.19
      - 1.49
      - 0.38 to 0.51
      - 2.06
      - 0.07, 0.02
-     - 0.20, 0.68
-     - 0.401
+     - 0.20, 0.70
+     - 0.388
      - pass
    * - typical_wcs
      - 0.76 to 0.88
@@ -253,7 +253,7 @@ The control block's testbench and its limits are described under Verification in
      - 2.61
      - 0.33, 0.28
      - 0.14, 0.22
-     - 0.664
+     - 0.642
      - pass
    * - typical_bcs
      - 0.71 to 0.84
@@ -262,25 +262,25 @@ The control block's testbench and its limits are described under Verification in
      - 2.64
      - 0.33, 0.29
      - 0.14, 0.20
-     - 0.670
+     - 0.655
      - pass
    * - slow_hot_bcs
-     - 0.08 to 0.14
+     - 0.08 to 0.15
      - 1.53
      - 0.22 to 0.33
      - 2.47
      - 0.09, 0.04
      - 0.28, 0.76
-     - 0.530
+     - 0.517
      - pass
    * - fast_cold_wcs
      - 0.90 to 1.01
      - 2.72
      - 4.84 to 5.69
      - 2.74
-     - 0.49, 0.44
+     - 0.48, 0.44
      - 0.12, 0.14
-     - 0.688
+     - 0.663
      - pass
 
 No level check failed at any crossing. The largest level error is 3.3% of VIN - VL at fast_hot against a limit of 10%, and the device with the largest gate stress is MSENSE everywhere.
@@ -330,6 +330,6 @@ What misses
 
 Regulation holds within 2.3 mV at every crossing and setting, and the quiescent current within 100 uA. An earlier version of the release path, whose sense diode carried 0.5 uA against a dead zone of 6 uA to 8 uA, turned on during the 10 us supply ramp, wound V1 down and left VOUT up to 76 mV high at no load when it was measured (typical_wcs, 1.2 V). Its sense current is now 3 uA, so a ramp lifts G4 by a few millivolts only (see the failures document).
 
-The control block misses one limit. At slow_cold_high its ramp copy releases PUB at VIN = 0.808 V, just past the 0.8 V limit. The node is PUB of the ramp copy (xramp.pub), which stands more than 10% of VIN - VL above VL until that point, so the V2 pull-up of the output block is held on only from that supply. The regulator-level row that this limit protects (VOUT with IBIAS absent) was not run at the crossings. The miss stands in signoff/pending.
+The control block missed one limit in the first run. At slow_cold_high its ramp copy released PUB at VIN = 0.808 V, just past the 0.8 V limit: PDN is a capacitive divider of CPUB against the gate loads on it, and CPUB (38 fF) was too small to hold PDN at VIN while no device conducted. CPUB is now about 200 fF, and the release is at 0.786 V there. The control table above comes from ``tclsh benches/blocks/control.tcl benches/crossings.toml`` (the control part of ``make crossings``), rerun on the schematic after that change; the other tables are from the earlier whole run.
 
 Booster A works at every crossing.

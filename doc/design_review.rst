@@ -36,12 +36,12 @@ The plan was reviewed before the circuit was designed, by reading and hand calcu
      - At fast_cold and 3.6 V, EN, RANGE and a grounded pass gate would put 3.6 V on oxides rated 3.3 V.
      - serious
      - The control block makes a logic domain between VL = max(0, VIN - 3.0 V) and VIN; pins enter through a PMOS whose gate sits on VL. A floor clamp (NMOS diode from VF to V2) keeps V2 within 3.0 V of VIN, and the weak pull-up's gate sits on VL.
-     - stress bench at fast_cold (project row gate_stress). Not met: with EN low the pass device holds VIN from gate to drain (3.60 V). The tap switches, which saw 3.61 V from gate to source while FB was near ground, now have their select lines clamped below 3 V.
+     - stress bench at fast_cold (project row gate_stress), met at 3.25 V since EN low pulls VOUT only onto a follower near VL (see B5). The tap switches, which saw 3.61 V from gate to source while FB was near ground, have their select lines clamped below 3 V.
    * - R6
      - With IBIAS absent or late and EN high, V2 floats to 0.7 to 0.85 of VIN and the pass device lifts VOUT toward VIN.
      - serious
-     - The V2 pull-up (PU, 1 mm) stays on until EN is high and the bias-valid detector sees the mirrored IBIAS; a weak always-on pull-up (PW) holds V2 otherwise. While PU is on, FE feeds the feed-forward NMOS so VOUT is pulled down, CU holds PUB low while the logic has no supply, and CF cancels CP's ramp current into VOUT.
-     - startup bench (project row bias_absent)
+     - The V2 pull-up (PU, 1 mm) stays on until EN is high and the bias-valid detector sees the mirrored IBIAS; a weak always-on pull-up (PW) holds V2 otherwise. While PU is on, PDN turns on the pull-down from VOUT onto the follower near VL, CU holds PUB low while the logic has no supply, and CF cancels CP's ramp current into VOUT.
+     - startup bench (project row bias_absent), not met since the floor near VL holds VOUT up to 0.9 V at 3.6 V (see signoff/pending)
    * - R7
      - The TCFC pole pair is lightly damped at no load, 100 pF and the 1.0 V setting with the first-cut gm values.
      - minor

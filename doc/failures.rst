@@ -73,7 +73,12 @@ In the first line-transient run VIN fell from 3.3 to 1.6 V in 10 us at 20 mA, an
 Floor follower on the wrong rail
 --------------------------------
 
-Pulling VOUT to ground while disabled put 3.6 V across the pass device at fast_cold. Its pull-down now ends on a follower (LF), whose gate on VF holds VOUT near VL plus a threshold. Moving the follower's gate to VL brought VOUT closer to ground with the bias absent (173 mV at tt instead of 711 mV) but left the pull-down's own gate 3.59 V above its drain at fast_cold, so the gate stays on VF.
+Pulling VOUT to ground while disabled put 3.6 V across the pass device at fast_cold. Its pull-down now ends on a follower (LF), whose gate on VF holds VOUT near VL plus a threshold. Moving the follower's gate to VL brought VOUT closer to ground with the bias absent (173 mV at tt instead of 711 mV) but left the pull-down's own gate 3.59 V above its drain at fast_cold, so the gate stays on VF. FE, which fed the feed-forward NMOS while the pull-up was on (see "VOUT lifted while the bias is absent"), went with the pull-to-ground, and the bias_absent row is no longer met.
+
+Ramp release past 0.8 V at slow_cold and 3.6 V
+-----------------------------------------------
+
+At the slow_cold_high crossing (ss, -40 C, 3.6 V) the control block released PUB, and with it the V2 pull-up, at VIN = 0.808 V of a supply ramp, past its own 0.8 V limit. PDN is held at VIN by CPUB while no device conducts, so it is a capacitive divider of CPUB against the gate loads on PDN; at 38 fF it fell short at the slow, cold corner. Widening the inverter's NMOS eight times moved the release only to 0.809 V. CPUB is now about 200 fF (11.5 um square), and the release is at 0.786 V there and at most 0.748 V at the other corners (``make control`` and the control part of ``make crossings``, schematic).
 
 Drawing the core
 ----------------

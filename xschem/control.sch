@@ -252,11 +252,11 @@ C {lab_pin.sym} 700 1200 0 0 {name=l128 lab=bias_ok}
 C {lab_pin.sym} 740 1230 0 1 {name=l129 lab=VL}
 C {lab_pin.sym} 740 1200 0 1 {name=l130 lab=VSS}
 T {minimum length for 3 V on the gate} 680 1250 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 960 1200 0 0 {name=CPUB model=cap_cmim w=5e-6 l=5e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 960 1200 0 0 {name=CPUB model=cap_cmim w=11.5e-6 l=11.5e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 960 1170 0 1 {name=l131 lab=PDN}
 C {lab_pin.sym} 960 1230 0 1 {name=l132 lab=VIN}
-T {38 fF to VIN keeps PDN high,
-so PUB low, while VIN ramps} 920 1250 0 0 0.15 0.15 {}
+T {200 fF to VIN keeps PDN high, so PUB low,
+while VIN ramps; 38 fF lost to the gate loads} 920 1250 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1200 1200 0 0 {name=MPUBP l=0.5u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 1170 0 1 {name=l133 lab=VIN}
 C {lab_pin.sym} 1180 1200 0 0 {name=l134 lab=PDN}
