@@ -125,7 +125,8 @@ if {$python eq ""} {
     puts "fail rules_python: PYTHON_EXE is unset and /opt/eda/bin/python3 is absent"
     exit 0
 }
-if {![file executable $python]} {
+set found [auto_execok $python]
+if {$found eq "" || ![file executable [lindex $found 0]]} {
     puts "fail rules_python: $python is not executable"
     exit 0
 }

@@ -57,7 +57,7 @@ Every figure below comes from one `signoff run signoff/ldo.toml` on this tree (t
 | untrimmed error at 1 mA, mean and 3 sigma of 30 samples | within 15 mV | 12.4 mV | slow_hot, 1.2 V | met |
 | the same at fast_hot (project row) | within 15 mV | -12.9 mV | fast_hot, 1.2 V | met |
 | phase margin, 0 to 20 mA, 0 to 100 pF, worst of two probes | at least 45 deg | 48.4 deg | slow_cold, 1 mA, 100 pF, 1.0 V | met |
-| start-up from a 10 us VIN ramp | at most 50 us | 7.8 us | slow_cold, 1.2 V | met |
+| start-up from a 10 us VIN ramp | at most 50 us | 9.0 us | slow_cold, 1.2 V | met |
 | start-up from EN | at most 50 us | 21.9 us | slow_cold, 1.2 V | met |
 | undershoot, 0 to 20 mA in 100 ns, 100 pF | at most 150 mV | 282 mV (167 mV at tt) | slow_hot, 1.2 V | not met |
 | settling to 12 mV after each edge | at most 3 us | 7.1 us (4.5 us at tt) | slow_hot, 1.2 V | not met |
