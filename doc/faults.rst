@@ -1,0 +1,45 @@
+Planted faults
+==============
+
+The faults check of ``signoff run`` applies each patch under ``tests/faults`` to a copy of the tree, rebuilds what the patch touches and reruns the row that the fault names. The fault is caught only when that row fails in the copy and passes on the tree itself. A run that crashes or prints no figure does not count. Each patch begins with a note that it is a deliberate test bug and not a design change.
+
+The regulator's configuration simulates bias, stage 1 and stage 2 from the drawn core's extraction, so a patch to their schematics would change nothing. Its two circuit faults are therefore planted in the output block and the divider, which are still simulated from their schematics, and they aim at rows with a single corner to keep the rerun short. The layout fault of the drawn core (``release_diode_drain.patch``, caught by LVS) is listed in ``signoff/ldo_core.toml``.
+
+Faults
+------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 38 12 14 14
+
+   * - patch
+     - slip
+     - row
+     - with the fault
+     - without
+   * - ``pass_device_length.patch``
+     - The pass PMOS MP in ``xschem/output.sch`` is entered with a length of 1 um in place of 0.5 um.
+     - dropout (slow_hot, 1.2 V)
+     - 319.8 mV
+     - 152.0 mV
+   * - ``divider_unit_length.patch``
+     - Every one of the twelve rppd units in ``xschem/divider.sch`` is entered with a length of 15.4 um in place of 154 um.
+     - quiescent (tt, 1.2 V and 1.0 V)
+     - 136.8 uA and 127.4 uA
+     - 92.6 uA and 90.5 uA
+
+The limits are 250 mV for dropout and 100 uA for the quiescent current. The longer pass device roughly halves its current at a given gate drive, so its triode resistance at 20 mA doubles, and the dropout doubles with it. The pass device's large-signal current and gm are parameters of the behavioural model, which this fault therefore moves. The short divider units keep the divider's ratio, so VOUT still regulates (-1.9 mV at 1.2 V), but the string falls to about a tenth of its 240 kOhm and draws about 49 uA in place of 5 uA at 1.2 V.
+
+A slip of ten times in the pass device's width (350 um, or 10 um entered as the total for 350 fingers) was tried and not kept. VOUT then collapses at 20 mA before the supply ramp starts, the dropout measurement finds no reference output and prints no figure, and such a run is not a catch.
+
+Runs
+----
+
+Every figure above comes from the extracted core with the schematic netlists of the output block, the divider and the control block. The figures without the fault were made on the tree itself, and those with the fault on a copy of the tree with the patch applied (``patch -p1``) and ``make netlist layout`` run there.
+
+.. code-block:: sh
+
+   signoff sim signoff/ldo.toml dropout --corner slow_hot --out build/faults/dropout
+   signoff sim signoff/ldo.toml quiescent --corner tt --out build/faults/quiescent
+
+``signoff run signoff/ldo.toml --only faults -j 2`` on the tree planted each patch in its own copy. It reran dropout in 18 s and quiescent in 24 s, and reported both rows as failed with the figures above. The check also runs every row on a clean copy to show that the named rows pass without the fault. That clean run is as long as the regulator's whole spec check with its mismatch samples. It was stopped before it finished, so the faults check's own verdict on these two faults has not been recorded yet.

@@ -106,5 +106,5 @@ The project needs the `signoff` command of this machine, ngspice 45, xschem, Mag
 | benches/ | plain ngspice testbenches, one per bench of the configuration; benches/blocks holds block testbenches run by hand, and crossings.toml the crossing corners |
 | signoff/ | ldo.toml (cells, benches, project rows), ldo_core.toml (the drawn core: DRC, LVS, extraction, its error row and the layout fault), the locked limits files (exact copies), pending (open items) |
 | scripts/ | Tcl: netlisting, the typical-corner table, and the measurements that benches call after a run (loop gain, settling, the worst of named figures, dropout, gate stress) |
-| tests/ | tests of those measurements and of the rule measurement; tests/cases holds their inputs and the scripts that write them; tests/faults the planted layout fault |
-| doc/ | design review table, design failures, V2 charge budget, control block, accuracy over mismatch, crossings of the ranges, a picture of the drawn core |
+| tests/ | tests of those measurements and of the rule measurement; tests/cases holds their inputs and the scripts that write them; tests/faults the planted faults (doc/faults.rst) |
+| doc/ | design review table, design failures, V2 charge budget, control block, accuracy over mismatch, crossings of the ranges, planted faults, a picture of the drawn core |
