@@ -1,0 +1,18 @@
+include = "tests/cases/datasheet/limits.toml"
+
+[[corner]]
+name = "fast_hot"
+process = "ff"
+vdd = 1.6
+temp = 125
+
+[[cell]]
+name = "ldo_core"
+layout = "build/layout/ldo_core.gds"
+
+[[spec]]
+name = "overshoot"
+figure = "loadstep.overshoot_mv"
+max = 150
+unit = "mV"
+about = "overshoot"
