@@ -7,8 +7,11 @@ PYTHON_EXE ?= python3
 SAMPLES ?= 200
 SEED ?= 0
 CROSSINGS := benches/crossings.toml
+DATASHEET := benches/datasheet.toml
+PLOT_PYTHON ?= python3
+EXTREMES := tt,slow_hot,slow_cold,fast_cold,fast_hot
 
-.PHONY: all netlist sim test control booster accuracy crossings layout rules picture
+.PHONY: all netlist sim test control booster accuracy crossings datasheet layout rules picture
 
 all: netlist
 	tclsh scripts/typical.tcl $(CONFIG)
@@ -46,6 +49,24 @@ crossings: netlist
 	    -j 3 --out build/crossings/regulator || status=1; \
 	tclsh benches/blocks/control.tcl $(CROSSINGS) || status=1; \
 	tclsh benches/blocks/booster.tcl $(CROSSINGS) || status=1; \
+	exit $$status
+
+# the sign-off run of make test gives the table, the load step, the loop gain and the start-up
+datasheet: netlist layout
+	status=0; \
+	signoff sim $(DATASHEET) psr_sweep load_regulation --corner $(EXTREMES) --at vset=1.2 \
+	    -j 2 --out build/datasheet/supply || status=1; \
+	signoff sim $(DATASHEET) line_regulation --corner $(EXTREMES) --at vset=1.2 --at iload=0,0.02 \
+	    -j 2 --out build/datasheet/line || status=1; \
+	signoff sim $(DATASHEET) dropout_load --corner tt,slow_hot --at vset=1.2 \
+	    --at iload=0.001,0.005,0.01,0.015,0.02 -j 2 --out build/datasheet/dropout || status=1; \
+	if [ $$status = 0 ]; then \
+	    $(PLOT_PYTHON) scripts/curves.py $(CONFIG) build/signoff/ldo/spec build/datasheet doc/plots || status=1; \
+	else \
+	    echo "error: a datasheet testbench failed, so the curves are not redrawn" >&2; \
+	fi; \
+	python3 scripts/datasheet.py characteristics $(CONFIG) build/signoff/ldo/spec/values.csv \
+	    signoff/pending doc/characteristics.rst 'signoff run $(CONFIG)' || status=1; \
 	exit $$status
 
 layout: build/layout/ldo_core.gds
