@@ -93,8 +93,9 @@ The project needs the `signoff` command of this machine, ngspice 45, xschem, Mag
 | `make picture` | redraws doc/ldo_core_layout.png from the GDS |
 | `make accuracy` | the error bench with 200 mismatch samples (seed 0) at tt and fast_hot, both settings, and a summary per corner and setting (about 12 minutes on three cores, not part of CI); results in doc/accuracy.rst |
 | `make crossings` | regulation and quiescent, the control block and booster A at the crossing corners of benches/crossings.toml (about 80 s, not part of CI); results in doc/crossings.rst |
+| `make datasheet` | the datasheet's supply rejection, load and line regulation and dropout testbenches of benches/datasheet.toml (about 3 minutes on two cores, not part of CI), then doc/characteristics.rst from the sign-off run's spec/values.csv and the curves in doc/plots/ from that run's waveforms and its own; `make test` must have run first, and the plots need matplotlib |
 
-`make` and `make test` do everything on a fresh machine; `.ci/run` installs what they need and calls `make test`.
+`make` and `make test` do everything on a fresh machine; `.ci/run` installs what they need and calls `make test`. The plots of `make datasheet` need matplotlib in the `python3` on the path (`python3 -m pip install matplotlib`), which CI does not install; `PLOT_PYTHON` names another Python.
 
 ## Files
 
@@ -103,8 +104,8 @@ The project needs the `signoff` command of this machine, ngspice 45, xschem, Mag
 | xschem/ | leaf schematics, one block a file, hand-written |
 | spice/ | ldo_core and ldo, hand-written SPICE composites |
 | layout/ | the core's Magic Tcl script, and the GDS post-step that adds the rppd marker layer |
-| benches/ | plain ngspice testbenches, one per bench of the configuration; benches/blocks holds block testbenches run by hand, and crossings.toml the crossing corners |
+| benches/ | plain ngspice testbenches, one per bench of the configuration; benches/blocks holds block testbenches run by hand, crossings.toml the crossing corners, and datasheet.toml with benches/datasheet the datasheet's own testbenches |
 | signoff/ | ldo.toml (cells, benches, project rows), ldo_core.toml (the drawn core: DRC, LVS, extraction, its error row and the layout fault), the locked limits files (exact copies), pending (open items) |
-| scripts/ | Tcl: netlisting, the typical-corner table, and the measurements that benches call after a run (loop gain, settling, the worst of named figures, dropout, gate stress) |
+| scripts/ | Tcl: netlisting, the typical-corner table, and the measurements that benches call after a run (loop gain, settling, the worst of named figures, dropout, gate stress); Python: the datasheet's characteristics table and curves |
 | tests/ | tests of those measurements and of the rule measurement; tests/cases holds their inputs and the scripts that write them; tests/faults the planted layout fault |
-| doc/ | design review table, design failures, V2 charge budget, control block, accuracy over mismatch, crossings of the ranges, a picture of the drawn core |
+| doc/ | datasheet with its generated characteristics table and curves (doc/plots), design review table, design failures, V2 charge budget, control block, accuracy over mismatch, crossings of the ranges, a picture of the drawn core |
