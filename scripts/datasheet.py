@@ -393,7 +393,7 @@ def characteristics(config_path, values_path, pending_path, command, run):
     errors = []
     for statistic in error_statistics([entry for entry in entries if entry["note"]]):
         errors.append([
-            f"``{statistic['row']}``", statistic["corner"], significant(statistic["setting"]),
+            f"``{statistic['row']}``", statistic["corner"], f"{statistic['setting']:g}",
             statistic["samples"], f"{statistic['mean']:.2f}", f"{statistic['sigma']:.2f}",
             f"{statistic['low']:.2f}", f"{statistic['high']:.2f}",
         ])
@@ -420,7 +420,7 @@ def characteristics(config_path, values_path, pending_path, command, run):
         "samples at each corner and setting. The mean and sigma below are taken back from those two bounds.", "",
     ]
     text.append(rst_table(
-        ["row", "corner", "setting (V)", "samples", "mean (mV)", "sigma (mV)", "mean - 3 sigma", "mean + 3 sigma"],
+        ["row", "corner", "setting (V)", "samples", "mean (mV)", "sigma (mV)", "mean - 3 sigma (mV)", "mean + 3 sigma (mV)"],
         errors, [14, 10, 8, 8, 8, 8, 10, 10]))
     return "\n".join(text) + "\n", unmet
 
