@@ -227,4 +227,4 @@ The rows below are not met on the extracted core. Each binding row stands in the
    * - psr (stretch)
      - Missed at slow_hot, 1.2 V, where the pass device works close to triode. A stretch row gates nothing and is not pending.
 
-The model, the two planted circuit faults and the model sweeps of this datasheet are not built yet.
+The Verilog-A model and the model sweeps of this datasheet are not built yet. The planted faults are described in the faults document (Planted faults).
