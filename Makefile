@@ -8,18 +8,24 @@ SAMPLES ?= 200
 SEED ?= 0
 CROSSINGS := benches/crossings.toml
 
-.PHONY: all netlist sim test control booster accuracy crossings layout rules picture
+.PHONY: all netlist model sim test control booster accuracy crossings layout rules picture
 
-all: netlist
+all: netlist model
 	tclsh scripts/typical.tcl $(CONFIG)
 
 netlist: $(SCHEMATICS)
 	tclsh scripts/netlist.tcl
 
-sim: netlist
+model: build/model/ldo.osdi
+
+build/model/ldo.osdi: model/ldo.va
+	mkdir -p build/model
+	openvaf $< -o $@
+
+sim: netlist model
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
-test: netlist rules
+test: netlist model rules
 	for config in signoff/*.toml; do \
 	    case $$config in *.limits.toml) continue ;; esac; \
 	    signoff run $$config || exit 1; \
