@@ -103,6 +103,16 @@ proc drive_fit {gate_out frequency stage cm sign what} {
 # nut from two weak-inversion currents, vt and is from the square root of two strong ones
 proc ekv_fit {volts currents weak_low weak_high strong_low strong_high} {
     require_points "curve" $volts 4
+
+    # leakage below a hundredth of the lowest current used is noise, and may fall
+    set floor [expr {$weak_low / 100}]
+    set first 0
+    while {$first < [llength $currents] && [lindex $currents $first] < $floor} {
+        incr first
+    }
+    set volts [lrange $volts $first end]
+    set currents [lrange $currents $first end]
+    require_points "curve above [format %.3g $floor] A" $volts 4
     set previous ""
     foreach current $currents {
         if {$previous ne "" && $current < $previous} {

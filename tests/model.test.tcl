@@ -138,6 +138,11 @@ case ekv_known {
     near is [dict get $fit is_a] 0.6e-3 0.01
     near current [ekv_current 0.75 $fit] [ekv_current 0.75 {is_a 0.6e-3 vt_v 0.6 nut_v 0.04}] 0.01
 }
+case ekv_leaky {
+    set wave [read_waveform $cases/ekv_leaky.txt]
+    set fit [ekv_fit [waveform_column $wave gate] [waveform_column $wave current] 1e-6 10e-6 10e-3 20e-3]
+    near vt [dict get $fit vt_v] 0.6 0.002
+}
 case ekv_falling {
     set wave [read_waveform $cases/ekv_curve.txt]
     fails "not rising" {ekv_fit [lreverse [waveform_column $wave gate]] [lreverse [waveform_column $wave current]] 1e-6 10e-6 10e-3 20e-3}

@@ -21,6 +21,11 @@ for {set step 0} {$step <= 1500} {incr step} {
 }
 write ekv_curve.txt "gate current" $rows
 
+# the same with leakage that falls below a nanoampere, as the fast cold corner shows
+set leaky [lreplace $rows 1 1 [list [lindex $rows 1 0] 1e-12]]
+set leaky [lreplace $leaky 0 0 [list 0.0 3e-10]]
+write ekv_leaky.txt "gate current" $leaky
+
 # drive: gain 3.5, time constant 0.5 us, 20 points a decade
 set rows {}
 for {set step 0} {$step <= 100} {incr step} {
