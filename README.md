@@ -65,7 +65,7 @@ Every figure below comes from one `signoff run signoff/ldo.toml` on this tree (t
 | quiescent current at no load, tt | at most 100 uA | 92.6 uA | tt, 1.2 V | met |
 | PSR at 1 kHz and 20 mA (stretch) | at least 45 dB | 43.4 dB (54.8 dB at best) | slow_hot, 1.2 V | not met |
 | undershoot reduction by the boosters (stretch) | at least 30 % | 42.4 % | slow_hot, 1.2 V | met |
-| model against transistors | at most 20 % | no model yet | | not built |
+| model against transistors, undershoot at tt | at most 20 % | 11.1 % (148.6 mV against 167.2 mV) | tt, 1.2 V, from `signoff sim` of the model bench alone, not yet from a whole run | met |
 | overshoot after the 20 to 0 mA release (project row) | at most 150 mV | 221 mV (148 mV at fast_cold) | slow_hot, 1.0 V | not met |
 | VOUT during a 10 us VIN ramp to the other end of the range and back (project row) | within 60 mV | 144 mV | slow_hot, no load, 1.2 V | not met |
 | VOUT with IBIAS absent or 20 us late (project row) | at most 100 mV | 887 mV (106 mV at slow_cold) | fast_cold | not met |
@@ -78,7 +78,7 @@ The drawn core (`signoff run signoff/ldo_core.toml`) passes DRC, LVS and extract
 
 ## Use
 
-The project needs the `signoff` command of this machine, ngspice 45, xschem, Magic, Tcl 8.6, a Python with the klayout module (`$PYTHON_EXE`) and the IHP SG13G2 kit under `$PDK_ROOT`. `signoff` is the project's sign-off: only a last line of SIGNOFF PASS is signed off, and SIGNOFF OPEN means that everything that failed stands in `signoff/pending`.
+The project needs the `signoff` command of this machine, ngspice 45, OpenVAF, xschem, Magic, Tcl 8.6, a Python with the klayout module (`$PYTHON_EXE`) and the IHP SG13G2 kit under `$PDK_ROOT`. `signoff` is the project's sign-off: only a last line of SIGNOFF PASS is signed off, and SIGNOFF OPEN means that everything that failed stands in `signoff/pending`.
 
 | command | what it does |
 |---|---|
@@ -86,6 +86,7 @@ The project needs the `signoff` command of this machine, ngspice 45, xschem, Mag
 | `make test` | netlists, draws the core, measures its latch-up tie distance and wide-line spacing (`make rules`), runs `signoff run` on every configuration in signoff/, then the project's own tests (`tclsh tests/run.tcl`) |
 | `make sim BENCH=loadstep CORNER=slow_hot` | one bench at one corner through `signoff sim` |
 | `make netlist` | only the netlists |
+| `make model` | compiles the Verilog-A model (model/ldo.va) with OpenVAF into build/model/ldo.osdi, which signoff/ldo.toml loads; `make`, `make sim` and `make test` build it first |
 | `make control` | the control block's own testbench at six corners (about 30 s, not part of CI) |
 | `make booster` | V2's charge budget on the rising load edge (booster A's charge above its standing current, V2's travel and how much of it the edge achieved) at the five corners, on the schematic netlists (about 15 s, not part of CI); results in doc/charge_budget.rst |
 | `make layout` | draws the core in Magic from layout/ldo_core.tcl into build/layout/ldo_core.gds |
@@ -101,10 +102,11 @@ The project needs the `signoff` command of this machine, ngspice 45, xschem, Mag
 | folder | contents |
 |---|---|
 | xschem/ | leaf schematics, one block a file, hand-written |
-| spice/ | ldo_core and ldo, hand-written SPICE composites |
+| spice/ | ldo_core and ldo, hand-written SPICE composites, and ldo_model, the model's drop-in subcircuit |
 | layout/ | the core's Magic Tcl script, and the GDS post-step that adds the rppd marker layer |
-| benches/ | plain ngspice testbenches, one per bench of the configuration; benches/blocks holds block testbenches run by hand, and crossings.toml the crossing corners |
+| model/ | the Verilog-A model of the regulator (doc/model.rst) |
+| benches/ | plain ngspice testbenches, one per bench of the configuration; model.tcl is the model's command testbench and benches/model its deck templates; benches/blocks holds block testbenches run by hand, and crossings.toml the crossing corners |
 | signoff/ | ldo.toml (cells, benches, project rows), ldo_core.toml (the drawn core: DRC, LVS, extraction, its error row and the layout fault), the locked limits files (exact copies), pending (open items) |
-| scripts/ | Tcl: netlisting, the typical-corner table, and the measurements that benches call after a run (loop gain, settling, the worst of named figures, dropout, gate stress) |
+| scripts/ | Tcl: netlisting, the typical-corner table, the measurements that benches call after a run (loop gain, settling, the worst of named figures, dropout, gate stress) and the model's parameter extraction (extract.tcl) |
 | tests/ | tests of those measurements and of the rule measurement; tests/cases holds their inputs and the scripts that write them; tests/faults the planted layout fault |
-| doc/ | design review table, design failures, V2 charge budget, control block, accuracy over mismatch, crossings of the ranges, a picture of the drawn core |
+| doc/ | design review table, design failures, V2 charge budget, control block, behavioural model, accuracy over mismatch, crossings of the ranges, a picture of the drawn core |
