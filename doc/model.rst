@@ -203,4 +203,4 @@ Each row was printed by ``signoff sim signoff/ldo.toml model --corner CORNER`` (
      - 12.7
      - 65.9
 
-The locked row holds at tt (at most 20 %), and the error stays within 14 % at the other corners, where no row limits it. The stretch rows model_undershoot and model_settling miss at most corners, as the transistors' own undershoot and settling rows do. The model's settling exceeds the transistors' at slow_hot (10.2 us against 7.1 us) because the model does not limit V1's swing, so stage 1 recovers from a larger excursion. The model's settling at tt (4.7 us) lies close to the transistors' 4.5 us. Its phase margin is optimistic. At tt, 1 mA, 100 pF and 1.2 V the stability testbench gives 50.5 degrees on the transistors (``signoff sim signoff/ldo.toml stability --corner tt``), against the model's 60.5 degrees.
+The locked row holds at tt (at most 20 %), and the error stays within 14 % at the other corners, where no row limits it. The stretch rows model_undershoot and model_settling miss at most corners, as the transistors' own undershoot and settling rows do. The model's settling exceeds the transistors' at slow_hot (10.2 us against 7.1 us). The model does not limit V1's swing, which may let stage 1 recover from a larger excursion, but the cause has not been traced. The model's settling at tt (4.7 us) lies close to the transistors' 4.5 us. Its phase margin is optimistic. At tt, 1 mA, 100 pF and 1.2 V the stability testbench gives 50.5 degrees on the transistors (``signoff sim signoff/ldo.toml stability --corner tt``), against the model's 60.5 degrees.
