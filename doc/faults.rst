@@ -28,7 +28,7 @@ Faults
      - 136.8 uA and 127.4 uA
      - 92.6 uA and 90.5 uA
 
-The limits are 250 mV for dropout and 100 uA for the quiescent current. The longer pass device roughly halves its current at a given gate drive, so its triode resistance at 20 mA doubles, and the dropout doubles with it. The pass device's large-signal current and gm are parameters of the behavioural model, which this fault therefore moves. The short divider units keep the divider's ratio, so VOUT still regulates (-1.9 mV at 1.2 V), but the string falls to about a tenth of its 240 kOhm and draws about 49 uA in place of 5 uA at 1.2 V.
+The limits are 250 mV for dropout and 100 uA for the quiescent current. The longer pass device roughly halves its current at a given gate drive, so its triode resistance at 20 mA doubles, and the dropout doubles with it. The pass device's large-signal current and gate capacitance are parameters of the behavioural model, which this fault therefore moves. On a copy with the patch applied, ``signoff sim signoff/ldo.toml model --corner tt`` gave a model undershoot of 267.7 mV against 148.6 mV on the tree itself, so the model_undershoot row turns from met to missed, and the model's phase margin fell from 60.5 to 58.3 deg. The pass gate's capacitance that the bench fits doubled (c2_on 6.6 to 12.5 pF), and the transistors' own undershoot in that bench rose from 167.2 to 281.1 mV (extracted core with schematic output, divider and control). The short divider units keep the divider's ratio, so VOUT still regulates (-1.9 mV at 1.2 V), but the string falls to about a tenth of its 240 kOhm and draws about 49 uA in place of 5 uA at 1.2 V.
 
 A slip of ten times in the pass device's width (350 um, or 10 um entered as the total for 350 fingers) was tried and not kept. VOUT then collapses at 20 mA before the supply ramp starts, the dropout measurement finds no reference output and prints no figure, and such a run is not a catch.
 
