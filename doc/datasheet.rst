@@ -190,7 +190,7 @@ Dropout rises linearly with load, which corresponds to about 5.9 Ohm through the
 Model sweeps
 ============
 
-The Verilog-A model, its long load-step and line-step sweeps and their plots are not yet recorded.
+The Verilog-A model is described in the behavioural model document (Behavioural model). Its parameters come from block runs at each corner, and on the undershoot step it agrees with the extracted core within 11.1 % at tt (model_agreement, limit 20 %). Its long load-step and line-step sweeps and their plots are not yet recorded.
 
 Layout
 ======
@@ -222,9 +222,9 @@ The rows below are not met on the extracted core. Each binding row stands in the
      - Drive A's gate is coupled to V1, so a VIN slope draws current through stage 1 and shifts VOUT.
    * - bias_absent
      - With the pass gate at VIN, the 3.3 V oxide rating needs VOUT at least VIN - 3.3 V, so the row cannot hold above VIN = 3.4 V.
-   * - model_agreement
-     - Not measured, because the Verilog-A model and its bench are not written.
+   * - model_undershoot, model_settling (stretch, model)
+     - The model follows the transistors, so it misses where they miss. Stretch rows gate nothing and are not pending.
    * - psr (stretch)
      - Missed at slow_hot, 1.2 V, where the pass device works close to triode. A stretch row gates nothing and is not pending.
 
-The Verilog-A model and the model sweeps of this datasheet are not built yet. The planted faults are described in the faults document (Planted faults).
+The model sweeps of this datasheet are not recorded yet. The planted faults are described in the faults document (Planted faults).

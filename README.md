@@ -48,7 +48,7 @@ The bias stays on while EN is low, so the supply current when disabled is the qu
 
 ## Results
 
-Every figure below comes from one `signoff run signoff/ldo.toml` on this tree (the run that `make test` makes). Each row ran with the extracted core: bias, stage1, stage2, Cm, Ct and Cb come from Magic's extraction of the drawn core (wiring capacitance, no wire resistance), while the output block, the divider and the control block are schematic netlists with their estimated wire loads. signoff's own tables call such runs "on the schematic" because some cells are not drawn. Each figure is the worst over the four locked corners (tt: 3.3 V, 27 C; slow_hot: ss, 1.6 V, 125 C; slow_cold: ss, 1.6 V, -40 C; fast_cold: ff, 3.6 V, -40 C), the project's own fast_hot corner (ff, 1.6 V, 125 C) and both settings, unless the row names fewer. Rows that are not met stand in `signoff/pending` with their best figures and the attempts made.
+Every figure below comes from one `signoff run signoff/ldo.toml` on this tree (the run that `make test` makes). Each row ran with the extracted core: bias, stage1, stage2, Cm, Ct and Cb come from Magic's extraction of the drawn core (wiring capacitance, no wire resistance), while the output block, the divider and the control block are schematic netlists with their estimated wire loads. signoff's own tables call such runs "on the schematic" because some cells are not drawn. Each figure is the worst over the four locked corners (tt: 3.3 V, 27 C; slow_hot: ss, 1.6 V, 125 C; slow_cold: ss, 1.6 V, -40 C; fast_cold: ff, 3.6 V, -40 C), the project's own fast_hot corner (ff, 1.6 V, 125 C) and both settings, unless the row names fewer. Rows that are not met stand in `signoff/pending` with their best figures and the attempts made. The model rows are figures of the Verilog-A model (doc/model.rst), whose parameters the model bench takes from block runs at each corner, and the model's own undershoot, settling and phase margin are stretch rows that gate nothing.
 
 | row | limit | worst figure | where | status |
 |---|---|---|---|---|
@@ -65,7 +65,10 @@ Every figure below comes from one `signoff run signoff/ldo.toml` on this tree (t
 | quiescent current at no load, tt | at most 100 uA | 92.6 uA | tt, 1.2 V | met |
 | PSR at 1 kHz and 20 mA (stretch) | at least 45 dB | 43.4 dB (54.8 dB at best) | slow_hot, 1.2 V | not met |
 | undershoot reduction by the boosters (stretch) | at least 30 % | 42.4 % | slow_hot, 1.2 V | met |
-| model against transistors, undershoot at tt | at most 20 % | 11.1 % (148.6 mV against 167.2 mV) | tt, 1.2 V, from `signoff sim` of the model bench alone, not yet from a whole run | met |
+| model against transistors, undershoot at tt | at most 20 % | 11.1 % (148.6 mV against 167.2 mV) | tt, 1.2 V | met |
+| model's undershoot (stretch, model) | at most 150 mV | 267 mV (124 mV at best) | slow_hot, 1.2 V | not met |
+| model's settling (stretch, model) | at most 3 us | 12.7 us (3.3 us at best) | fast_hot, 1.2 V | not met |
+| model's phase margin at 1 mA and 100 pF (stretch, model) | at least 45 deg | 60.1 deg | fast_cold | met |
 | overshoot after the 20 to 0 mA release (project row) | at most 150 mV | 221 mV (148 mV at fast_cold) | slow_hot, 1.0 V | not met |
 | VOUT during a 10 us VIN ramp to the other end of the range and back (project row) | within 60 mV | 144 mV | slow_hot, no load, 1.2 V | not met |
 | VOUT with IBIAS absent or 20 us late (project row) | at most 100 mV | 887 mV (106 mV at slow_cold) | fast_cold | not met |
