@@ -1,26 +1,9 @@
 #!/usr/bin/env tclsh
 
 set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root scripts files.tcl]
 source [file join $root scripts extract.tcl]
 set templates [file join $root benches model]
-
-proc fail {message} {
-    puts stderr "error: $message"
-    exit 1
-}
-
-proc slurp {path} {
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
-    return $text
-}
-
-proc spit {path text} {
-    set handle [open $path w]
-    puts -nonewline $handle $text
-    close $handle
-}
 
 foreach name {HEADER NETLIST DIR VDD CORNER} {
     if {![info exists ::env(SIGNOFF_$name)]} {

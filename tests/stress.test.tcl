@@ -24,18 +24,7 @@ proc result {name ok {why ""}} {
     }
 }
 
-proc slurp {path} {
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
-    return $text
-}
-
-proc spit {path text} {
-    set handle [open $path w]
-    puts -nonewline $handle $text
-    close $handle
-}
+source [file join $root scripts files.tcl]
 
 # ngspice runs in the scratch folder so that it finds the kit's .spiceinit
 proc simulate {deck} {

@@ -5,23 +5,7 @@ set bench [file join $root benches blocks booster.sp]
 set output [file join $root build booster]
 set started [clock milliseconds]
 
-proc fail {message} {
-    puts stderr "error: $message"
-    exit 1
-}
-
-proc slurp {path} {
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
-    return $text
-}
-
-proc spit {path text} {
-    set handle [open $path w]
-    puts -nonewline $handle $text
-    close $handle
-}
+source [file join $root scripts files.tcl]
 
 # corners: name, models, temperature, supply
 set corners {
