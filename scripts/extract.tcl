@@ -254,16 +254,8 @@ proc booster_fit {times currents step_time step gmt cs} {
 
 # mean of a record over a window
 proc window_mean {times values start end} {
-    lassign [clip_record $times $values $end] times values
-    set first [expr {[lsearch -sorted -real -bisect $times $start] + 1}]
-    set window_times [concat [list $start] [lrange $times $first end]]
-    set window_values [concat [list [value_at $times $values $start]] [lrange $values $first end]]
-    set area 0.0
-    for {set index 1} {$index < [llength $window_times]} {incr index} {
-        set area [expr {$area + ([lindex $window_times $index] - [lindex $window_times $index-1]) \
-            * ([lindex $window_values $index] + [lindex $window_values $index-1]) / 2.0}]
-    }
-    expr {$area / ($end - $start)}
+    lassign [window_record $times $values $start $end] window_times window_values
+    expr {[trapezoid_area $window_times $window_values] / ($end - $start)}
 }
 
 # model parameters from the block runs in a folder and the values their logs printed

@@ -218,6 +218,23 @@ proc clip_record {times values end} {
     list $clipped_times $clipped_values
 }
 
+# the record from start to end, with both ends interpolated
+proc window_record {times values start end} {
+    lassign [clip_record $times $values $end] times values
+    set first [expr {[lsearch -sorted -real -bisect $times $start] + 1}]
+    list [concat [list $start] [lrange $times $first end]] \
+        [concat [list [value_at $times $values $start]] [lrange $values $first end]]
+}
+
+proc trapezoid_area {times values} {
+    set area 0.0
+    for {set index 1} {$index < [llength $times]} {incr index} {
+        set area [expr {$area + ([lindex $times $index] - [lindex $times $index-1]) \
+            * ([lindex $values $index] + [lindex $values $index-1]) / 2.0}]
+    }
+    return $area
+}
+
 # time-weighted mean and peak-to-peak swing over the last stretch of the record
 proc settled_level {times values window} {
     set end [lindex $times end]
@@ -225,15 +242,8 @@ proc settled_level {times values window} {
     if {$begin < [lindex $times 0]} {
         error "the record is shorter than the [format %g [expr {$window * 1e6}]] us over which its final value is taken"
     }
-    set first [expr {[lsearch -sorted -real -bisect $times $begin] + 1}]
-    set tail_times [concat [list $begin] [lrange $times $first end]]
-    set tail_values [concat [list [value_at $times $values $begin]] [lrange $values $first end]]
-
-    set area 0.0
-    for {set index 1} {$index < [llength $tail_times]} {incr index} {
-        set area [expr {$area + ([lindex $tail_times $index] - [lindex $tail_times $index-1]) \
-            * ([lindex $tail_values $index] + [lindex $tail_values $index-1]) / 2.0}]
-    }
+    lassign [window_record $times $values $begin $end] tail_times tail_values
+    set area [trapezoid_area $tail_times $tail_values]
     set swing [expr {[tcl::mathfunc::max {*}$tail_values] - [tcl::mathfunc::min {*}$tail_values]}]
     list [expr {$area / $window}] $swing
 }
