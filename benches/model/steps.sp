@@ -59,7 +59,7 @@ vgbu gbu 0 dc @gb_q@
 .control
 set wr_singlescale
 set wr_vecnames
-tran 0.1n 400n 0 0.1n
+tran 0.1n 310n 0 0.5n
 let booster = -i(vv2g)
 let drive = v(gao)
 let dropv2 = -i(vv2o)
