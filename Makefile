@@ -11,7 +11,7 @@ DATASHEET := benches/datasheet.toml
 PLOT_PYTHON ?= python3
 EXTREMES := tt,slow_hot,slow_cold,fast_cold,fast_hot
 
-.PHONY: all netlist model sim test control booster accuracy crossings datasheet layout rules picture
+.PHONY: all netlist model sim test control booster accuracy crossings datasheet reach layout rules picture
 
 all: netlist model
 	tclsh scripts/typical.tcl $(CONFIG)
@@ -74,6 +74,19 @@ datasheet: netlist layout
 	python3 scripts/datasheet.py characteristics $(CONFIG) build/signoff/ldo/spec/values.csv \
 	    signoff/pending doc/characteristics.rst 'signoff run $(CONFIG)' || status=1; \
 	exit $$status
+
+# the model's undershoot with its card scaled, at the corners that bound the row
+REACH_CORNERS := slow_hot,tt
+reach: netlist model
+	signoff sim $(CONFIG) model --corner $(REACH_CORNERS) -j 2 --out build/reach
+	rm -f build/reach/table.txt
+	for corner in $$(echo $(REACH_CORNERS) | tr , ' '); do \
+	    grep -v '^#' benches/reach.cases | while read -r case changes; do \
+	        figure=$$(tclsh benches/reach.tcl build/reach/spec/model/$$corner $$case $$changes) || exit 1; \
+	        printf '%-10s %-24s %-28s %s\n' $$corner $$case "$$changes" "$$figure" >> build/reach/table.txt; \
+	    done || exit 1; \
+	done
+	cat build/reach/table.txt
 
 layout: build/layout/ldo_core.gds
 

@@ -94,3 +94,8 @@ The first drawings of the core failed the kit's rule deck or the match in these 
 - TopVia1 needs 0.42 um of enclosure (TV1.d) where the MIM top plates are brought down.
 - The latch-up rule (LU.a) forced drive A's wide PMOS into 8 fingers of 10 um, and NMOS devices of 0.3 um width need Metal1 pads on their contacts.
 - Putting the 34 um long bleed of the supply-slope sink in the stage-2 NMOS row widened the whole core by about 25 um; it sits in the shorter sink row instead.
+
+Drive A's gain against booster A's swing
+----------------------------------------
+
+The model showed drive A's gain as the strongest lever on the undershoot, so RA was raised to 60 and 100 kOhm, and DAS's current was doubled with and without a wider DAL. On the schematic core at slow_hot and 1.2 V the undershoot rose from 280 mV to 350, 420, 330 and 310 mV. Each change raises GA's rest level, so booster A's gate has less of the 0.96 V that VIN = 1.6 V leaves it, and the model holds that swing fixed. The drive is unchanged.

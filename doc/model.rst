@@ -204,3 +204,68 @@ Each row was printed by ``signoff sim signoff/ldo.toml model --corner CORNER`` (
      - 65.9
 
 The locked row holds at tt (at most 20 %), and the error stays within 14 % at the other corners, where no row limits it. The stretch rows model_undershoot and model_settling miss at most corners, as the transistors' own undershoot and settling rows do. The model's settling exceeds the transistors' at slow_hot (10.2 us against 7.1 us). The model does not limit V1's swing, which may let stage 1 recover from a larger excursion, but the cause has not been traced. The model's settling at tt (4.7 us) lies close to the transistors' 4.5 us. Its phase margin is optimistic. At tt, 1 mA, 100 pF and 1.2 V the stability testbench gives 50.5 degrees on the transistors (``signoff sim signoff/ldo.toml stability --corner tt``), against the model's 60.5 degrees.
+
+Reach of the undershoot row
+---------------------------
+
+``make reach`` runs the model bench at slow_hot and tt into ``build/reach``, then reruns the model's undershoot step with entries of the card scaled by the factors in ``benches/reach.cases`` (``benches/reach.tcl``). The table below is from one such run (model, parameters from the extracted core).
+
+.. list-table::
+   :header-rows: 1
+
+   * - case
+     - card changes
+     - slow_hot (mV)
+     - tt (mV)
+   * - as extracted
+     - none
+     - 267.4
+     - 148.6
+   * - drive gain x2
+     - gda x2
+     - 212.0
+     - 95.1
+   * - drive gain x4
+     - gda x4
+     - 180.6
+     - 56.1
+   * - drive gain x16
+     - gda x16
+     - 176.5
+     - 19.9
+   * - drive swing x3
+     - ga_max x3
+     - 246.9
+     - 148.6
+   * - drive gain and swing x3
+     - gda x3, ga_max x3
+     - 133.3
+     - 70.2
+   * - booster x4
+     - ka x4, gmt x2
+     - 259.2
+     - 145.1
+   * - drive gain and booster x8
+     - gda x8, ka x8, gmt x2
+     - 165.2
+     - 33.5
+   * - CP x0.75
+     - cp x0.75
+     - 232.9
+     - 127.1
+   * - drive gain x4, CP x0.75
+     - gda x4, cp x0.75
+     - 136.0
+     - 47.2
+   * - pass gate capacitance x0.5
+     - c2_off, c2_on x0.5
+     - 228.2
+     - 122.6
+   * - stage 2 current x2
+     - i2_low, i2_high x2
+     - 260.0
+     - 143.5
+
+In the model, drive A's gain from V1 to booster A's gate is the strongest lever, and at tt doubling it would meet the undershoot row. At slow_hot the booster's gate can rise only 0.96 V above its rest before it meets VIN = 1.6 V (ga_max), and with that swing no gain of the drive and no size of booster A reaches 150 mV. Only a smaller CP added to a four-times drive gain does, and CP at 6 pF has already cost the phase margin row (Undershoot: the Miller capacitor CP, among the attempt records).
+
+The drive gain did not carry over to the transistors. On the schematic core at slow_hot, a larger RA, twice the drive current and twice the drive current with a wider replica each raised the undershoot, from 280 mV to between 310 and 420 mV (Undershoot: pass device bias and drive A). Each of these raises GA's rest level, which takes swing from booster A's gate, and the model's fixed ga_max does not follow it. The model's sensitivities are therefore a guide to where the undershoot is lost and not a design of their own.

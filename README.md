@@ -98,6 +98,7 @@ The project needs the `signoff` command of this machine, ngspice 45, OpenVAF, xs
 | `make accuracy` | the error bench with 200 mismatch samples (seed 0) at tt and fast_hot, both settings, and a summary per corner and setting (about 12 minutes on three cores, not part of CI); results in doc/accuracy.rst |
 | `make crossings` | regulation and quiescent, the control block and booster A at the crossing corners of benches/crossings.toml (about 80 s, not part of CI); results in doc/crossings.rst |
 | `make datasheet` | the datasheet's supply rejection, load and line regulation and dropout testbenches of benches/datasheet.toml (about 4 minutes on two cores, not part of CI), then doc/characteristics.rst from the sign-off run's spec/values.csv and the curves in doc/plots/ from that run's waveforms and its own; `make test` must have run first, and the plots need matplotlib |
+| `make reach` | the model bench at slow_hot and tt, then the model's undershoot with entries of its card scaled as benches/reach.cases lists (about 90 s on two cores, not part of CI); results in the behavioural model document, section Reach of the undershoot row |
 
 `make` and `make test` do everything on a fresh machine; `.ci/run` installs what they need and calls `make test`. The plots of `make datasheet` need matplotlib in the `python3` on the path (`python3 -m pip install matplotlib`), which CI does not install; `PLOT_PYTHON` names another Python.
 
