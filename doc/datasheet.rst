@@ -204,7 +204,7 @@ In the sign-off run that gave the characteristics above, ``signoff run signoff/l
 Unmet rows
 ==========
 
-The rows below are not met on the extracted core. Each binding row stands in the pending list with its best figure and the attempts made, and the table above gives its figures.
+The rows below are not met on the extracted core. Each binding row stands in the pending list with its best figure and the attempts made, and the table above gives its figures. The attempts are kept as short records, one for each attempt (for example "Undershoot: the Miller capacitor CP"). The project's own rows overshoot, line_transient and bias_absent name three such records each as out of reach, so a release run accepts them as unmet. The undershoot and settling rows belong to the specification's locked limits, which the project's configuration cannot mark out of reach, so ``signoff run signoff/ldo.toml --release`` fails on them. The behavioural model document (Behavioural model, section Reach of the undershoot row) shows with the model that no drive gain and no size of booster A reaches 150 mV at slow_hot while booster A's gate swing is bounded by VIN = 1.6 V.
 
 .. list-table::
    :header-rows: 1

@@ -48,7 +48,7 @@ The bias stays on while EN is low, so the supply current when disabled is the qu
 
 ## Results
 
-Every figure below comes from one `signoff run signoff/ldo.toml` on this tree (the run that `make test` makes). Each row ran with the extracted core: bias, stage1, stage2, Cm, Ct and Cb come from Magic's extraction of the drawn core (wiring capacitance, no wire resistance), while the output block, the divider and the control block are schematic netlists with their estimated wire loads. signoff's own tables call such runs "on the schematic" because some cells are not drawn. Each figure is the worst over the four locked corners (tt: 3.3 V, 27 C; slow_hot: ss, 1.6 V, 125 C; slow_cold: ss, 1.6 V, -40 C; fast_cold: ff, 3.6 V, -40 C), the project's own fast_hot corner (ff, 1.6 V, 125 C) and both settings, unless the row names fewer. Rows that are not met stand in `signoff/pending` with their best figures and the attempts made. The model rows are figures of the Verilog-A model (doc/model.rst), whose parameters the model bench takes from block runs at each corner, and the model's own undershoot, settling and phase margin are stretch rows that gate nothing.
+Every figure below comes from one `signoff run signoff/ldo.toml` on this tree (the run that `make test` makes). Each row ran with the extracted core: bias, stage1, stage2, Cm, Ct and Cb come from Magic's extraction of the drawn core (wiring capacitance, no wire resistance), while the output block, the divider and the control block are schematic netlists with their estimated wire loads. signoff's own tables call such runs "on the schematic" because some cells are not drawn. Each figure is the worst over the four locked corners (tt: 3.3 V, 27 C; slow_hot: ss, 1.6 V, 125 C; slow_cold: ss, 1.6 V, -40 C; fast_cold: ff, 3.6 V, -40 C), the project's own fast_hot corner (ff, 1.6 V, 125 C) and both settings, unless the row names fewer. Rows that are not met stand in `signoff/pending` with their best figures and the attempts made. The model rows are figures of the Verilog-A model (Behavioural model), whose parameters the model bench takes from block runs at each corner, and the model's own undershoot, settling and phase margin are stretch rows that gate nothing.
 
 | row | limit | worst figure | where | status |
 |---|---|---|---|---|
@@ -75,7 +75,7 @@ Every figure below comes from one `signoff run signoff/ldo.toml` on this tree (t
 | gate stress over a ramp, EN, RANGE and load step (project row) | at most 3.3 V | 3.25 V | fast_cold | met |
 | VOUT at the AC benches' operating points (project rows) | within 15 mV | -1.90 mV | fast_cold, 20 mA | met |
 
-The drawn core (`signoff run signoff/ldo_core.toml`) passes DRC, LVS and extraction, its own error row (within 15 mV, 30 samples at tt) and its layout fault, and ends SIGNOFF PASS. It measures 238,870 um2. `make accuracy` (200 samples at tt and fast_hot, extracted core) gives a worst bound of -10.9 mV at fast_hot and 1.2 V (doc/accuracy.rst). Three attempts at the PSR stretch row, made by hand on a copy of the schematic netlist of the psr bench at slow_hot (CF removed, stage 2's mirror and stage 1's load at twice their length), each moved it by less than 0.1 dB: at 1.6 V and 20 mA the pass device works close to triode and the loop's unity crossing falls to about 100 kHz, which leaves little loop gain at 1 kHz.
+The drawn core (`signoff run signoff/ldo_core.toml`) passes DRC, LVS and extraction, its own error row (within 15 mV, 30 samples at tt) and its layout fault, and ends SIGNOFF PASS. It measures 238,870 um2. `make accuracy` (200 samples at tt and fast_hot, extracted core) gives a worst bound of -10.9 mV at fast_hot and 1.2 V (Accuracy, section Results). Three attempts at the PSR stretch row, made by hand on a copy of the schematic netlist of the psr bench at slow_hot (CF removed, stage 2's mirror and stage 1's load at twice their length), each moved it by less than 0.1 dB: at 1.6 V and 20 mA the pass device works close to triode and the loop's unity crossing falls to about 100 kHz, which leaves little loop gain at 1 kHz.
 
 ![drawn core](doc/ldo_core_layout.png)
 
@@ -91,12 +91,12 @@ The project needs the `signoff` command of this machine, ngspice 45, OpenVAF, xs
 | `make netlist` | only the netlists |
 | `make model` | compiles the Verilog-A model (model/ldo.va) with OpenVAF into build/model/ldo.osdi, which signoff/ldo.toml loads; `make`, `make sim` and `make test` build it first |
 | `make control` | the control block's own testbench at six corners (about 30 s, not part of CI) |
-| `make booster` | V2's charge budget on the rising load edge (booster A's charge above its standing current, V2's travel and how much of it the edge achieved) at the five corners, on the schematic netlists (about 15 s, not part of CI); results in doc/charge_budget.rst |
+| `make booster` | V2's charge budget on the rising load edge (booster A's charge above its standing current, V2's travel and how much of it the edge achieved) at the five corners, on the schematic netlists (about 15 s, not part of CI); results in the V2 charge budget document |
 | `make layout` | draws the core in Magic from layout/ldo_core.tcl into build/layout/ldo_core.gds |
 | `make rules` | the project's own measurement of the kit's LU.b and wide-line spacing rules on the drawn core (scripts/rules.py) |
 | `make picture` | redraws doc/ldo_core_layout.png from the GDS |
-| `make accuracy` | the error bench with 200 mismatch samples (seed 0) at tt and fast_hot, both settings, and a summary per corner and setting (about 12 minutes on three cores, not part of CI); results in doc/accuracy.rst |
-| `make crossings` | regulation and quiescent, the control block and booster A at the crossing corners of benches/crossings.toml (about 80 s, not part of CI); results in doc/crossings.rst |
+| `make accuracy` | the error bench with 200 mismatch samples (seed 0) at tt and fast_hot, both settings, and a summary per corner and setting (about 12 minutes on three cores, not part of CI); results in the Accuracy document |
+| `make crossings` | regulation and quiescent, the control block and booster A at the crossing corners of benches/crossings.toml (about 80 s, not part of CI); results in the Crossings document |
 | `make datasheet` | the datasheet's supply rejection, load and line regulation and dropout testbenches of benches/datasheet.toml (about 4 minutes on two cores, not part of CI), then doc/characteristics.rst from the sign-off run's spec/values.csv and the curves in doc/plots/ from that run's waveforms and its own; `make test` must have run first, and the plots need matplotlib |
 | `make reach` | the model bench at slow_hot and tt, then the model's undershoot with entries of its card scaled as benches/reach.cases lists (about 90 s on two cores, not part of CI); results in the behavioural model document, section Reach of the undershoot row |
 
@@ -109,9 +109,9 @@ The project needs the `signoff` command of this machine, ngspice 45, OpenVAF, xs
 | xschem/ | leaf schematics, one block a file, hand-written |
 | spice/ | ldo_core and ldo, hand-written SPICE composites, and ldo_model, the model's drop-in subcircuit |
 | layout/ | the core's Magic Tcl script, and the GDS post-step that adds the rppd marker layer |
-| model/ | the Verilog-A model of the regulator (doc/model.rst) |
+| model/ | the Verilog-A model of the regulator (Behavioural model) |
 | benches/ | plain ngspice testbenches, one per bench of the configuration; model.tcl is the model's command testbench and benches/model its deck templates; benches/blocks holds block testbenches run by hand, crossings.toml the crossing corners, and datasheet.toml with benches/datasheet the datasheet's own testbenches |
 | signoff/ | ldo.toml (cells, benches, project rows), ldo_core.toml (the drawn core: DRC, LVS, extraction, its error row and the layout fault), the locked limits files (exact copies), pending (open items) |
 | scripts/ | Tcl: netlisting, the typical-corner table, the measurements that benches call after a run (loop gain, settling, the worst of named figures, dropout, gate stress) and the model's parameter extraction; Python: the datasheet's characteristics table and curves |
-| tests/ | tests of those measurements and of the rule measurement; tests/cases holds their inputs and the scripts that write them; tests/faults the planted faults (doc/faults.rst) |
+| tests/ | tests of those measurements and of the rule measurement; tests/cases holds their inputs and the scripts that write them; tests/faults the planted faults (Planted faults) |
 | doc/ | datasheet with its generated characteristics table and curves (doc/plots), design review table, design failures, planted faults, V2 charge budget, control block, behavioural model, accuracy over mismatch, crossings of the ranges, a picture of the drawn core |
