@@ -95,8 +95,8 @@ The schematic as first brought up was reviewed from its netlists and from probed
    * - B1
      - slow_hot, 1.2 V, 0 to 20 mA in 100 ns: booster A's charge is bounded by Ct, SA meets V2 and VOUT falls 267 mV.
      - serious
-     - Not fixed. The charge budget (V2 charge budget document) shows V2 completes its travel within the edge at every corner, so the loss is in the first tens of nanoseconds. Six attempts are recorded with the undershoot row in signoff/pending. The undershoot row stays unmet.
-     - loadstep at every corner, extracted; `make booster` for the budget
+     - Not fixed. The charge budget (V2 charge budget document) shows V2 completes its travel within the edge at every corner, so the loss is in the first tens of nanoseconds. The attempts are summarised with the undershoot row in the pending list and kept as attempt records, among them three changes of drive A that each made it worse. The model's card, scaled by ``make reach``, finds no drive gain or booster size that reaches 150 mV at slow_hot within the 0.96 V of gate swing that VIN = 1.6 V leaves booster A (Behavioural model, section Reach of the undershoot row). The undershoot row stays unmet.
+     - loadstep at every corner, extracted; `make booster` for the budget; `make reach` for the model's sensitivities
    * - B2
      - Settling was read against the end of a clipped record, so a slow tail passed.
      - serious
