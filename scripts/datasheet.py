@@ -228,6 +228,8 @@ def status(row, summary):
         text = "not measured"
     else:
         text = "met" if summary["met"] else "NOT MET"
+    if summary["met"] is False and row.get("out_of_reach"):
+        text += " (out of reach)"
     return text + " (stretch)" if row.get("stretch") else text
 
 
@@ -408,7 +410,8 @@ def characteristics(config_path, values_path, pending_path, command, run):
         f"Every row of ``{config_path}`` and its included limits is listed with the figures of one ``{run}``. "
         "The min and max columns give the least and greatest figure over the corners and conditions that ran, "
         "and the typ column gives the figure at tt nearest the limit, where the row is taken at tt. "
-        f"{view} A row that has no figure is not measured and stands in the pending list.",
+        f"{view} A row that has no figure is not measured and stands in the pending list. "
+        "A row marked out of reach names the records of three attempts and may stand unmet at a release.",
         "",
     ]
     text.append(rst_table(

@@ -79,7 +79,7 @@ set expected_rows {
     {offset least = -16.0 typical = 15.0 greatest = 15.0 worst = -16.0 status = NOT MET}
     {rejection least = 43.0 typical = 50.0 greatest = 50.0 worst = 43.0 status = NOT MET (stretch)}
     {agreement least =  typical =  greatest =  worst =  status = not measured}
-    {overshoot least = 172 typical = 172 greatest = 221 worst = 221 status = NOT MET}
+    {overshoot least = 172 typical = 172 greatest = 221 worst = 221 status = NOT MET (out of reach)}
 }
 
 foreach {name file} {summary_in_order values.csv summary_reversed values_reversed.csv} {
@@ -139,7 +139,7 @@ case characteristics_table {
     foreach line [lrange $overshoot 2 9] {
         lappend cells [string range $line 7 end]
     }
-    set expected [list "at most 150" 172 172 221 mV "extracted core" "``signoff run config.toml``, bench loadstep" "NOT MET"]
+    set expected [list "at most 150" 172 172 221 mV "extracted core" "``signoff run config.toml``, bench loadstep" "NOT MET (out of reach)"]
     if {$cells ne $expected} {
         error "overshoot cells $cells"
     }

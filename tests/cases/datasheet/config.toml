@@ -16,3 +16,4 @@ figure = "loadstep.overshoot_mv"
 max = 150
 unit = "mV"
 about = "overshoot"
+out_of_reach = ["attempt-1.rst", "attempt-2.rst", "attempt-3.rst"]
