@@ -77,6 +77,15 @@ Every figure below comes from one `signoff run signoff/ldo.toml` on this tree (t
 
 The drawn core (`signoff run signoff/ldo_core.toml`) passes DRC, LVS and extraction, its own error row (within 15 mV, 30 samples at tt) and its layout fault, and ends SIGNOFF PASS. It measures 238,870 um2. `make accuracy` (200 samples at tt and fast_hot, extracted core) gives a worst bound of -10.9 mV at fast_hot and 1.2 V (Accuracy, section Results). Three attempts at the PSR stretch row, made by hand on a copy of the schematic netlist of the psr bench at slow_hot (CF removed, stage 2's mirror and stage 1's load at twice their length), each moved it by less than 0.1 dB: at 1.6 V and 20 mA the pass device works close to triode and the loop's unity crossing falls to about 100 kHz, which leaves little loop gain at 1 kHz.
 
+## Release status
+
+`signoff run signoff/ldo_core.toml --release` ends SIGNOFF PASS. `signoff run signoff/ldo.toml --release` ends SIGNOFF FAIL, with the same figures as the table above. Five rows are unmet:
+
+- overshoot, line_transient and bias_absent are the project's own rows. Each names the records of three attempts as out of reach (doc/attempts), so the release accepts them as unmet and prints them.
+- undershoot and settling are rows of the specification's locked limits. The project's configuration cannot mark a locked row out of reach, so the release fails on them. Their attempts are recorded beside the others, and the model's reach analysis (`make reach`, Behavioural model, section Reach of the undershoot row) finds no drive gain or booster size that meets the undershoot row at slow_hot, where VIN = 1.6 V bounds booster A's gate swing.
+
+Each unmet row stands in `signoff/pending` with its best figure and its attempts.
+
 ![drawn core](doc/ldo_core_layout.png)
 
 ## Use
