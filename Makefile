@@ -10,8 +10,9 @@ CROSSINGS := benches/crossings.toml
 DATASHEET := benches/datasheet.toml
 PLOT_PYTHON ?= python3
 EXTREMES := tt,slow_hot,slow_cold,fast_cold,fast_hot
+SWEEPS := build/sweeps
 
-.PHONY: all netlist model sim test control booster accuracy crossings datasheet layout rules picture
+.PHONY: all netlist model sim test control booster accuracy crossings datasheet layout rules picture sweep-load sweep-line
 
 all: netlist model
 	tclsh scripts/typical.tcl $(CONFIG)
@@ -73,6 +74,23 @@ datasheet: netlist layout
 	fi; \
 	python3 scripts/datasheet.py characteristics $(CONFIG) build/signoff/ldo/spec/values.csv \
 	    signoff/pending doc/characteristics.rst 'signoff run $(CONFIG)' || status=1; \
+	exit $$status
+
+# The model bench gives the sweeps their parameters. It runs two simulations at a time itself, so
+# one corner at a time keeps the sweeps at two ngspice runs. A failed bench leaves no stamp, and
+# the sweeps then mark its corners failed.
+$(SWEEPS)/model.done: model/ldo.va benches/model.tcl $(wildcard benches/model/*.sp) scripts/extract.tcl \
+        $(CONFIG) signoff/ldo.limits.toml $(wildcard spice/*.spice) $(SCHEMATICS) build/layout/ldo_core.gds
+	rm -f $@
+	signoff sim $(CONFIG) model --corner $(EXTREMES) --out $(SWEEPS)/model -j 1 && touch $@ \
+	    || echo "error: the model bench failed" >&2
+
+sweep-load sweep-line: sweep-%: netlist model layout $(SWEEPS)/model.done
+	status=0; \
+	test -f $(SWEEPS)/model.done || status=1; \
+	tclsh benches/sweeps.tcl $* $(SWEEPS)/model/spec/model $(SWEEPS) --corners $(EXTREMES) || status=1; \
+	tclsh scripts/sweep_tables.tcl $* $(SWEEPS)/$*.csv doc/sweep_$*.rst 'make sweep-$*' || status=1; \
+	$(PLOT_PYTHON) scripts/sweep_plots.py $* $(SWEEPS)/$*.csv doc/plots/sweep_$*.png || status=1; \
 	exit $$status
 
 layout: build/layout/ldo_core.gds

@@ -248,6 +248,28 @@ proc settled_level {times values window} {
     list [expr {$area / $window}] $swing
 }
 
+# The final value is the level the output settles to at the new load, read from the last
+# microsecond of a record that runs on for 20 us. A record cut short would take a slow
+# tail for the final value and pass it.
+set settle_after 20e-6
+set settle_window 1e-6
+set settle_flatness 1e-3
+
+proc settled_final {times values start} {
+    global settle_after settle_window settle_flatness
+    set end_time [lindex $times end]
+    if {$end_time - $start < $settle_after * (1 - 1e-9)} {
+        error [format "the record ends %g us after the start time, short of the %g us that a settled value needs" \
+            [expr {($end_time - $start) * 1e6}] [expr {$settle_after * 1e6}]]
+    }
+    lassign [settled_level $times $values $settle_window] level swing
+    if {$swing > $settle_flatness} {
+        error [format "the last %g us of the record moves %.3g mV peak to peak, more than %g mV, so it has not settled" \
+            [expr {$settle_window * 1e6}] [expr {$swing * 1e3}] [expr {$settle_flatness * 1e3}]]
+    }
+    list $level $swing
+}
+
 proc settling_time {times values start band final} {
     if {$start < [lindex $times 0] || $start >= [lindex $times end]} {
         error "start time $start lies outside the record ([lindex $times 0] to [lindex $times end])"

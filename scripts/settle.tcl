@@ -1,9 +1,5 @@
 source [file join [file dirname [file normalize [info script]]] measure.tcl]
 
-set settle_after 20e-6
-set settle_window 1e-6
-set settle_flatness 1e-3
-
 front_end {
     set usage "usage: tclsh scripts/settle.tcl FILE COLUMN START BAND\[%\] \[FINAL\] \[--name NAME\] \[--scale FACTOR\] \[--end TIME\]"
     set options [dict create --name settling_s --scale 1 --end ""]
@@ -48,25 +44,14 @@ front_end {
         lassign [clip_record $times $values $end] times values
     }
 
-    # The final value is the level the output settles to at the new load, read from the last
-    # microsecond of a record that runs on for 20 us. A record cut short would take a slow
-    # tail for the final value and pass it.
     set first_time [lindex $times 0]
     set end_time [lindex $times end]
     if {$start < $first_time || $start >= $end_time} {
         error "start time $start lies outside the record ($first_time to $end_time)"
     }
-    if {$end_time - $start < $settle_after * (1 - 1e-9)} {
-        error [format "the record ends %g us after the start time, short of the %g us that a settled value needs" \
-            [expr {($end_time - $start) * 1e6}] [expr {$settle_after * 1e6}]]
-    }
-    lassign [settled_level $times $values $settle_window] level swing
-    if {$swing > $settle_flatness} {
-        error [format "the last %g us of the record moves %.3g mV peak to peak, more than %g mV, so it has not settled" \
-            [expr {$settle_window * 1e6}] [expr {$swing * 1e3}] [expr {$settle_flatness * 1e3}]]
-    }
+    lassign [settled_final $times $values $start] level swing
     note [format "settled value %.6g, %.3g mV peak to peak over the last %g us" \
-        $level [expr {$swing * 1e3}] [expr {$settle_window * 1e6}]]
+        $level [expr {$swing * 1e3}] [expr {$::settle_window * 1e6}]]
 
     if {$final eq ""} {
         set final $level

@@ -14,13 +14,7 @@ if {[info exists env(PYTHON_EXE)] && $env(PYTHON_EXE) ne ""} {
 
 # harness
 
-proc case {name body} {
-    if {[catch {uplevel 1 $body} reason]} {
-        puts "fail $name: [string map {\n " "} $reason]"
-    } else {
-        puts "pass $name"
-    }
-}
+source [file join $root tests harness.tcl]
 
 proc sheet {args} {
     set status [catch {exec $::python scripts/datasheet.py {*}$args 2>@1} output]

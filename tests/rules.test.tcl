@@ -15,13 +15,7 @@ if {[info exists env(PYTHON_EXE)] && $env(PYTHON_EXE) ne ""} {
 
 # harness
 
-proc case {name body} {
-    if {[catch {uplevel 1 $body} reason]} {
-        puts "fail $name: [string map {\n " "} $reason]"
-    } else {
-        puts "pass $name"
-    }
-}
+source [file join $root tests harness.tcl]
 
 proc build {case} {
     set gds [file join $::scratch $case.gds]
@@ -32,36 +26,8 @@ proc build {case} {
 }
 
 proc check {gds args} {
-    set errors [file join $::scratch stderr.txt]
-    set pipe [open |[list $::python scripts/rules.py $gds {*}$args 2> $errors]]
-    set output [read $pipe]
-    set status 0
-    if {[catch {close $pipe} message options]} {
-        set code [dict get $options -errorcode]
-        if {[lindex $code 0] ne "CHILDSTATUS"} {
-            error $message
-        }
-        set status [lindex $code 2]
-    }
-    set handle [open $errors]
-    set error_text [string trim [read $handle]]
-    close $handle
-    dict create status $status output $output errors $error_text
-}
-
-proc figures {result} {
-    set found {}
-    foreach line [split [dict get $result output] \n] {
-        if {[regexp {^([a-z0-9_]+) = (\S+)$} $line -> name value]} {
-            if {[dict exists $found $name]} {
-                error "$name printed twice"
-            }
-            dict set found $name $value
-        } elseif {$line ne "" && ![string match "note: *" $line]} {
-            error "unexpected line: $line"
-        }
-    }
-    return $found
+    set result [run_command [list $::python scripts/rules.py $gds {*}$args]]
+    dict set result errors [string trim [dict get $result errors]]
 }
 
 # runs a case and compares figures; a value of none must match exactly, a
@@ -74,7 +40,7 @@ proc expect {case status expected {tolerance 0.0005}} {
     if {[dict get $result errors] ne ""} {
         error "stderr: [dict get $result errors]"
     }
-    set found [figures $result]
+    set found [parse_figures [dict get $result output]]
     dict for {name value} $expected {
         if {![dict exists $found $name]} {
             error "no $name"
