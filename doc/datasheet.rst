@@ -190,7 +190,19 @@ Dropout rises linearly with load, which corresponds to about 5.9 Ohm through the
 Model sweeps
 ============
 
-The Verilog-A model is described in the behavioural model document (Behavioural model). Its parameters come from block runs at each corner, and on the undershoot step it agrees with the extracted core within 11.1 % at tt (model_agreement, limit 20 %). Its long load-step and line-step sweeps and their plots are not yet recorded.
+The Verilog-A model is described in the behavioural model document (Behavioural model). Its parameters come from block runs at each corner, and on the undershoot step it agrees with the extracted core within 11.1 % at tt (model_agreement, limit 20 %; ``signoff sim signoff/ldo.toml model --corner tt,slow_hot,slow_cold,fast_cold,fast_hot --out build/sweeps/model -j 1``, model against the extracted core). The model carries the sweeps that are too long for transistors. Their full tables, their failures (none in the recorded runs) and their comparison with the extracted core are in the document Sweeps of the behavioural model.
+
+.. figure:: plots/sweep_load.png
+
+   Undershoot and settling of load steps from 0 to 1, 5, 10 and 20 mA against the edge time, 1.2 V, 100 pF, at tt (solid) and the worst of the five corners (dashed); crosses are extracted-core transistor runs at tt. From ``make sweep-load``, model.
+
+On the model, the undershoot falls by a factor of 1.8 to 5.1 from a 10 ns to a 1 us edge and moves by at most 5.4 % between 0 and 100 pF on the 100 ns and 1 us edges. The transistors dip further than the model, by 11 % on the specification's step at tt and by 41 % on a 10 ns edge into 0 pF, so the model's undershoot is a lower bound.
+
+.. figure:: plots/sweep_line.png
+
+   Largest VOUT deviation on VIN steps between 1.6, 2.4, 3.0 and 3.6 V against the ramp time, 1.2 V, 100 pF, at no load and 20 mA, at tt (solid) and the worst of the five corners (dashed); crosses are extracted-core transistor runs at tt. From ``make sweep-line``, model.
+
+On 10 us ramps across the whole input range the model's VOUT moves by 78 to 196 mV over the corners. Ramps of 1 us and 100 ns move it by several hundred millivolts, as they move the transistors (528 mV at tt on a 1 us rise from 1.6 to 3.6 V at no load, 972 mV on a 100 ns fall at 20 mA); the model reads up to 42 % low on fast falling ramps.
 
 Layout
 ======
@@ -227,4 +239,4 @@ The rows below are not met on the extracted core. Each binding row stands in the
    * - psr (stretch)
      - Missed at slow_hot, 1.2 V, where the pass device works close to triode. A stretch row gates nothing and is not pending.
 
-The model sweeps of this datasheet are not recorded yet. The planted faults are described in the faults document (Planted faults).
+The planted faults are described in the faults document (Planted faults).

@@ -99,3 +99,8 @@ Drive A's gain against booster A's swing
 ----------------------------------------
 
 The model showed drive A's gain as the strongest lever on the undershoot, so RA was raised to 60 and 100 kOhm, and DAS's current was doubled with and without a wider DAL. On the schematic core at slow_hot and 1.2 V the undershoot rose from 280 mV to 350, 420, 330 and 310 mV. Each change raises GA's rest level, so booster A's gate has less of the 0.96 V that VIN = 1.6 V leaves it, and the model holds that swing fixed. The drive is unchanged.
+
+Model lost on the release and on supply steps
+---------------------------------------------
+
+In the model's load-step sweep 110 of the 120 runs with 0 pF on VOUT did not converge after the release, and on fast line steps at no load the model's VOUT fell more than 0.5 V below ground. Both came from ideal current sources in the model that the transistors cannot be. The release path's currents into V2 and VFF had no bound: a VOUT rise lifted G4 through crc, the excess current lifted V2, and V2 lifted VOUT back through CP, so the loop drove V2 to 3.88 V with VIN at 3.3 V. On a 1 us supply step from 1.6 to 3.6 V, stage 1 and stage 2 drove V1 to 3.7 V and V2 to 22 V, and the pass device stayed off for 20 us while they came back, so the divider pulled VOUT through ground, where the feed-forward NMOS went on sinking. Each output of a current source now keeps only tanh(V / 0.1 V) of its current as the voltage across it goes to zero, the release excess is bounded by what its mirror input carries with its gate at ground, and G4 carries 0.3 pF to ground. The same supply step at tt then dips to 0.66 V and recovers, as the transistors' 0.67 V does, and the model's undershoot on the agreement step moved from 148.65 to 148.64 mV at tt (``signoff sim signoff/ldo.toml model --corner tt``, model).

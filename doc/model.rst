@@ -18,6 +18,8 @@ Feedback and stage 1. FB is beta times V(SENSE), where beta is beta_high with RA
 
 into R1 (to a fixed rest level v1_rest), C1 to VSS, Cm to SENSE and the drive coupling c_drive.
 
+Headroom. Every current source of the model whose output is a transistor keeps only the share h(V) = tanh(soft(V) / knee) of its current, where V is the voltage across that transistor and knee is 0.1 V. The part of i_1 that flows into V1 falls as V1 nears VIN and the part that flows out falls as V1 nears VSS, and the same holds for stage 2's net current into V2. Boosters B and C lose their current as V2 or VFF reach SB, the feed-forward NMOS as VOUT reaches VSS, and the release path's outputs as V2 or VFF reach VIN. Without these limits V1 and V2 ran tens of volts past the rails on a fast supply step at no load, and the model then took tens of microseconds to come back.
+
 Stage 2. The net current that stage 2 and the standing boosters push into V2 runs from i2_low to i2_high along a tanh of V1. Its argument is offset so that v1_rest gives no net current and the slope there is gm2. The same argument moves the current into VFF between ivff_low and ivff_high, since both come from one mirror. V2 also sees R2 to its rest level (VIN - vsg2_rest), CP to VOUT and the pass gate's charge to VIN,
 
 .. math::
@@ -30,7 +32,7 @@ Pass device. The current from VIN to VOUT is
 
    i_P = I_S\, F\left(\frac{V_{SG} - V_T}{2\,nU_T}\right)^2 (1 + \lambda V_{SD}) \tanh\left(\frac{V_{SD}}{V_{DSAT}}\right)
 
-with V_DSAT equal to 2 nU_T F + 4 U_T. The feed-forward diode on VFF follows the same form (fd_is, fd_vt, fd_nut) and the feed-forward NMOS sinks ff_ratio times its current from VOUT. CF couples VIN to VFF.
+with V_DSAT equal to 2 nU_T F + 4 U_T. The feed-forward diode on VFF follows the same form (fd_is, fd_vt, fd_nut) and the feed-forward NMOS sinks ff_ratio times its current from VOUT. CF couples VIN to VFF. VOUT carries its own capacitance Cout to VSS (the pass drain, the feed-forward NMOS and the wiring of the output block), beside the load.
 
 Booster A and drive A. The drive's gate node HPA is coupled to V1 through c_drive and held at VIN with the time constant tau_da, so a V1 drop (or a VIN rise) turns up booster A's gate by
 
@@ -48,7 +50,7 @@ SA is coupled to SENSE by Ct and sunk by sink_a_max tanh(V_SA / sink_a_knee), wh
 
 Boosters B and C and drive B. Drive B lowers the gate of both boosters by gdb times the high-pass of V1 (tau_db). Their gate-source swing adds the rise of SB, and their current follows the square law with gmb about isb. Half goes into V2 (booster C) and half into VFF (booster B). SB is coupled to SENSE by Cb and fed from VIN by source_b_max tanh((VIN - V_SB) / source_b_knee).
 
-Release path and supply-slope sink. A SENSE rise couples through crc onto the sense diode, whose current is irf exp(V_G4 / nU_T). The mirror takes twice that current against release_dead times twice irf, and the excess, multiplied by release_v2 and release_vff, pulls V2 and VFF up. A falling VIN pulls through ZV, coupled to VIN by c_drive, the current that the drive coupling would otherwise take from HPA, so only a rising VIN acts on booster A.
+Release path and supply-slope sink. A SENSE rise couples through crc onto the sense diode, whose current is irf exp(V_G4 / nU_T). The mirror takes twice that current against release_dead times twice irf, and the excess, multiplied by release_v2 and release_vff, pulls V2 and VFF up. The excess is bounded by what the mirror input can carry with its gate at ground, release_k (VIN - release_vt)^2, 64 uA at VIN = 1.6 V and 450 uA at 3.6 V on the schematic's RM at tt, and the outputs keep their headroom share as V2 and VFF near VIN. Without these bounds the loop through CP drove V2 above VIN on a fast release with no load capacitance. A falling VIN pulls through ZV, coupled to VIN by c_drive, the current that the drive coupling would otherwise take from HPA, so only a rising VIN acts on booster A.
 
 Parameters
 ----------
@@ -65,7 +67,7 @@ Stage 1 and 2 come from the current into V2 and VOUT per volt on FB. gm1 is take
 Values
 ~~~~~~
 
-The table below was printed by ``signoff sim signoff/ldo.toml model --corner tt`` and ``--corner slow_hot`` (extracted core with schematic output, divider and control).
+The table below was printed by ``signoff sim signoff/ldo.toml model --corner tt,slow_hot,slow_cold,fast_cold,fast_hot --out build/sweeps/model -j 1`` (extracted core with schematic output, divider and control).
 
 .. list-table::
    :header-rows: 1
@@ -111,6 +113,10 @@ The table below was printed by ``signoff sim signoff/ldo.toml model --corner tt`
      - output block gate at no load and 20 mA
      - 3.28, 6.60, 12.6
      - 3.32, 6.48, 14.0
+   * - Cout (pF)
+     - VOUT's own current at 10 kHz, less CP's part, at no load and 20 mA
+     - 2.08
+     - 3.69
    * - gmt (uS), SA conductance (uS)
      - GA to V2
      - 408, 39.5
@@ -121,8 +127,8 @@ The table below was printed by ``signoff sim signoff/ldo.toml model --corner tt`
      - 17.4
    * - ka (mA/V2)
      - GA step
-     - 6.81
-     - 4.14
+     - 6.75
+     - 4.09
    * - gda, tau_da (us)
      - VOUT to GA at 300 kHz
      - 3.56, 0.50
@@ -152,7 +158,7 @@ The table below was printed by ``signoff sim signoff/ldo.toml model --corner tt`
      - 3.61
      - 3.50
 
-These parameters are design values, not extracted: v1_rest (1.0 V), vsa_rest and vsb_rest (0.15 V), beta_low (6/5 of the measured beta_high), the release path (crc 3 pF, irf 3 uA, dead zone 1.5, gains 40 and 20), the bias pin's 350 kOhm, VOUT's 0.3 pF of wiring, CF (8 pF) and VFF's own 0.3 pF. EN only scales the pass and feed-forward currents.
+These parameters are design values, not extracted: v1_rest (1.0 V), vsa_rest and vsb_rest (0.15 V), beta_low (6/5 of the measured beta_high), the release path (crc 3 pF, irf 3 uA, dead zone 1.5, gains 40 and 20, 0.3 pF on G4, release_k 44 uA/V2 and release_vt 0.39 V from an operating point of RM at tt), the headroom knee (0.1 V), the bias pin's 350 kOhm, CF (8 pF) and VFF's own 0.3 pF. EN only scales the pass and feed-forward currents.
 
 Note that the fit of booster A's node gives 9.8 pF at SA (10.5 pF at slow_hot), below the 12 pF of the drawn Ct pair. The model takes the drawn pair because the undershoot depends strongly on it, and prints the fitted value as sa_node_pf. At slow_hot the drain sweep reaches into the triode region, so lambda there also carries the knee.
 
@@ -161,7 +167,7 @@ Agreement
 
 The locked row model_agreement compares the model's undershoot with the transistors' on the loadstep testbench's rising edge (0 to 20 mA in 100 ns into 100 pF, 1.2 V setting). The transistor run stops 3 us after the edge. The model runs the whole step, and its settling is taken as in the loadstep testbench (12 mV band, worst of both edges). The model's phase margin is the worst of both settings at 1 mA and 100 pF, broken at the output.
 
-Each row was printed by ``signoff sim signoff/ldo.toml model --corner CORNER`` (model, against the extracted core).
+The rows were printed by ``signoff sim signoff/ldo.toml model --corner tt,slow_hot,slow_cold,fast_cold,fast_hot --out build/sweeps/model -j 1``, the run that ``make sweep-load`` starts (model, against the extracted core).
 
 .. list-table::
    :header-rows: 1
@@ -177,38 +183,38 @@ Each row was printed by ``signoff sim signoff/ldo.toml model --corner CORNER`` (
      - 148.6
      - 11.1
      - 4.68
-     - 60.5
+     - 60.3
    * - slow_hot
      - 282.1
-     - 267.5
-     - 5.2
+     - 267.2
+     - 5.3
      - 10.2
-     - 65.1
+     - 64.6
    * - slow_cold
      - 147.5
      - 153.0
      - 3.8
      - 5.60
-     - 61.9
+     - 61.5
    * - fast_cold
      - 144.0
      - 124.3
      - 13.7
      - 3.29
-     - 60.1
+     - 59.9
    * - fast_hot
      - 236.4
-     - 264.6
-     - 11.9
-     - 12.7
-     - 65.9
+     - 263.5
+     - 11.5
+     - 12.4
+     - 65.5
 
-The locked row holds at tt (at most 20 %), and the error stays within 14 % at the other corners, where no row limits it. The stretch rows model_undershoot and model_settling miss at most corners, as the transistors' own undershoot and settling rows do. The model's settling exceeds the transistors' at slow_hot (10.2 us against 7.1 us). The model does not limit V1's swing, which may let stage 1 recover from a larger excursion, but the cause has not been traced. The model's settling at tt (4.7 us) lies close to the transistors' 4.5 us. Its phase margin is optimistic. At tt, 1 mA, 100 pF and 1.2 V the stability testbench gives 50.5 degrees on the transistors (``signoff sim signoff/ldo.toml stability --corner tt``), against the model's 60.5 degrees.
+The locked row holds at tt (at most 20 %), and the error stays within 14 % at the other corners, where no row limits it. The stretch rows model_undershoot and model_settling miss at most corners, as the transistors' own undershoot and settling rows do. The model's settling exceeds the transistors' at slow_hot (10.2 us against 7.1 us). The cause has not been traced; bounding V1 and V2 by the rails (Headroom, above) moved it by less than 0.1 us. The model's settling at tt (4.7 us) lies close to the transistors' 4.5 us. Its phase margin is optimistic. At tt, 1 mA, 100 pF and 1.2 V the stability testbench gives 50.5 degrees on the transistors (``signoff sim signoff/ldo.toml stability --corner tt``), against the model's 60.3 degrees.
 
 Reach of the undershoot row
 ---------------------------
 
-``make reach`` runs the model bench at slow_hot and tt into ``build/reach``, then reruns the model's undershoot step with entries of the card scaled by the factors in ``benches/reach.cases`` (``benches/reach.tcl``). The table below is from one such run (model, parameters from the extracted core).
+``make reach`` runs the model bench at slow_hot and tt into ``build/reach``, then reruns the model's undershoot step with entries of the card scaled by the factors in ``benches/reach.cases`` (``benches/reach.tcl``). The table below is from one such run on this tree, after the model gained its headroom limits (model, parameters from the extracted core).
 
 .. list-table::
    :header-rows: 1
@@ -219,23 +225,23 @@ Reach of the undershoot row
      - tt (mV)
    * - as extracted
      - none
-     - 267.4
+     - 267.2
      - 148.6
    * - drive gain x2
      - gda x2
-     - 212.0
+     - 211.8
      - 95.1
    * - drive gain x4
      - gda x4
-     - 180.6
+     - 180.4
      - 56.1
    * - drive gain x16
      - gda x16
-     - 176.5
+     - 176.3
      - 19.9
    * - drive swing x3
      - ga_max x3
-     - 246.9
+     - 246.8
      - 148.6
    * - drive gain and swing x3
      - gda x3, ga_max x3
@@ -243,15 +249,15 @@ Reach of the undershoot row
      - 70.2
    * - booster x4
      - ka x4, gmt x2
-     - 259.2
+     - 259.0
      - 145.1
    * - drive gain and booster x8
      - gda x8, ka x8, gmt x2
-     - 165.2
+     - 165.1
      - 33.5
    * - CP x0.75
      - cp x0.75
-     - 232.9
+     - 232.8
      - 127.1
    * - drive gain x4, CP x0.75
      - gda x4, cp x0.75
@@ -259,11 +265,11 @@ Reach of the undershoot row
      - 47.2
    * - pass gate capacitance x0.5
      - c2_off, c2_on x0.5
-     - 228.2
+     - 228.1
      - 122.6
    * - stage 2 current x2
      - i2_low, i2_high x2
-     - 260.0
+     - 259.9
      - 143.5
 
 In the model, drive A's gain from V1 to booster A's gate is the strongest lever, and at tt doubling it would meet the undershoot row. At slow_hot the booster's gate can rise only 0.96 V above its rest before it meets VIN = 1.6 V (ga_max), and with that swing no gain of the drive and no size of booster A reaches 150 mV. Only a smaller CP added to a four-times drive gain does, and CP at 6 pF has already cost the phase margin row (Undershoot: the Miller capacitor CP, among the attempt records).

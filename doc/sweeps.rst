@@ -16,15 +16,15 @@ Running the sweeps
      - time on this machine
    * - model bench, five corners, one at a time
      - 5 bench runs
-     - 9.8 min
+     - 3.0 min
    * - ``make sweep-load``, after the model bench
      - 360 model, 4 transistor
-     - 11.1 min
+     - 8.2 min
    * - ``make sweep-line``, after the model bench
      - 90 model, 3 transistor
-     - 5.8 min
+     - 3.5 min
 
-The model runs take about a second each, and the time goes to the transistor runs, 3 to 4 minutes for a load step and about 5 minutes for a line step.
+The times are those of the run that made the tables below, taken from the make log's start and the files' times. Between writing its deck and writing its record, a transistor run took 2.8 to 4.6 minutes for a load step and 2.5 minutes for a line step, and the model runs share the rest, about two seconds each.
 
 Each deck includes the corner's ``header.spice`` from the model bench's run (kit libraries, temperature, options and supply). A model deck adds ``spice/ldo_model.spice`` and the corner's ``parameters.spice``. A transistor deck adds the corner's ``cells.spice`` and instantiates ldo_core, output, divider and control as the model bench's transistor deck does, so ldo_core is the extraction of the drawn core and the other blocks are schematic netlists. The control block of each deck loads the kit's compiled devices and ``build/model/ldo.osdi`` with ``pre_osdi`` and adds the ``init`` lines of the ``[spice]`` table in ``signoff/ldo.toml``, which is what signoff's own start-up file gives its runs.
 
@@ -95,11 +95,13 @@ A run is also marked failed when ngspice reports an error or a time step too sma
 Load steps
 ----------
 
-On the specification's own step the model meets the 150 mV undershoot limit at tt and fast_cold in both settings and at slow_cold with the 1.0 V setting. It misses at slow_hot and fast_hot by more than 85 mV, and just misses at slow_cold with the 1.2 V setting. Settling takes longer than 3 us at every corner. The step edge sets the settling, while the release settles within 1 us at tt.
+The tables and plots below are from one run of ``make sweep-load`` on this tree (model, with four transistor points on the extracted core). Every one of its 364 runs finished and was measured.
 
-The undershoot falls by a factor of 3 to 4 from the 10 ns edge to the 1 us edge and grows less than linearly with the step (42, 80, 108 and 149 mV at tt for 1, 5, 10 and 20 mA in 100 ns into 100 pF). The load capacitance moves it by less than 2 % on the 100 ns and 1 us edges. On the 10 ns edge the model's undershoot is larger with 100 pF than with none (201 mV against 187 mV at tt and 20 mA), which the transistors were not run to confirm.
+On the specification's own step the model meets the 150 mV undershoot limit at tt and fast_cold in both settings and at slow_cold with the 1.0 V setting. It misses at slow_hot and fast_hot by more than 85 mV, and just misses at slow_cold with the 1.2 V setting (153.1 mV). Settling after the step takes longer than 3 us at every corner, while the release of this step settles within 1.2 us at tt and within 3.8 us at every corner.
 
-Against the extracted-core transistors at tt, the model's undershoot is 11 % low on the specification's step and 16 % low at 10 mA. It is 21 % low on the 1 us edge and 41 % low on the 10 ns edge into 0 pF, where the transistors dip by 315 mV. The model's overshoot is 18 to 42 % below the transistors' at every point. Its settling lies within 8 % of the transistors' at 100 ns and 100 pF, and is 40 % shorter on the 1 us edge at 5 mA. The sweep's undershoot and overshoot should therefore be read as lower bounds, and the model's figures for fast edges with no load capacitance are not a substitute for a transistor run.
+The undershoot falls by a factor of 1.8 to 5.1 from the 10 ns edge to the 1 us edge and grows less than linearly with the step (42, 80, 108 and 149 mV at tt for 1, 5, 10 and 20 mA in 100 ns into 100 pF). The load capacitance moves it by at most 5.4 % on the 100 ns and 1 us edges. On the 10 ns edge the model's undershoot is larger with 100 pF than with none (201 mV against 187 mV at tt and 20 mA), which the transistors were not run to confirm. Without load capacitance the release overshoots by 408 to 497 mV over the corners, against at most 220 mV with 50 or 100 pF.
+
+Against the extracted-core transistors at tt, the model's undershoot is 11 % low on the specification's step, 16 % low at 10 mA and 21 % low on the 1 us edge at 5 mA. On the 10 ns edge into 0 pF the transistors dip by 315 mV and the model by 187 mV, 41 % low. The model's overshoot is 13 to 41 % below the transistors' at every point. Its settling lies within 8 % of the transistors' at 20 and 10 mA, and is 40 % shorter on the 1 us edge at 5 mA. The sweep's undershoot and overshoot should therefore be read as lower bounds, and the model's figures for fast edges with no load capacitance are not a substitute for a transistor run.
 
 .. include:: sweep_load.rst
 
@@ -109,9 +111,11 @@ Against the extracted-core transistors at tt, the model's undershoot is 11 % low
 Line steps
 ----------
 
-With 10 us ramps across the whole input range the model's VOUT moves by 78 to 198 mV. It dips when VIN rises and rises when VIN falls at every corner, and slow_hot is the worst. On the same ramps at slow_hot the transistors give 144 mV in the line_transient project row of ``signoff run signoff/ldo.toml`` (extracted core), so the model reads higher there.
+The tables and plots below are from one run of ``make sweep-line`` on this tree (model, with three transistor points on the extracted core). Every one of its 93 runs finished and was measured.
 
-Faster ramps move VOUT much further. At 1 us and 100 ns the largest excursion is a dip on both edges, of several hundred millivolts, and at no load the model's dip exceeds 1 V. The transistors show large dips too at tt, 528 mV on a 1 us rise from 1.6 to 3.6 V and 972 mV on a 100 ns fall at 20 mA, so the large figures belong to the regulator and not only to the model. At 100 ns and 20 mA the model reads 21 % high on the rise and 42 % low on the fall. At no load on the 1 us step the model's VOUT leaves the rails, so it gives no figure. On the slow 3.0 to 3.6 V step the two agree within 1 mV on the rise, and the model reads 18 mV high on the fall. The model's figures for fast ramps at no load are therefore far from the transistors' and should not be used.
+With 10 us ramps across the whole input range the model's VOUT moves by 78 to 196 mV. It dips when VIN rises and rises when VIN falls at every corner, and slow_hot is the worst. On the same ramps at slow_hot the transistors give 144 mV in the line_transient project row of ``signoff run signoff/ldo.toml`` (extracted core), so the model reads higher there.
+
+Faster ramps move VOUT much further. At 1 us and 100 ns the largest excursion is a dip on both edges, up to 557 mV at no load and 863 mV at 20 mA. The transistors show large dips too at tt, 528 mV on a 1 us rise from 1.6 to 3.6 V at no load and 972 mV on a 100 ns fall at 20 mA, so the large figures belong to the regulator and not only to the model. On the 1 us rise at no load the model reads 4 % high, and on the fall 34 % low. At 100 ns and 20 mA it reads 21 % high on the rise and 42 % low on the fall. On the slow 3.0 to 3.6 V step the two agree within 1 mV on the rise, and the model reads 18 mV high on the fall. The model's figures for fast falling ramps are therefore well below the transistors' and should not be used as bounds.
 
 .. include:: sweep_line.rst
 
@@ -121,10 +125,8 @@ Faster ramps move VOUT much further. At 1 us and 100 ns the largest excursion is
 Limits of the model
 -------------------
 
-The sweeps show three behaviours of the model that the transistor runs do not share or that were not checked on transistors.
+An earlier run of both sweeps found three behaviours that the transistors do not share: with no load capacitance the model diverged on the release in 110 of 120 runs, at slow_hot a 1 us release of 20 mA into 100 pF swung VOUT from 1.33 to 0.57 V, and on fast line steps at no load the model's VOUT fell below ground. The first came from the release path's unbounded currents, which drove V2 above VIN, and the third from stage 1 and stage 2, whose ideal sources drove V1 and V2 past the rails. The model now limits each source by its headroom and bounds the release current (Behavioural model, sections Equations and Parameters, and the design failures document, Model lost on the release and on supply steps), and the run above has no failed run. The swing at slow_hot did not recur after that change, and it was not traced on its own. The limits that remain are those of the comparisons above:
 
-* With no load capacitance the model diverges on the release. Within about 90 ns of the release edge VOUT and the model's internal nodes run away together, and ngspice stops with a time step too small (or, in one run, finishes with VOUT at tens of kilovolts). This happens in 110 of the 120 runs at 0 pF, at every corner, and only the 1 mA step with 1 us edges survives. The transistors release 20 mA in 10 ns into 0 pF without trouble. The undershoot of those runs was taken before the release and stands in the tables.
-* At slow_hot, after the release of 20 mA in 1 us into 100 pF with the 1.2 V setting, VOUT swings from 1.33 V down to 0.57 V and back over about 16 us, so the release does not settle within its 21 us.
-* On fast line steps at no load the model's VOUT falls more than 0.5 V below ground at tt, slow_hot, slow_cold and fast_cold, so those runs are marked failed from that point on. The transistors at tt fall to 0.67 V on the 1 us step from 1.6 to 3.6 V.
-
-The model's VOUT node carries only its 0.3 pF of wiring, which may take part in the first of these. None of the three has been traced in the model.
+* The model reads the undershoot and the overshoot low, by 11 to 41 % at the points run on transistors, and most on the fastest edges without load capacitance.
+* On fast falling supply ramps the model's dip is a third to two fifths smaller than the transistors'.
+* The model's settling after the step exceeds the transistors' at slow_hot (10.2 us against 7.1 us, Behavioural model, section Agreement), and the cause has not been traced.

@@ -73,19 +73,26 @@ module ldo_model(vin, vss, vref, ibias, en, range, vout, sense);
 
     // release path and supply-slope sink
     parameter real crc = 3e-12 from (0:inf);
+    parameter real c_g4 = 0.3e-12 from [0:inf);
     parameter real irf = 3e-6 from (0:inf);
     parameter real release_dead = 1.5 from (0:inf);
     parameter real release_v2 = 40 from [0:inf);
     parameter real release_vff = 20 from [0:inf);
+    // the mirror input rm carries at most release_k (vin - release_vt)^2, its gate at ground
+    parameter real release_k = 44e-6 from (0:inf);
+    parameter real release_vt = 0.39 from [0:inf);
+
+    // a current source's output loses its current within about knee of its rail
+    parameter real knee = 0.1 from (0:inf);
 
     parameter real r_ibias = 350e3 from (0:inf);
     parameter real cout = 0.3e-12 from [0:inf);
 
     real beta, enable, fb, vsg, vsd, fpass, ipass, vdsat;
-    real span2, p2, u2, stage2, stagef, istage1;
+    real span2, p2, u2, stage2, stagef, istage1, inet2;
     real xa, swing_a, delta_a, ia, isink;
     real swing_b, delta_b, ib, isource_b;
-    real qgate, ifd, excess, nut, s;
+    real qgate, ifd, excess, excess_max, nut, s;
 
     analog function real soft;
         input x, width;
@@ -98,6 +105,13 @@ module ldo_model(vin, vss, vref, ibias, en, range, vout, sense);
         input x;
         real x;
         softplus = max(x, 0) + ln(1 + exp(-abs(x)));
+    endfunction
+
+    // share of a source's current left with v across its output device
+    analog function real headroom;
+        input v, knee;
+        real v, knee;
+        headroom = tanh(soft(v, 0.01) / knee);
     endfunction
 
     analog function real ekv;
@@ -121,7 +135,8 @@ module ldo_model(vin, vss, vref, ibias, en, range, vout, sense);
 
         // stage 1
         istage1 = i1_max * tanh(gm1 * (fb - V(vref, vss)) / i1_max);
-        I(vss, v1) <+ istage1;
+        I(vss, v1) <+ soft(istage1, 1e-9) * headroom(V(vin, v1), knee)
+            - soft(-istage1, 1e-9) * headroom(V(v1, vss), knee);
         I(v1, vss) <+ (V(v1, vss) - v1_rest) / r1;
         I(v1, vss) <+ c1 * ddt(V(v1, vss));
         I(v1, sense) <+ cm * ddt(V(v1, sense));
@@ -132,7 +147,9 @@ module ldo_model(vin, vss, vref, ibias, en, range, vout, sense);
         u2 = 0.5 * ln(p2 / (1 - p2)) + gm2 * (V(v1, vss) - v1_rest) / (2 * span2 * p2 * (1 - p2));
         stage2 = i2_low + span2 * 0.5 * (1 + tanh(u2));
         stagef = ivff_low + (ivff_high - ivff_low) * 0.5 * (1 + tanh(u2));
-        I(vss, v2) <+ stage2 + isa - isb / 2;
+        inet2 = stage2 + isa - isb / 2;
+        I(vss, v2) <+ soft(inet2, 1e-9) * headroom(V(vin, v2), knee)
+            - soft(-inet2, 1e-9) * headroom(V(v2, vss), knee);
         I(v2, vin) <+ (V(v2, vin) + vsg2_rest) / r2;
 
         // pass gate charge, from off to on across the threshold
@@ -156,7 +173,7 @@ module ldo_model(vin, vss, vref, ibias, en, range, vout, sense);
         I(vff, vss) <+ ifd;
         I(vff, vss) <+ cvff * ddt(V(vff, vss));
         I(vin, vff) <+ cf * ddt(V(vin, vff));
-        I(vout, vss) <+ enable * ff_ratio * ifd;
+        I(vout, vss) <+ enable * ff_ratio * ifd * headroom(V(vout, vss), knee);
 
         // drive a: its gate node hpa is coupled to v1 and held at vin by its diode
         I(v1, hpa) <+ c_drive * ddt(V(v1, hpa));
@@ -188,15 +205,20 @@ module ldo_model(vin, vss, vref, ibias, en, range, vout, sense);
         ib = isb * pow(soft(1 + gmb * delta_b / (2 * isb), 0.05), 2);
         isource_b = source_b_max * tanh(V(vin, sb) / source_b_knee);
         I(vin, sb) <+ isource_b;
-        I(sb, v2) <+ ib / 2;
-        I(sb, vff) <+ ib / 2;
+        I(sb, v2) <+ ib / 2 * headroom(V(sb, v2), knee);
+        I(sb, vff) <+ ib / 2 * headroom(V(sb, vff), knee);
         I(sb, sense) <+ cb * ddt(V(sb, sense));
 
-        // release path: a vout rise lifts g4 above the dead zone of rs against rl
+        // release path: a vout rise lifts g4 above the dead zone of rs against rl; the mirror
+        // input rm bounds the excess, and its pmos outputs lose their current as v2 or vff
+        // reach vin
         I(g4, sense) <+ crc * ddt(V(g4, sense));
+        I(g4, vss) <+ c_g4 * ddt(V(g4, vss));
         I(g4, vss) <+ irf * (limexp(V(g4, vss) / nut) - 1);
         excess = soft(2 * irf * limexp(V(g4, vss) / nut) - 2 * release_dead * irf, 0.1 * irf);
-        I(vin, v2) <+ release_v2 * excess;
-        I(vin, vff) <+ release_vff * excess;
+        excess_max = release_k * pow(soft(V(vin, vss) - release_vt, 0.05), 2);
+        excess = excess_max * tanh(excess / excess_max);
+        I(vin, v2) <+ release_v2 * excess * headroom(V(vin, v2), knee);
+        I(vin, vff) <+ release_vff * excess * headroom(V(vin, vff), knee);
     end
 endmodule

@@ -220,6 +220,15 @@ proc gate_fit {vsg_low c_low vsg_high c_high vt width} {
     list $off $on
 }
 
+# VOUT's own capacitance in the output block: what a VOUT swing draws with V2 held, less the
+# part that flows through CP into V2
+proc output_capacitance {total miller} {
+    if {$total <= 0 || $miller < 0 || $total <= $miller} {
+        error "VOUT's capacitance comes out at or below its Miller part ([format %.4g $total] against [format %.4g $miller] F)"
+    }
+    expr {$total - $miller}
+}
+
 # booster a's quadratic term from a gate step with V2 and VOUT held: the source rises by the
 # charge passed over Cs, and the rest of the step is the gate-source swing at the peak
 proc booster_fit {times currents step_time step gmt cs} {
@@ -357,10 +366,13 @@ proc derive_parameters {folder vdd values} {
         set gate [expr {[lindex [ac_value [set ac_gate_$point] gate $frequency_mid] 1] / $omega_mid}]
         set miller($point) [expr {[lindex [ac_value [set ac_miller_$point] miller $frequency_mid] 1] / $omega_mid}]
         set to_vin($point) [expr {$gate - $miller($point) + $c2_core}]
+        set own($point) [output_capacitance \
+            [expr {[lindex [ac_value [set ac_miller_$point] vout $frequency_mid] 1] / $omega_mid}] $miller($point)]
     }
     lassign [gate_fit [expr {$vdd - $v2_q}] $to_vin(rest) [expr {$vdd - $v2_full}] $to_vin(full) \
         [dict get $fit vt_v] [expr {2 * [dict get $fit nut_v]}]] c2_off c2_on
     set cp [expr {($miller(rest) + $miller(full)) / 2}]
+    set cout [expr {($own(rest) + $own(full)) / 2}]
 
     # feed-forward diode and mirror
     set ff_gates [waveform_column $feedforward gate]
@@ -374,7 +386,7 @@ proc derive_parameters {folder vdd values} {
         gm1 [dict get $stage gm1_s] r1 [dict get $stage r1_ohm] c1 $c1 c_drive $c_drive cm $cm i1_max $i1_max \
         gm2 [dict get $stage gm2_s] i2_low $i2_low i2_high $i2_high ivff_low $ivff_low ivff_high $ivff_high \
         r2 [expr {1.0 / $conductance}] vsg2_rest [expr {$vdd - $v2_q}] \
-        c2_off $c2_off c2_on $c2_on cp $cp \
+        c2_off $c2_off c2_on $c2_on cp $cp cout $cout \
         pass_is $pass_is pass_vt [dict get $fit vt_v] pass_nut [dict get $fit nut_v] pass_lambda $lambda \
         fd_is [dict get $ff_fit is_a] fd_vt [dict get $ff_fit vt_v] fd_nut [dict get $ff_fit nut_v] ff_ratio $ff_ratio \
         isa $isa sink_a_max $sink_a_max sink_a_knee $sink_a_knee source_b_max $source_b_max source_b_knee $source_b_knee vsa_rest $source_rest vsb_rest $source_rest gmt $gmt ka [dict get $booster ka] ct $ct gda $gda tau_da $tau_da ga_max $ga_max \
@@ -384,7 +396,7 @@ proc derive_parameters {folder vdd values} {
         c1_pf [expr {$c1 * 1e12}] c_drive_pf [expr {$c_drive * 1e12}] cm_pf [expr {$cm * 1e12}] i1_max_ua [expr {$i1_max * 1e6}] \
         gm2_us [expr {[dict get $stage gm2_s] * 1e6}] r2_mohm [expr {1e-6 / $conductance}] \
         i2_low_ua [expr {$i2_low * 1e6}] i2_high_ua [expr {$i2_high * 1e6}] \
-        c2_off_pf [expr {$c2_off * 1e12}] c2_on_pf [expr {$c2_on * 1e12}] cp_pf [expr {$cp * 1e12}] \
+        c2_off_pf [expr {$c2_off * 1e12}] c2_on_pf [expr {$c2_on * 1e12}] cp_pf [expr {$cp * 1e12}] cout_pf [expr {$cout * 1e12}] \
         gmt_us [expr {$gmt * 1e6}] ct_pf [expr {$ct * 1e12}] sa_node_pf [expr {$cs * 1e12}] isa_ua [expr {$isa * 1e6}] gsa_us [expr {$gsa * 1e6}] \
         ka_ma_per_v2 [expr {[dict get $booster ka] * 1e3}] gda [expr {$gda}] tau_da_us [expr {$tau_da * 1e6}] \
         ga_max_v $ga_max isb_ua [expr {$isb * 1e6}] gmb_us [expr {$gmb * 1e6}] cb_pf [expr {$cb * 1e12}] gdb $gdb \

@@ -169,6 +169,14 @@ case gate_same_side {
     fails "same side" {gate_fit 1.0 6e-12 1.1 6.1e-12 0.6 0.08}
 }
 
+case output_known {
+    near cout [output_capacitance 15.5e-12 12.5e-12] 3e-12 0.001
+}
+case output_below_miller {
+    fails "below its Miller part" {output_capacitance 12.5e-12 15.5e-12}
+    fails "below its Miller part" {output_capacitance -3e-12 0}
+}
+
 # stage 2's range: both sweep directions give the same ends
 case range_both_orders {
     foreach name {stage2_rising stage2_falling} {

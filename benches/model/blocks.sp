@@ -153,7 +153,9 @@ alter vvouto acmag = 1
 ac dec 20 1m 100meg
 let miller_re = real(i(vv2o))
 let miller_im = imag(i(vv2o))
-wrdata ac_miller_rest.txt miller_re miller_im
+let vout_re = real(-i(vvouto))
+let vout_im = imag(-i(vvouto))
+wrdata ac_miller_rest.txt miller_re miller_im vout_re vout_im
 alter vvouto acmag = 0
 alter vv2o dc = $full_gate
 alter vv2o acmag = 1
@@ -166,7 +168,9 @@ alter vvouto acmag = 1
 ac dec 20 1m 100meg
 let miller_re = real(i(vv2o))
 let miller_im = imag(i(vv2o))
-wrdata ac_miller_full.txt miller_re miller_im
+let vout_re = real(-i(vvouto))
+let vout_im = imag(-i(vvouto))
+wrdata ac_miller_full.txt miller_re miller_im vout_re vout_im
 alter vvouto acmag = 0
 alter vv2o dc = @v2_q@
 

@@ -67,8 +67,8 @@ Every figure below comes from one `signoff run signoff/ldo.toml` on this tree (t
 | undershoot reduction by the boosters (stretch) | at least 30 % | 42.4 % | slow_hot, 1.2 V | met |
 | model against transistors, undershoot at tt | at most 20 % | 11.1 % (148.6 mV against 167.2 mV) | tt, 1.2 V | met |
 | model's undershoot (stretch, model) | at most 150 mV | 267 mV (124 mV at best) | slow_hot, 1.2 V | not met |
-| model's settling (stretch, model) | at most 3 us | 12.7 us (3.3 us at best) | fast_hot, 1.2 V | not met |
-| model's phase margin at 1 mA and 100 pF (stretch, model) | at least 45 deg | 60.1 deg | fast_cold | met |
+| model's settling (stretch, model) | at most 3 us | 12.4 us (3.3 us at best) | fast_hot, 1.2 V | not met |
+| model's phase margin at 1 mA and 100 pF (stretch, model) | at least 45 deg | 59.9 deg | fast_cold | met |
 | overshoot after the 20 to 0 mA release (project row) | at most 150 mV | 221 mV (148 mV at fast_cold) | slow_hot, 1.0 V | not met |
 | VOUT during a 10 us VIN ramp to the other end of the range and back (project row) | within 60 mV | 144 mV | slow_hot, no load, 1.2 V | not met |
 | VOUT with IBIAS absent or 20 us late (project row) | at most 100 mV | 887 mV (106 mV at slow_cold) | fast_cold | not met |
@@ -108,8 +108,8 @@ The project needs the `signoff` command of this machine, ngspice 45, OpenVAF, xs
 | `make crossings` | regulation and quiescent, the control block and booster A at the crossing corners of benches/crossings.toml (about 80 s, not part of CI); results in the Crossings document |
 | `make datasheet` | the datasheet's supply rejection, load and line regulation and dropout testbenches of benches/datasheet.toml (about 4 minutes on two cores, not part of CI), then doc/characteristics.rst from the sign-off run's spec/values.csv and the curves in doc/plots/ from that run's waveforms and its own; `make test` must have run first, and the plots need matplotlib |
 | `make reach` | the model bench at slow_hot and tt, then the model's undershoot with entries of its card scaled as benches/reach.cases lists (about 90 s on two cores, not part of CI); results in the behavioural model document, section Reach of the undershoot row |
-| `make sweep-load` | the behavioural model's load-step sweep (0 to 1, 5, 10 and 20 mA, 10 ns to 1 us edges, 0 to 100 pF, both settings) at the five corners, each with the parameters of its own model bench run, and four extracted-core transistor points at tt (about 12 minutes on three cores after the model bench, which takes about 10 minutes once, not part of CI); tables in the Sweeps of the behavioural model document, figures in build/sweeps/load.csv |
-| `make sweep-line` | the model's line-step sweep (VIN steps inside 1.6 to 3.6 V with 10 us to 100 ns ramps, 0 and 20 mA) at the same corners, and three transistor points at tt (about 6 minutes, not part of CI); tables in the Sweeps of the behavioural model document, figures in build/sweeps/line.csv |
+| `make sweep-load` | the behavioural model's load-step sweep (0 to 1, 5, 10 and 20 mA, 10 ns to 1 us edges, 0 to 100 pF, both settings) at the five corners, each with the parameters of its own model bench run, and four extracted-core transistor points at tt (about 8 minutes on three cores after the model bench, which takes about 3 minutes once, not part of CI); tables in the Sweeps of the behavioural model document, figures in build/sweeps/load.csv |
+| `make sweep-line` | the model's line-step sweep (VIN steps inside 1.6 to 3.6 V with 10 us to 100 ns ramps, 0 and 20 mA) at the same corners, and three transistor points at tt (about 4 minutes, not part of CI); tables in the Sweeps of the behavioural model document, figures in build/sweeps/line.csv |
 
 `make` and `make test` do everything on a fresh machine; `.ci/run` installs what they need and calls `make test`. The plots of `make datasheet` need matplotlib in the `python3` on the path (`python3 -m pip install matplotlib`), which CI does not install; `PLOT_PYTHON` names another Python.
 
