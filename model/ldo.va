@@ -89,7 +89,7 @@ module ldo_model(vin, vss, vref, ibias, en, range, vout, sense);
     parameter real cout = 0.3e-12 from [0:inf);
 
     real beta, enable, fb, vsg, vsd, fpass, ipass, vdsat;
-    real span2, p2, u2, stage2, stagef, istage1, inet2;
+    real span2, p2, u2, stage2, stagef, istage1;
     real xa, swing_a, delta_a, ia, isink;
     real swing_b, delta_b, ib, isource_b;
     real qgate, ifd, excess, excess_max, nut, s;
@@ -114,6 +114,14 @@ module ldo_model(vin, vss, vref, ibias, en, range, vout, sense);
         headroom = tanh(soft(v, 0.01) / knee);
     endfunction
 
+    // a node's net drive i: the part pushed in keeps its headroom to vin, the part pulled out
+    // its headroom to vss
+    analog function real within_rails;
+        input i, to_vin, to_vss, knee;
+        real i, to_vin, to_vss, knee;
+        within_rails = soft(i, 1e-9) * headroom(to_vin, knee) - soft(-i, 1e-9) * headroom(to_vss, knee);
+    endfunction
+
     analog function real ekv;
         input v, is, vt, nut;
         real v, is, vt, nut, f;
@@ -135,8 +143,7 @@ module ldo_model(vin, vss, vref, ibias, en, range, vout, sense);
 
         // stage 1
         istage1 = i1_max * tanh(gm1 * (fb - V(vref, vss)) / i1_max);
-        I(vss, v1) <+ soft(istage1, 1e-9) * headroom(V(vin, v1), knee)
-            - soft(-istage1, 1e-9) * headroom(V(v1, vss), knee);
+        I(vss, v1) <+ within_rails(istage1, V(vin, v1), V(v1, vss), knee);
         I(v1, vss) <+ (V(v1, vss) - v1_rest) / r1;
         I(v1, vss) <+ c1 * ddt(V(v1, vss));
         I(v1, sense) <+ cm * ddt(V(v1, sense));
@@ -147,9 +154,7 @@ module ldo_model(vin, vss, vref, ibias, en, range, vout, sense);
         u2 = 0.5 * ln(p2 / (1 - p2)) + gm2 * (V(v1, vss) - v1_rest) / (2 * span2 * p2 * (1 - p2));
         stage2 = i2_low + span2 * 0.5 * (1 + tanh(u2));
         stagef = ivff_low + (ivff_high - ivff_low) * 0.5 * (1 + tanh(u2));
-        inet2 = stage2 + isa - isb / 2;
-        I(vss, v2) <+ soft(inet2, 1e-9) * headroom(V(vin, v2), knee)
-            - soft(-inet2, 1e-9) * headroom(V(v2, vss), knee);
+        I(vss, v2) <+ within_rails(stage2 + isa - isb / 2, V(vin, v2), V(v2, vss), knee);
         I(v2, vin) <+ (V(v2, vin) + vsg2_rest) / r2;
 
         // pass gate charge, from off to on across the threshold
