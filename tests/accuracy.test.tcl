@@ -1,25 +1,7 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
 cd $root
-set temporary [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}]
-set scratch [file join $temporary accuracy-test-[pid]]
-file delete -force $scratch
-file mkdir $scratch
-
-proc case {name body} {
-    if {[catch {uplevel 1 $body} reason]} {
-        puts "fail $name: [string map {\n " "} $reason]"
-    } else {
-        puts "pass $name"
-    }
-}
-
-proc write {name text} {
-    set path [file join $::scratch $name]
-    set handle [open $path w]
-    puts -nonewline $handle $text
-    close $handle
-    return $path
-}
+source [file join $root tests harness.tcl]
+set scratch [scratch_folder accuracy]
 
 proc run {script args} {
     set status [catch {exec [info nameofexecutable] $script {*}$args 2>@1} output]

@@ -1,26 +1,8 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
 cd $root
 source scripts/corners.tcl
-set temporary [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}]
-set scratch [file join $temporary corners-test-[pid]]
-file delete -force $scratch
-file mkdir $scratch
-
-proc case {name body} {
-    if {[catch {uplevel 1 $body} reason]} {
-        puts "fail $name: [string map {\n " "} $reason]"
-    } else {
-        puts "pass $name"
-    }
-}
-
-proc write {name text} {
-    set path [file join $::scratch $name]
-    set handle [open $path w]
-    puts -nonewline $handle $text
-    close $handle
-    return $path
-}
+source [file join $root tests harness.tcl]
+set scratch [scratch_folder corners]
 
 proc refused {path fragment} {
     if {![catch {read_corners $path} message]} {

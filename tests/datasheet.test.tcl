@@ -1,10 +1,6 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
 cd $root
 set cases tests/cases/datasheet
-set temporary [expr {[info exists env(TMPDIR)] && [file isdirectory $env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}]
-set scratch [file join $temporary datasheet-test-[pid]]
-file delete -force $scratch
-file mkdir $scratch
 
 # the measuring half of the plotter needs only the standard library, so any python 3.11 serves
 set python python3
@@ -15,6 +11,7 @@ if {[info exists env(PYTHON_EXE)] && $env(PYTHON_EXE) ne ""} {
 # harness
 
 source [file join $root tests harness.tcl]
+set scratch [scratch_folder datasheet]
 
 proc sheet {args} {
     set status [catch {exec $::python scripts/datasheet.py {*}$args 2>@1} output]
@@ -54,15 +51,6 @@ proc near {text name expected tolerance} {
     if {abs($value - $expected) > $tolerance} {
         error "$name is $value, expected $expected"
     }
-}
-
-proc write {name text} {
-    set path [file join $::scratch $name]
-    file mkdir [file dirname $path]
-    set handle [open $path w]
-    puts -nonewline $handle $text
-    close $handle
-    return $path
 }
 
 # least, typical and greatest over corners

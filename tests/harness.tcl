@@ -1,4 +1,4 @@
-# harness for the tests that run a script, with ::scratch set by the caller
+# harness of the tests: cases, expected errors, a scratch folder, and scripts run as commands
 
 proc case {name body} {
     if {[catch {uplevel 1 $body} reason]} {
@@ -6,6 +6,39 @@ proc case {name body} {
     } else {
         puts "pass $name"
     }
+}
+
+# a body that must fail with a message holding fragment
+proc fails {fragment body} {
+    if {![catch {uplevel 1 $body} reason]} {
+        error "no error, expected one with \"$fragment\""
+    }
+    if {[string first $fragment $reason] < 0} {
+        error "error \"$reason\" lacks \"$fragment\""
+    }
+}
+
+# a fresh folder for one test file's files, under TMPDIR where that is a folder
+proc scratch_folder {name} {
+    global env
+    set base /tmp
+    if {[info exists env(TMPDIR)] && [file isdirectory $env(TMPDIR)]} {
+        set base $env(TMPDIR)
+    }
+    set folder [file join $base $name-test-[pid]]
+    file delete -force $folder
+    file mkdir $folder
+    return $folder
+}
+
+# a file in ::scratch with the given text
+proc write {name text} {
+    set path [file join $::scratch $name]
+    file mkdir [file dirname $path]
+    set handle [open $path w]
+    puts -nonewline $handle $text
+    close $handle
+    return $path
 }
 
 proc run_command {command} {

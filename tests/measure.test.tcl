@@ -1,14 +1,12 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
 cd $root
 set cases tests/cases/measure
-set temporary [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}]
-set scratch [file join $temporary measure-test-[pid]]
-file mkdir $scratch
 set pi [expr {acos(-1)}]
 
 # harness
 
 source [file join $root tests harness.tcl]
+set scratch [scratch_folder measure]
 
 proc run {script args} {
     run_script scripts/$script.tcl {*}$args

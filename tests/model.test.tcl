@@ -3,26 +3,11 @@ cd $root
 source scripts/extract.tcl
 set cases tests/cases/model
 
-proc case {name body} {
-    if {[catch {uplevel 1 $body} reason]} {
-        puts "fail $name: [string map {\n " "} $reason]"
-    } else {
-        puts "pass $name"
-    }
-}
+source [file join $root tests harness.tcl]
 
 proc near {what value expected tolerance} {
     if {![string is double -strict $value] || abs($value - $expected) > abs($expected) * $tolerance} {
         error "$what = $value, expected $expected within [expr {$tolerance * 100}] %"
-    }
-}
-
-proc fails {fragment body} {
-    if {![catch {uplevel 1 $body} reason]} {
-        error "no error, expected one with \"$fragment\""
-    }
-    if {[string first $fragment $reason] < 0} {
-        error "error \"$reason\" lacks \"$fragment\""
     }
 }
 

@@ -4,28 +4,13 @@ set argv0 tests/reach.test.tcl
 source benches/reach.tcl
 set card [slurp tests/cases/reach/card.spice]
 
-proc case {name body} {
-    if {[catch {uplevel 1 $body} reason]} {
-        puts "fail $name: [string map {\n " "} $reason]"
-    } else {
-        puts "pass $name"
-    }
-}
+source [file join $root tests harness.tcl]
 
 proc entry {card name} {
     if {![regexp -line "^\\+ $name=(\\S+)\$" $card -> value]} {
         error "no entry $name"
     }
     return $value
-}
-
-proc fails {fragment body} {
-    if {![catch {uplevel 1 $body} reason]} {
-        error "no error, expected one with \"$fragment\""
-    }
-    if {[string first $fragment $reason] < 0} {
-        error "error \"$reason\" lacks \"$fragment\""
-    }
 }
 
 case reach_scales_one_entry {

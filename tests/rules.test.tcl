@@ -1,10 +1,6 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
 cd $root
 set cases tests/cases/rules
-set temporary [expr {[info exists env(TMPDIR)] && [file isdirectory $env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}]
-set scratch [file join $temporary rules-test-[pid]]
-file delete -force $scratch
-file mkdir $scratch
 
 set python ""
 if {[info exists env(PYTHON_EXE)] && $env(PYTHON_EXE) ne ""} {
@@ -16,6 +12,7 @@ if {[info exists env(PYTHON_EXE)] && $env(PYTHON_EXE) ne ""} {
 # harness
 
 source [file join $root tests harness.tcl]
+set scratch [scratch_folder rules]
 
 proc build {case} {
     set gds [file join $::scratch $case.gds]

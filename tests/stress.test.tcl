@@ -8,13 +8,8 @@ if {![info exists env(PDK_ROOT)]} {
 }
 set env(PDK) ihp-sg13g2
 
-set base /tmp
-if {[info exists env(TMPDIR)] && [file isdirectory $env(TMPDIR)]} {
-    set base $env(TMPDIR)
-}
-set scratch [file join $base stress-test-[pid]]
-file delete -force $scratch
-file mkdir $scratch
+source [file join $root tests harness.tcl]
+set scratch [scratch_folder stress]
 
 proc result {name ok {why ""}} {
     if {$ok} {

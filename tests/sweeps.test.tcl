@@ -1,9 +1,6 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
 cd $root
 set cases tests/cases/sweeps
-set temporary [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}]
-set scratch [file join $temporary sweeps-test-[pid]]
-file mkdir $scratch
 if {![info exists env(PDK_ROOT)]} {
     set env(PDK_ROOT) /opt/pdk
 }
@@ -14,15 +11,7 @@ source scripts/steps.tcl
 # harness
 
 source tests/harness.tcl
-
-proc expect_error {script fragment} {
-    if {![catch {uplevel 1 $script} message]} {
-        error "no error, expected one with \"$fragment\""
-    }
-    if {[string first $fragment $message] < 0} {
-        error "error \"$message\" lacks \"$fragment\""
-    }
-}
+set scratch [scratch_folder sweeps]
 
 proc expect_equal {value expected} {
     if {$value ne $expected} {
@@ -140,9 +129,9 @@ case tables_csv_garbled {
         "$header\nschematic,tt,1.2,20,100,100,100,90,1,1,,,ok" "view \"schematic\"" \
         "$header" "no rows"] {
         spit $path $body
-        expect_error {read_csv $path $load_columns} $fragment
+        fails $fragment {read_csv $path $load_columns}
     }
-    expect_error {read_csv [file join $scratch absent.csv] $load_columns} "no such file"
+    fails "no such file" {read_csv [file join $scratch absent.csv] $load_columns}
 }
 
 case tables_specification_marks {
