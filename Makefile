@@ -14,7 +14,7 @@ SWEEPS := build/sweeps
 
 .PHONY: all netlist model sim test control booster accuracy crossings datasheet reach layout rules picture sweep-load sweep-line
 
-all: netlist model
+all: netlist model layout
 	tclsh scripts/typical.tcl $(CONFIG)
 
 netlist: $(SCHEMATICS)
