@@ -1,10 +1,16 @@
 set pitch 0.9
 set spinepitch 1.2
 set gap 0.8
+set columngap 4.0
+set unitgap 4.0
+set shelfgap 6.0
 
+set plan {}
+set shelves {}
 set tracks {}
-set jumpers {}
-set mim {}
+set wires {}
+set spines {}
+set column 0
 
 proc g {value} { expr {round($value * 200.0) / 200.0} }
 
@@ -15,6 +21,20 @@ proc rect {layer x1 y1 x2 y2} {
 
 proc pad {layer x y half} {
     rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+}
+
+# floorplan entries
+# a row is added to the top of its column, space um above the row below
+proc row {column space kind body devices {flip 0}} {
+    global plan
+    dict lappend plan $column [list $space $kind $body $devices $flip]
+}
+
+# a shelf of MIM units starts over its column's rows, clear of the spines,
+# above the shelf before it
+proc shelf {column units} {
+    global shelves
+    lappend shelves [list $column $units]
 }
 
 # device cells
@@ -60,12 +80,12 @@ proc place {name x y} {
 
 # channels and tracks
 proc channel {nets top} {
-    global pitch tracks
+    global pitch tracks column
     set result {}
     set y [expr {$top - 0.6}]
     foreach net $nets {
         set id [llength $tracks]
-        lappend tracks [dict create net $net y $y xs {}]
+        lappend tracks [dict create net $net y $y xs {} column $column]
         dict set result $net $id
         set y [expr {$y - $pitch}]
     }
@@ -102,6 +122,49 @@ proc unique {items} {
     return $result
 }
 
+proc ids {net {where ""}} {
+    global tracks
+    set result {}
+    set index 0
+    foreach track $tracks {
+        if {[dict get $track net] eq $net && ($where eq "" || [dict get $track column] eq $where)} {
+            lappend result $index
+        }
+        incr index
+    }
+    return $result
+}
+
+# metal4 wires
+# every vertical metal4 wire is kept, so that a MIM drop can be moved off the
+# ones already drawn
+proc keep {x half y1 y2} {
+    global wires
+    lappend wires [list $x $half [expr {min($y1, $y2)}] [expr {max($y1, $y2)}]]
+}
+
+# a via3 pad beside a stub's via2 pad would leave a notch in the track
+proc crowded {id x} {
+    global tracks
+    foreach other [dict get [lindex $tracks $id] xs] {
+        if {abs($other - $x) > 0.001 && abs($other - $x) < 0.8} { return 1 }
+    }
+    return 0
+}
+
+proc free {x half y1 y2} {
+    global wires
+    set low [expr {min($y1, $y2) - 0.3}]
+    set high [expr {max($y1, $y2) + 0.3}]
+    foreach item $wires {
+        lassign $item ox ohalf oy1 oy2
+        if {$oy2 > $low && $oy1 < $high && abs($x - $ox) < $half + $ohalf + 0.3} {
+            return 0
+        }
+    }
+    return 1
+}
+
 # a row of transistors: gates on one side, drains and sources on the other
 proc mosrow {kind devices x0 base body {flip 0}} {
     global gap
@@ -114,7 +177,9 @@ proc mosrow {kind devices x0 base body {flip 0}} {
     set width 0
     set height 0
     foreach device $devices {
-        lassign $device w l nf nets
+        lassign $device d g s w l nf
+        if {$nf eq ""} { set nf 1 }
+        set nets [dict create d $d g $g s $s]
         # the generator takes the width of one finger
         set params [list w [expr {$w / double($nf)}] l $l nf $nf m 1 guard 0 {*}$contacts]
         lassign [make $kind $params] name bbox pins
@@ -272,256 +337,481 @@ proc resbank {resistors x0 base} {
     return [list $top [expr {$x - 2.0}]]
 }
 
-# metal4 jumper between two tracks of one net, in place of a spine
-proc jumper {net x} {
-    global tracks jumpers
-    set ids {}
-    set index 0
-    foreach track $tracks {
-        if {[dict get $track net] eq $net} { lappend ids $index }
-        incr index
+# tracks with no devices, for a net that a MIM unit above needs in this column
+proc spare {nets x0 base} {
+    global pitch
+    set top [expr {$base + [llength $nets] * $pitch + 0.6}]
+    channel $nets $top
+    return [list $top $x0]
+}
+
+# the channels that a row will draw, read from the plan before anything is drawn
+proc channels {entry} {
+    lassign $entry space kind body devices
+    switch $kind {
+        rppd {
+            set ends {}
+            set tops {}
+            foreach resistor $devices {
+                lassign $resistor w l count a b
+                lappend ends $a
+                if {$count % 2} { lappend tops $b } else { lappend ends $b }
+            }
+            return [list [unique $ends] [unique $tops]]
+        }
+        spare {
+            return [list $devices]
+        }
+        default {
+            set sides [list $body]
+            set gates {}
+            foreach device $devices {
+                lassign $device d g s
+                lappend sides $d $s
+                lappend gates $g
+            }
+            return [list [unique $sides] [unique $gates]]
+        }
     }
-    set ys {}
-    foreach id $ids {
-        pad via3 $x [tracky $id] 0.25
-        reach $id $x
-        lappend ys [tracky $id]
-    }
-    rect metal4 [expr {$x - 0.2}] [tcl::mathfunc::min {*}$ys] [expr {$x + 0.2}] [tcl::mathfunc::max {*}$ys]
-    lappend jumpers $net
 }
 
-proc dummies {net w l} {
-    list $w $l 1 [dict create d $net g $net s $net]
-}
-
-proc fet {d g s w l {nf 1}} {
-    list $w $l $nf [dict create d $d g $g s $s]
-}
-
-# bias: NMOS line, PMOS line and the replica's degeneration
-proc bias {x0 base} {
-    set nmos [list [dummies VSS 2 4] \
-            [fet IBIAS IBIAS VSS 1 4] [fet PB IBIAS VSS 1 4] \
-            [fet PB IBIAS VSS 1 4] [fet IBIAS IBIAS VSS 1 4] \
-            [fet NCAS NCAS VSS 0.8 10] [fet NSD NSD RS0 2 4] [dummies VSS 2 4]]
-    lassign [mosrow sg13_hv_nmos $nmos $x0 $base VSS] top right
-
-    set pmos [list [dummies VIN 2 4] \
-            [fet PB PB VIN 4 4] [fet NCAS PB VIN 2 4] [fet NSD PB VIN 5 4] \
-            [fet BVI PB VIN 2 4] [dummies VIN 2 4]]
-    lassign [mosrow sg13_hv_pmos $pmos $x0 [expr {$top + 2}] VIN] top right2
-
-    lassign [resbank {{1 230 5 RS0 VSS}} $x0 [expr {$top + 1}]] top right3
-    return [list $top [expr {max($right, $right2, $right3)}]]
-}
-
-# stage1: folded cascode with the common-centroid PMOS pair
-proc stage1 {x0 base} {
-    set nmos [list [dummies VSS 4 2] \
-            [fet AL NCAS DL 4 2] [fet V1 NCAS DR 4 2] [fet V1 NCAS DR 4 2] [fet AL NCAS DL 4 2] \
-            [dummies VSS 4 2] [dummies VSS 2 4] \
-            [fet DL NSD SL 2 4] [fet DR NSD SR 2 4] [fet DR NSD SR 2 4] [fet DL NSD SL 2 4] \
-            [dummies VSS 2 4]]
-    lassign [mosrow sg13_hv_nmos $nmos $x0 $base VSS] top right
-
-    set load [list [dummies VIN 8 4] \
-            [fet AL AL QL 8 4] [fet V1 AL QR 8 4] [fet V1 AL QR 8 4] [fet AL AL QL 8 4] \
-            [dummies VIN 8 4] [fet CS PB VIN 8 4] [dummies VIN 8 4]]
-    lassign [mosrow sg13_hv_pmos $load $x0 [expr {$top + 2}] VIN] top right2
-
-    # input pair, ABBA over BAAB, n-well on the common source
-    set fb [fet DL FB CS 10 2]
-    set ref [fet DR VREF CS 10 2]
-    set edge [dummies CS 10 2]
-    lassign [mosrow sg13_hv_pmos [list $edge $ref $fb $fb $ref $edge] $x0 [expr {$top + 3}] CS] top right3
-    lassign [mosrow sg13_hv_pmos [list $edge $fb $ref $ref $fb $edge] $x0 [expr {$top + 1}] CS] top right4
-
-    lassign [resbank {{2 230 5 VIN QL} {2 230 5 VIN QR} {2 230 5 SL VSS} {2 230 5 SR VSS}} \
-            $x0 [expr {$top + 2}]] top right5
-    return [list $top [expr {max($right, $right2, $right3, $right4, $right5)}]]
-}
-
-# stage2: pair against the replica level, drives, boosters and the slope sink
-proc stage2 {x0 base} {
-    global mim
-    lassign [resbank {{1 288 6 RR VSS} {1 77 2 RA VSS} {1 192 4 VIN RB}} $x0 $base] top right1
-
-    set nmos [list [dummies VSS 4 4] [fet T2 IBIAS VSS 4 4] \
-            [dummies VSS 10 2] [fet X2 V1 T2 10 2] [fet VIN VR T2 10 2] [dummies VSS 10 2] \
-            [fet VR VR RR 10 2] [fet X2 IBIAS VSS 0.6 8] [fet PGA IBIAS VSS 0.6 8] [fet GA GA RA 2 0.5] \
-            [fet V2 GA SA 100 0.6 10] [fet SA IBIAS VSS 20 4 4] \
-            [fet NGB NGB VSS 0.3 4] [fet GB NGB VSS 3 4] [dummies VSS 3 4]]
-    lassign [mosrow sg13_hv_nmos $nmos $x0 [expr {$top + 2}] VSS 1] top right2
-
-    set drive [list [dummies VIN 4 2] [fet X2 X2 VIN 4 2] [fet V2 X2 VIN 40 2 10] \
-            [fet VFF X2 VIN 2 2] [fet V2 GB SB 100 0.5 10] [fet VFF GB SB 100 0.5 10] \
-            [fet VR PB VIN 4 4] [dummies VIN 4 4]]
-    lassign [mosrow sg13_hv_pmos $drive $x0 [expr {$top + 1}] VIN] top right3
-
-    set boost [list [dummies VIN 8 1] [fet PGA PGA VIN 8 1] [fet GA PGA VIN 80 1 8] \
-            [fet SB PB VIN 20 4 2] [fet NGB PB VIN 0.6 4] [fet GB GB RB 20 0.5 2] [dummies VIN 4 4]]
-    lassign [mosrow sg13_hv_pmos $boost $x0 [expr {$top + 2}] VIN] top right4
-
-    # release path: RD among the RS units, RF among the RL units, RM among RU and RV
-    # the slope sink shares the row, past the end dummy
-    set sink [list [dummies VSS 2 2] [fet D4 G4 VSS 12 2 6] [fet G4 G4 VSS 12 2 6] \
-            [fet D4 G4 VSS 12 2 6] [dummies VSS 2 2] \
-            [fet PGA IBIAS ZV 2 1] [fet ZV ZV VSS 2 1] [fet ZV IBIAS VSS 0.6 32]]
-    lassign [mosrow sg13_hv_nmos $sink $x0 [expr {$top + 2}] VSS] top right5
-
-    set load [list [dummies VIN 1 4] [fet D4 PB VIN 9 4 9] [fet G4 PB VIN 6 4 6] \
-            [fet D4 PB VIN 9 4 9] [dummies VIN 1 4]]
-    lassign [mosrow sg13_hv_pmos $load $x0 [expr {$top + 2}] VIN] top right6
-
-    set lift [fet V2 D4 VIN 40 0.5 20]
-    set feed [fet VFF D4 VIN 20 0.5 10]
-    set pull [list [dummies VIN 2 0.5] $lift $feed [fet D4 D4 VIN 2 0.5] $feed $lift [dummies VIN 2 0.5]]
-    lassign [mosrow sg13_hv_pmos $pull $x0 [expr {$top + 1}] VIN] top right7
-
-    # V2 stays on its own tracks in three rows, joined next to their left ends
-    jumper V2 [expr {$x0 + 2.5}]
-
-    lappend mim {51.6 1 V1 PGA} {25.8 1 V1 NGB} {44.7 1 VOUT G4} {51.6 1 VIN ZV}
-    return [list $top [expr {max($right1, $right2, $right3, $right4, $right5, $right6, $right7)}]]
-}
-
-# compensation capacitors: MIM units in columns, plates brought down to one channel
-proc capacitors {x0 base} {
-    global mim
-    set units [concat {{63.2 2 V1 VOUT} {63.2 2 SA VOUT} {57.7 2 SB VOUT}} $mim]
-    set nets {}
-    foreach unit $units {
-        lappend nets [lindex $unit 2] [lindex $unit 3]
-    }
-    set nets [unique $nets]
-    set chan [channel $nets $base]
-    set bottom [expr {$base + 4.0}]
-
-    set x $x0
-    foreach unit $units {
-        lassign $unit side count toplate bottomplate
-        lassign [make cap_cmim [list w $side l $side nx 1 ny $count wmax 80 lmax 80]] name bbox pins
-        set ox [expr {$x - [lindex $bbox 0]}]
-        set oy [expr {$bottom - [lindex $bbox 1]}]
-        place $name $ox $oy
-
-        # top plate on TopMetal1 out over the bottom plate's edge, then down to metal4
-        set tx [expr {$ox + $side / 4.0}]
-        rect metal6 [expr {$tx - 1.1}] [expr {$bottom - 3.9}] [expr {$tx + 1.1}] [expr {$bottom + 2.0}]
-        rect metal5 [expr {$tx - 0.8}] [expr {$bottom - 4.6}] [expr {$tx + 0.8}] [expr {$bottom - 1.5}]
-        pad via5 $tx [expr {$bottom - 2.4}] 0.5
-        pad via4 $tx [expr {$bottom - 4.1}] 0.2
-        rect metal4 [expr {$tx - 0.2}] [tracky [dict get $chan $toplate]] [expr {$tx + 0.2}] [expr {$bottom - 3.9}]
-        pad via3 $tx [tracky [dict get $chan $toplate]] 0.25
-        reach [dict get $chan $toplate] $tx
-
-        # bottom plate on a metal5 tab
-        set bx [expr {$ox - $side / 4.0}]
-        rect metal5 [expr {$bx - 0.5}] [expr {$bottom - 1.5}] [expr {$bx + 0.5}] [expr {$bottom + 0.5}]
-        pad via4 $bx [expr {$bottom - 1.2}] 0.2
-        rect metal4 [expr {$bx - 0.2}] [tracky [dict get $chan $bottomplate]] [expr {$bx + 0.2}] [expr {$bottom - 1.0}]
-        pad via3 $bx [tracky [dict get $chan $bottomplate]] 0.25
-        reach [dict get $chan $bottomplate] $bx
-
-        set x [expr {$x + [lindex $bbox 2] - [lindex $bbox 0] + 4.0}]
-    }
-    return [expr {$x - 4.0}]
-}
-
-# tracks, spines and ports
-proc spinenets {{more {}}} {
-    global tracks jumpers
-    set count {}
-    foreach track $tracks {
-        dict incr count [dict get $track net]
-    }
-    foreach net $more {
-        dict incr count $net
-    }
+# a net has a spine in a column where it has several tracks or which it leaves
+proc spinenets {where} {
+    global counts nets joined
     set result {}
-    dict for {net n} $count {
-        if {$n > 1 && $net ni $jumpers} { lappend result $net }
+    dict for {net n} [dict get $counts $where] {
+        if {$net ni $joined && ($n > 1 || [llength [dict get $nets $net]] > 1)} {
+            lappend result $net
+        }
     }
     return $result
 }
 
-proc finish {spinex} {
-    global tracks spinepitch portnets
-    set spinenets [spinenets]
+# metal4 jumper between the tracks of one net in one column, in place of a spine,
+# where the tracks overlap
+proc jumper {net where} {
+    global tracks
+    set lows {}
+    set highs {}
+    foreach id [ids $net $where] {
+        set xs [dict get [lindex $tracks $id] xs]
+        lappend lows [tcl::mathfunc::min {*}$xs]
+        lappend highs [tcl::mathfunc::max {*}$xs]
+    }
+    set x [g [expr {([tcl::mathfunc::max {*}$lows] + [tcl::mathfunc::min {*}$highs]) / 2}]]
+    while {1 in [lmap id [ids $net $where] {crowded $id $x}]} {
+        set x [expr {$x + 0.5}]
+    }
+    set ys {}
+    foreach id [ids $net $where] {
+        pad via3 $x [tracky $id] 0.25
+        reach $id $x
+        lappend ys [tracky $id]
+    }
+    set y1 [tcl::mathfunc::min {*}$ys]
+    set y2 [tcl::mathfunc::max {*}$ys]
+    rect metal4 [expr {$x - 0.2}] $y1 [expr {$x + 0.2}] $y2
+    keep $x 0.25 $y1 $y2
+}
 
-    set spinexs {}
-    set index 0
-    foreach net $spinenets {
-        dict set spinexs $net [expr {$spinex + $index * $spinepitch}]
-        incr index
+# MIM plates
+# a plate is brought down on metal4 to the nearest track of its net in the column under it
+proc target {net x y} {
+    global tracks spans
+    set best ""
+    foreach id [ids $net] {
+        set where [dict get [lindex $tracks $id] column]
+        if {$where eq "bridge"} continue
+        lassign [dict get $spans $where] left right
+        if {$x < $left || $x > $right} continue
+        set distance [expr {abs([tracky $id] - $y)}]
+        if {$best eq "" || $distance < $nearest} {
+            set best $id
+            set nearest $distance
+        }
+    }
+    return $best
+}
+
+proc descend {net x y} {
+    set id [target $net $x $y]
+    set ty [tracky $id]
+    rect metal4 [expr {$x - 0.2}] [expr {min($y, $ty)}] [expr {$x + 0.2}] [expr {max($y, $ty)}]
+    pad via3 $x $ty 0.25
+    reach $id $x
+    keep $x 0.25 $y $ty
+}
+
+# the free x nearest the wanted one, between low and high, for a drop of the net from y
+proc clear {net x y low high} {
+    for {set step 0} {$step < 400} {incr step} {
+        set candidate [g [expr {$x + ($step % 2 ? -1 : 1) * (($step + 1) / 2) * 0.5}]]
+        if {$candidate < $low || $candidate > $high} continue
+        set id [target $net $candidate $y]
+        if {$id ne "" && ![crowded $id $candidate] && [free $candidate 0.25 $y [tracky $id]]} {
+            return $candidate
+        }
+    }
+    error "no room for a $net drop near $x $y"
+}
+
+proc mimarray {} {
+    global shelves spans unitgap shelfgap mimbase
+    set levels {}
+    dict for {where span} $spans {
+        dict set levels $where $mimbase
+    }
+    set placed {}
+    foreach shelf $shelves {
+        lassign $shelf where list
+        set made {}
+        set x1 [lindex [dict get $spans $where] 3]
+        set x $x1
+        foreach unit $list {
+            lassign $unit side count
+            lassign [make cap_cmim [list w $side l $side nx 1 ny $count wmax 80 lmax 80]] name bbox
+            lappend made [list $unit $name $bbox $x]
+            set x [expr {$x + [lindex $bbox 2] - [lindex $bbox 0] + $unitgap}]
+        }
+        set x2 [expr {$x - $unitgap}]
+
+        # a shelf sits above every shelf in the columns that it covers
+        set y $mimbase
+        dict for {column span} $spans {
+            if {[lindex $span 0] < $x2 && [lindex $span 1] > $x1} {
+                set y [expr {max($y, [dict get $levels $column])}]
+            }
+        }
+        set height 0
+        foreach item $made {
+            lassign $item unit name bbox x
+            lassign $unit side count toplate bottomplate
+            lassign $bbox bx1 by1 bx2 by2
+            set ox [expr {$x - $bx1}]
+            place $name $ox [expr {$y - $by1}]
+            lappend placed [dict create x1 $x y1 $y x2 [expr {$x + $bx2 - $bx1}] y2 [expr {$y + $by2 - $by1}] \
+                    center $ox side $side top $toplate bottom $bottomplate]
+            set height [expr {max($height, $by2 - $by1)}]
+        }
+        dict for {column span} $spans {
+            if {[lindex $span 0] < $x2 && [lindex $span 1] > $x1} {
+                dict set levels $column [expr {$y + $height + $shelfgap}]
+            }
+        }
+    }
+    return $placed
+}
+
+# the highest plate of the net below y at x
+proc under {placed x y net} {
+    set best ""
+    foreach unit $placed {
+        if {[dict get $unit bottom] eq $net && $x > [dict get $unit x1] + 1.0 && $x < [dict get $unit x2] - 1.0
+                && [dict get $unit y2] < $y && ($best eq "" || [dict get $unit y2] > [dict get $best y2])} {
+            set best $unit
+        }
+    }
+    return $best
+}
+
+proc capacitors {} {
+    global platenets
+    set placed [mimarray]
+
+    foreach unit $placed {
+        dict with unit {
+            # top plate on TopMetal1 out over the bottom plate's edge, then down to metal4
+            set bx [expr {$center - $side / 4.0}]
+            if {$top in $platenets} {
+                set tx [expr {$center + $side / 4.0}]
+            } else {
+                set tx [clear $top [expr {$center + $side / 4.0}] [expr {$y1 - 4.1}] \
+                        [expr {$center + 2.0}] [expr {$x2 - 2.0}]]
+            }
+            rect metal6 [expr {$tx - 1.1}] [expr {$y1 - 3.9}] [expr {$tx + 1.1}] [expr {$y1 + 2.0}]
+            rect metal5 [expr {$tx - 0.8}] [expr {$y1 - 4.6}] [expr {$tx + 0.8}] [expr {$y1 - 1.5}]
+            pad via5 $tx [expr {$y1 - 2.4}] 0.5
+            if {$top in $platenets} {
+                # joined on metal5 to the plate of the same net just below
+                set below [under $placed $tx $y1 $top]
+                if {$below eq ""} {
+                    error "no $top plate under the top plate tab at $tx $y1"
+                }
+                rect metal5 [expr {$tx - 0.8}] [expr {[dict get $below y2] - 1.0}] [expr {$tx + 0.8}] [expr {$y1 - 1.5}]
+            } else {
+                pad via4 $tx [expr {$y1 - 4.1}] 0.2
+                descend $top $tx [expr {$y1 - 4.1}]
+            }
+
+            # bottom plate on a metal5 tab
+            if {$bottom ni $platenets} {
+                set bx [clear $bottom $bx [expr {$y1 - 1.2}] [expr {$x1 + 2.0}] [expr {min($center - 2.0, $tx - 3.0)}]]
+                rect metal5 [expr {$bx - 0.5}] [expr {$y1 - 1.5}] [expr {$bx + 0.5}] [expr {$y1 + 0.5}]
+                pad via4 $bx [expr {$y1 - 1.2}] 0.2
+                descend $bottom $bx [expr {$y1 - 1.2}]
+            }
+        }
     }
 
+    # the plates of a plate net are joined in turn, left to right, by a band across each gap
+    # kept narrow, since it crosses the spines
+    foreach net $platenets {
+        set plates [lsort -real -index 1 [lmap unit $placed {
+            if {[dict get $unit bottom] ne $net} continue
+            list $unit [dict get $unit x1]
+        }]]
+        foreach item [lrange $plates 0 end-1] next [lrange $plates 1 end] {
+            set left [lindex $item 0]
+            set right [lindex $next 0]
+            set y1 [expr {max([dict get $left y1], [dict get $right y1])}]
+            set y2 [expr {min([dict get $left y2], [dict get $right y2])}]
+            if {$y2 - $y1 < 6.0} {
+                error "the $net plates at [dict get $left x1] and [dict get $right x1] do not face each other"
+            }
+            set middle [expr {($y1 + $y2) / 2}]
+            set half 1.5
+            rect metal5 [expr {[dict get $left x2] - 1.0}] [expr {$middle - $half}] \
+                    [expr {[dict get $right x1] + 1.0}] [expr {$middle + $half}]
+            if {$item eq [lindex $plates 0]} {
+                set x [expr {([dict get $left x2] + [dict get $right x1]) / 2}]
+                box values [g $x]um [g $middle]um [g $x]um [g $middle]um
+                label $net c metal5
+            }
+        }
+    }
+}
+
+# tracks, spines and ports
+proc finish {} {
+    global tracks spines portnets platenets
     set spans {}
     foreach track $tracks {
         set net [dict get $track net]
         set y [dict get $track y]
         set xs [dict get $track xs]
-        if {[dict exists $spinexs $net]} {
-            set sx [dict get $spinexs $net]
+        set key [list [dict get $track column] $net]
+        if {[dict exists $spines $key]} {
+            set sx [dict get $spines $key]
             lappend xs $sx
             pad via3 $sx $y 0.25
-            dict lappend spans $net $y
+            dict lappend spans $key $y
+        }
+        if {[dict get $track column] eq "bridge"} {
+            foreach key [dict keys $spines "* $net"] {
+                if {[lindex $key 0] eq "bridge"} continue
+                set sx [dict get $spines $key]
+                lappend xs $sx
+                pad via3 $sx $y 0.25
+                dict lappend spans $key $y
+            }
         }
         rect metal3 [expr {[tcl::mathfunc::min {*}$xs] - 0.2}] [expr {$y - 0.15}] \
                 [expr {[tcl::mathfunc::max {*}$xs] + 0.2}] [expr {$y + 0.15}]
     }
-    dict for {net ys} $spans {
-        set sx [dict get $spinexs $net]
+    dict for {key ys} $spans {
+        set sx [dict get $spines $key]
         rect metal4 [expr {$sx - 0.2}] [tcl::mathfunc::min {*}$ys] [expr {$sx + 0.2}] [tcl::mathfunc::max {*}$ys]
     }
 
-    # every port is labelled on its spine, or on its one track
+    # every port is labelled on a spine, on its one track or on its plate
     foreach net $portnets {
-        if {[dict exists $spinexs $net]} {
-            set sx [dict get $spinexs $net]
-            set y [tcl::mathfunc::max {*}[dict get $spans $net]]
+        if {$net in $platenets} continue
+        set keys [dict keys $spines "* $net"]
+        if {$keys ne ""} {
+            set key [lindex $keys 0]
+            set sx [dict get $spines $key]
+            set y [tcl::mathfunc::max {*}[dict get $spans $key]]
             box values [g $sx]um [g $y]um [g $sx]um [g $y]um
             label $net c metal4
         } else {
-            foreach track $tracks {
-                if {[dict get $track net] eq $net} {
-                    set x [tcl::mathfunc::min {*}[dict get $track xs]]
-                    set y [dict get $track y]
-                    box values [g $x]um [g $y]um [g $x]um [g $y]um
-                    label $net c metal3
-                    break
-                }
+            set id [lindex [ids $net] 0]
+            if {$id eq ""} {
+                error "port $net has no track"
             }
+            set x [tcl::mathfunc::min {*}[dict get [lindex $tracks $id] xs]]
+            box values [g $x]um [g [tracky $id]]um [g $x]um [g [tracky $id]]um
+            label $net c metal3
         }
     }
-    return [expr {$spinex + $index * $spinepitch}]
 }
 
-# layout, written to the working folder
-# a caller may set cell, blocks and portnets first to draw one block on its own
-if {![info exists blocks]} {
-    set cell ldo_core
-    set blocks {bias stage1 stage2 capacitors}
-    set portnets {VIN VSS VREF IBIAS FB VOUT V2 VFF BVI GA GB}
+# plan
+# a device is drain, gate, source, width, length and fingers; a resistor is
+# width, length, segments and its two ends
+
+# stage1: folded cascode with the common-centroid PMOS pair
+row 0 2 sg13_hv_nmos VSS {
+    {VSS VSS VSS 4 2}
+    {AL NCAS DL 4 2} {V1 NCAS DR 4 2} {V1 NCAS DR 4 2} {AL NCAS DL 4 2}
+    {VSS VSS VSS 4 2} {VSS VSS VSS 2 4}
+    {DL NSD SL 2 4} {DR NSD SR 2 4} {DR NSD SR 2 4} {DL NSD SL 2 4}
+    {VSS VSS VSS 2 4}
 }
+row 0 2 sg13_hv_pmos VIN {
+    {VIN VIN VIN 8 4}
+    {AL AL QL 8 4} {V1 AL QR 8 4} {V1 AL QR 8 4} {AL AL QL 8 4}
+    {VIN VIN VIN 8 4} {CS PB VIN 8 4} {VIN VIN VIN 8 4}
+}
+
+# input pair, ABBA over BAAB, n-well on the common source
+row 0 3 sg13_hv_pmos CS {
+    {CS CS CS 10 2} {DR VREF CS 10 2} {DL FB CS 10 2} {DL FB CS 10 2} {DR VREF CS 10 2} {CS CS CS 10 2}
+}
+row 0 1 sg13_hv_pmos CS {
+    {CS CS CS 10 2} {DL FB CS 10 2} {DR VREF CS 10 2} {DR VREF CS 10 2} {DL FB CS 10 2} {CS CS CS 10 2}
+}
+
+# stage1's loads and sources, with the replica's degeneration beside its sources
+row 0 2 rppd - {{2 230 5 VIN QL} {2 230 5 VIN QR} {2 230 5 SL VSS} {2 230 5 SR VSS} {1 230 5 RS0 VSS}}
+
+# the slope sink's node for its MIM unit above
+row 0 1 spare - {ZV}
+
+# bias: NMOS line and PMOS line over the shared resistor bank
+row 0 2 sg13_hv_nmos VSS {
+    {VSS VSS VSS 2 4}
+    {IBIAS IBIAS VSS 1 4} {PB IBIAS VSS 1 4} {PB IBIAS VSS 1 4} {IBIAS IBIAS VSS 1 4}
+    {NCAS NCAS VSS 0.8 10} {NSD NSD RS0 2 4}
+    {VSS VSS VSS 2 4}
+}
+row 0 2 sg13_hv_pmos VIN {
+    {VIN VIN VIN 2 4}
+    {PB PB VIN 4 4} {NCAS PB VIN 2 4} {NSD PB VIN 5 4} {BVI PB VIN 2 4}
+    {VIN VIN VIN 2 4}
+}
+
+# stage2: the rows on SA and V2 come first, next to the tabs of Ct and Cb
+row 1 2 sg13_hv_nmos VSS {
+    {VSS VSS VSS 4 4} {T2 IBIAS VSS 4 4}
+    {VSS VSS VSS 10 2} {X2 V1 T2 10 2} {VIN VR T2 10 2} {VSS VSS VSS 10 2}
+    {VR VR RR 10 2} {X2 IBIAS VSS 0.6 8} {PGA IBIAS VSS 0.6 8} {GA GA RA 2 0.5}
+    {V2 GA SA 100 0.6 10} {SA IBIAS VSS 20 4 4}
+    {NGB NGB VSS 0.3 4} {GB NGB VSS 3 4} {VSS VSS VSS 3 4}
+} 1
+
+# V2's drains stand together in each row, over the booster's drain below
+row 1 1 sg13_hv_pmos VIN {
+    {VIN VIN VIN 4 2} {X2 X2 VIN 4 2} {VFF X2 VIN 2 2} {V2 X2 VIN 40 2 10}
+    {V2 GB SB 100 0.5 10} {VFF GB SB 100 0.5 10} {VR PB VIN 4 4} {VIN VIN VIN 4 4}
+}
+row 1 2 sg13_hv_pmos VIN {
+    {VIN VIN VIN 2 0.5} {VFF D4 VIN 20 0.5 10} {V2 D4 VIN 40 0.5 20}
+    {D4 D4 VIN 2 0.5} {V2 D4 VIN 40 0.5 20} {VFF D4 VIN 20 0.5 10} {VIN VIN VIN 2 0.5}
+}
+row 1 2 sg13_hv_pmos VIN {
+    {VIN VIN VIN 8 1} {PGA PGA VIN 8 1} {GA PGA VIN 80 1 8}
+    {SB PB VIN 20 4 2} {NGB PB VIN 0.6 4} {GB GB RB 20 0.5 2} {VIN VIN VIN 4 4}
+}
+
+# release path: RD among the RS units, RF among the RL units, RM among RU and RV
+# the slope sink shares the row, past the end dummy
+row 1 2 sg13_hv_nmos VSS {
+    {VSS VSS VSS 2 2} {D4 G4 VSS 12 2 6} {G4 G4 VSS 12 2 6} {D4 G4 VSS 12 2 6} {VSS VSS VSS 2 2}
+    {PGA IBIAS ZV 2 1} {ZV ZV VSS 2 1} {ZV IBIAS VSS 0.6 32}
+}
+row 1 2 sg13_hv_pmos VIN {
+    {VIN VIN VIN 1 4} {D4 PB VIN 9 4 9} {G4 PB VIN 6 4 6} {D4 PB VIN 9 4 9} {VIN VIN VIN 1 4}
+}
+row 1 2 rppd - {{1 288 6 RR VSS} {1 77 2 RA VSS} {1 192 4 VIN RB}}
+
+# MIM array over the rows
+# a unit is its side, the units stacked in it, its top plate and its bottom plate
+shelf 0 {{63.2 2 V1 VOUT}}
+shelf 1 {{63.2 2 SA VOUT} {57.7 2 SB VOUT}}
+shelf 1 {{51.6 1 V1 PGA} {25.8 1 V1 NGB} {44.7 1 VOUT G4}}
+shelf 0 {{51.6 1 VIN ZV}}
+
+# nets joined on their own tracks by a jumper where the tracks overlap
+set joined {V2}
+# nets that only MIM plates carry, joined on metal5
+set platenets {VOUT}
+
+# layout, written to the working folder
+set cell ldo_core
+set portnets {VIN VSS VREF IBIAS FB VOUT V2 VFF BVI GA GB}
 units microns
 load $cell
 drc off
 
-set top 0
-set right 0
-foreach block [lsearch -all -inline -not $blocks capacitors] {
-    lassign [$block 0 [expr {$top + 2}]] top width
-    set right [expr {max($right, $width)}]
+# tracks of every net in each column, and the columns of every net
+set counts {}
+dict for {where entries} $plan {
+    set count {}
+    foreach entry $entries {
+        foreach names [channels $entry] {
+            foreach net $names { dict incr count $net }
+        }
+    }
+    dict set counts $where $count
 }
-set spinex [expr {$right + 3}]
-if {"capacitors" in $blocks} {
-    set more [unique [concat {V1 SA SB VOUT} {*}[lmap unit $mim {lrange $unit 2 3}]]]
-    set spines [llength [spinenets $more]]
-    capacitors [expr {$spinex + $spines * $spinepitch + 4}] -1
+set nets {}
+dict for {where count} $counts {
+    dict for {net n} $count { dict lappend nets $net $where }
 }
-finish $spinex
+
+# columns, in pairs that face each other across their spines
+set spans {}
+set x0 0
+set index 0
+dict for {column entries} $plan {
+    set names [spinenets $column]
+    set bundle [expr {([llength $names] - 1) * $spinepitch}]
+    if {$index % 2} {
+        set spinex $x0
+        set rowx [expr {$x0 + $bundle + 4.0}]
+    } else {
+        set rowx $x0
+    }
+
+    set top 0
+    set right $rowx
+    foreach entry $entries {
+        lassign $entry space kind body devices flip
+        switch $kind {
+            rppd { lassign [resbank $devices $rowx [expr {$top + $space}]] top width }
+            spare { lassign [spare $devices $rowx [expr {$top + $space}]] top width }
+            default { lassign [mosrow $kind $devices $rowx [expr {$top + $space}] $body $flip] top width }
+        }
+        set right [expr {max($right, $width)}]
+    }
+    if {$index % 2 == 0} {
+        set spinex [expr {$right + 3.0}]
+    }
+    foreach net $names {
+        dict set spines [list $column $net] $spinex
+        set spinex [expr {$spinex + $spinepitch}]
+    }
+    foreach net $joined {
+        if {[dict exists $counts $column $net]} {
+            jumper $net $column
+        }
+    }
+    set x1 [expr {$index % 2 ? $right + 1.0 : $spinex - $spinepitch + 1.0}]
+    dict set spans $column [list $x0 $x1 $top $rowx]
+    set x0 [expr {$x1 + $columngap}]
+    incr index
+}
+
+# nets of more than one column are bridged under the rows
+set column bridge
+set bridged {}
+dict for {net where} $nets {
+    if {[llength $where] > 1} { lappend bridged $net }
+}
+channel $bridged 0
+
+# spine wires are known before the MIM drops look for room
+foreach key [dict keys $spines] {
+    set ys [lmap id [ids [lindex $key 1] [lindex $key 0]] {tracky $id}]
+    if {[lindex $key 1] in $bridged} {
+        lappend ys {*}[lmap id [ids [lindex $key 1] bridge] {tracky $id}]
+    }
+    keep [dict get $spines $key] 0.25 [tcl::mathfunc::min {*}$ys] [tcl::mathfunc::max {*}$ys]
+}
+
+set mimbase 2
+capacitors
+finish
 
 select top cell
 port makeall

@@ -37,7 +37,8 @@ for (layer, datatype), (colour, name) in layers.items():
     props.name = name
     view.insert_layer(view.end_layers(), props)
 
-view.zoom_fit()
-box = view.box()
+# the image takes the core's own proportions, so it carries no blank margin
+box = view.cellview(index).layout().top_cell().dbbox()
 height = int(width * box.height() / box.width()) if box.width() else width
+view.zoom_box(box.enlarged(box.width() * 0.01, box.height() * 0.01))
 view.save_image(png, width, max(height, 100))
