@@ -60,6 +60,10 @@ alter vprobeout acmag = 0
 alter iprobeout acmag = 1
 ac dec 50 1m 1g
 
+* loopgain.tcl reads the gain margin at the phase crossings above the highest
+* unity crossing. the output probe's broken loop peaks near 250 Hz at 1.0 V
+* with its phase running through +180 degrees, and that crossing lies below
+* unity, so it is left out. the closed loop shows no peak there.
 let looptap = -1/(1-1/(2*(ac1.i(vprobetap)*ac2.v(tap)-ac1.v(tap)*ac2.i(vprobetap))+ac1.v(tap)+ac2.i(vprobetap)))
 let loopoutput = -1/(1-1/(2*(ac3.i(vprobeout)*ac4.v(vout)-ac3.v(vout)*ac4.i(vprobeout))+ac3.v(vout)+ac4.i(vprobeout)))
 

@@ -25,11 +25,23 @@ front_end {
             }
         }
 
-        set phase_crossings [dict get $margins phase]
+        set gain [gain_margin_crossings $margins]
+        set highest_unity [format %.6g [dict get $gain highest_unity]]
+        foreach crossing [dict get $gain ignored] {
+            note "$path: the phase crossing at [format %.6g [lindex $crossing 0]] Hz lies below the highest unity crossing ($highest_unity Hz), so it is not a gain margin"
+        }
+        foreach crossing [dict get $gain unstable] {
+            note "$path: the phase crossing at [format %.6g [lindex $crossing 0]] Hz is kept, because the unity crossing above it has a negative phase margin"
+        }
+        set phase_crossings [dict get $gain counted]
         if {![llength $phase_crossings]} {
-            set highest [dict get $margins highest_frequency]
-            note "$path: the phase never reaches -180 degrees, so the gain margin is taken at the highest frequency ([format %.6g $highest] Hz)"
-            set phase_crossings [list [list $highest [dict get $margins highest_margin]]]
+            set highest [format %.6g [dict get $margins highest_frequency]]
+            if {[llength [dict get $margins phase]]} {
+                note "$path: no phase crossing lies above the highest unity crossing ($highest_unity Hz), so the gain margin is taken at the highest frequency ($highest Hz)"
+            } else {
+                note "$path: the phase never reaches -180 degrees, so the gain margin is taken at the highest frequency ($highest Hz)"
+            }
+            set phase_crossings [list [list [dict get $margins highest_frequency] [dict get $margins highest_margin]]]
         }
         foreach crossing $phase_crossings {
             set margin [lindex $crossing 1]

@@ -199,6 +199,51 @@ proc loop_gain_margins {path} {
         highest_frequency [lindex $frequencies end] highest_margin [expr {-[lindex $gains end]}]
 }
 
+# The gain margin is read at the phase crossings above the highest unity crossing, where the
+# loop gain has fallen below unity. A crossing below it is left out, because a broken loop can
+# peak far above unity with its phase running through 180 degrees while the closed loop is
+# stable. Where a unity crossing has a negative phase margin the loop is already unstable, and
+# the phase crossing just below that unity crossing is kept, so the figure stays negative.
+proc gain_margin_crossings {margins} {
+    set unity [dict get $margins unity]
+    if {![llength $unity]} {
+        error "no unity crossing, so no gain margin can be placed"
+    }
+    set highest_unity [tcl::mathfunc::max {*}[lmap crossing $unity {lindex $crossing 0}]]
+
+    set above {}
+    set below {}
+    foreach crossing [dict get $margins phase] {
+        if {[lindex $crossing 0] > $highest_unity} {
+            lappend above $crossing
+        } else {
+            lappend below $crossing
+        }
+    }
+
+    set unstable {}
+    foreach crossing $unity {
+        lassign $crossing frequency margin
+        if {$margin >= 0} continue
+        set nearest {}
+        foreach candidate $below {
+            if {[lindex $candidate 0] < $frequency} {
+                set nearest $candidate
+            }
+        }
+        if {[llength $nearest] && $nearest ni $unstable} {
+            lappend unstable $nearest
+        }
+    }
+    set ignored [lmap crossing $below {
+        if {$crossing in $unstable} continue
+        set crossing
+    }]
+
+    dict create highest_unity $highest_unity counted [concat $above $unstable] \
+        unstable $unstable ignored $ignored
+}
+
 # settling
 
 proc clip_record {times values end} {

@@ -69,7 +69,16 @@ set three_pole_gain_margin [expr {-[pole_gain_db 1000 $three_poles $three_pole_p
 # piecewise cases, from the breakpoints in generate.tcl
 set falling_gain_margin [expr {-(5 - 20 * (4 + 2 * 22.5 / 42.5 - 3.5))}]
 set rising_gain_margin [expr {-(5 - 20 * (4 + 2 * 67.5 / 87.5 - 3.5))}]
+set peak_gain_margin [expr {-(-15 - 20 * (4.2 - 3.5))}]
+set worst_above_first [expr {-(-5 - 20 * 0.25)}]
+set worst_above_last [expr {-(-25 + 10 * 350 / 400.0)}]
 set loop_names {phase_margin_deg unity_hz crossings gain_margin_db}
+
+proc expect_note {result pattern} {
+    if {![regexp -line "^note: $pattern" [dict get $result output]]} {
+        error "no note matching \"$pattern\""
+    }
+}
 
 # loop gain
 
@@ -149,17 +158,46 @@ case loop_worst_margins_in_different_files {
 }
 
 case loop_negative_margins {
-    set found [figures [run loopgain $cases/loop_unstable.txt]]
+    set result [run loopgain $cases/loop_unstable.txt]
+    set found [figures $result]
     expect_near $found phase_margin_deg -55 0.01
     expect_near $found unity_hz [expr {10 ** 2.25}] 0.05
     expect_near $found gain_margin_db -11 0.01
+    expect_note $result {\S+ the phase crossing at 50.11\d* Hz is kept}
 }
 
 case loop_phase_past_plus_180 {
-    set found [figures [run loopgain $cases/loop_leading.txt]]
+    set result [run loopgain $cases/loop_leading.txt]
+    set found [figures $result]
     expect_near $found phase_margin_deg 10 0.01
     expect_near $found unity_hz [expr {10 ** 2.25}] 0.05
-    expect_near $found gain_margin_db -2.5 0.01
+    expect_near $found gain_margin_db 75 0.01
+    expect_note $result {\S+ the phase crossing at 133.35\d* Hz lies below}
+    expect_note $result {\S+ no phase crossing lies above the highest unity crossing \(177.82\d* Hz\)}
+}
+
+case loop_peak_below_unity_ignored {
+    set result [run loopgain $cases/loop_peak.txt]
+    set found [figures $result]
+    expect_near $found phase_margin_deg 50 0.01
+    expect_near $found unity_hz [expr {10 ** 3.2}] 0.5
+    expect_near $found crossings 1 0
+    expect_near $found gain_margin_db $peak_gain_margin 0.01
+    expect_note $result {\S+ the phase crossing at 29.66\d* Hz lies below}
+}
+
+case loop_worst_real_margin_either_order {
+    foreach {file expected} [list loop_worst_above_first.txt $worst_above_first loop_worst_above_last.txt $worst_above_last] {
+        set found [figures [run loopgain $cases/$file]]
+        expect_near $found phase_margin_deg 10 0.01
+        expect_near $found unity_hz [expr {10 ** 2.75}] 0.1
+        expect_near $found crossings 3 0
+        if {[catch {expect_near $found gain_margin_db $expected 0.01} reason]} {
+            error "$file: $reason"
+        }
+    }
+    set found [figures [run loopgain $cases/loop_worst_above_last.txt $cases/loop_worst_above_first.txt]]
+    expect_near $found gain_margin_db $worst_above_first 0.01
 }
 
 case loop_inverted_fails {

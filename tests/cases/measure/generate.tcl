@@ -71,6 +71,16 @@ write_case loop_unstable.txt $loop_columns [piecewise_rows {0 45 3 -15 6 -75} {0
 write_case loop_leading.txt $loop_columns [piecewise_rows {0 45 3 -15 6 -75} {0 10 3 250 6 280}]
 write_case loop_above.txt $loop_columns [piecewise_rows {0 40 6 10} {0 -10 6 -100}]
 
+# a 120 dB peak at 10 Hz whose phase runs up through +180 at 10^1.47 Hz, unity at 10^3.2 Hz,
+# the only real phase crossing at 10^4.2 Hz
+write_case loop_peak.txt $loop_columns [piecewise_rows {0 100 1 120 2 60 3.5 -15 6 -65} {0 0 1 10 1.5 190 2 200 3 240 5 140 6 130}]
+
+# unity crossings as above, a phase dip through -180 between the first two, and two real phase
+# crossings above the last, the worst first (10^4.25 and 10^5.83 Hz) or last (10^4.75 and 10^5.875 Hz)
+set peaked_crossings {0 55 3 -5 3.5 5 4 -5 5 -25 6 -15}
+write_case loop_worst_above_first.txt $loop_columns [piecewise_rows $peaked_crossings {0 -10 2.5 -140 3 -200 3.5 -130 4 -160 5 -240 6 -600}]
+write_case loop_worst_above_last.txt $loop_columns [piecewise_rows $peaked_crossings {0 -10 2.5 -140 3 -200 3.5 -130 4 -160 4.5 -170 5 -190 6 -590}]
+
 set inverted {}
 foreach row $two_pole {
     lassign $row frequency real imaginary
