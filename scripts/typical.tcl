@@ -18,31 +18,30 @@ if {![llength $benches]} {
     exit 1
 }
 
-set rows {}
+set jobs [expr {[info exists ::env(JOBS)] ? $::env(JOBS) : 8}]
+set out [file join build typical]
+puts "running [join $benches {, }] at tt"
+
+# signoff sim also exits non-zero when a row is missed, which the table shows; only a bench
+# that leaves a row unmeasured or no table counts as a failure here
+catch {exec signoff sim $config {*}$benches --corner tt -j $jobs --out $out 2>@1} output
 set failed 0
-foreach bench $benches {
-    puts "running $bench at tt"
-    # signoff sim also exits non-zero when a row is missed, which the table shows; only a bench
-    # that leaves a row unmeasured or no table counts as a failure here
-    catch {exec signoff sim $config $bench --corner tt 2>@1} output
-    foreach line [split $output \n] {
-        if {[regexp {^row \S+, not measured} $line] || [regexp {^error:} $line]} {
-            puts $line
-            incr failed
-        }
-    }
-    set table [file join build signoff $name.sim.$bench spec table.md]
-    if {![file exists $table]} {
-        puts stderr "error: bench $bench left no table"
+foreach line [split $output \n] {
+    if {[regexp {^row \S+, not measured} $line] || [regexp {^error:} $line]} {
+        puts $line
         incr failed
-        continue
     }
-    set handle [open $table]
-    set lines [split [string trim [read $handle]] \n]
-    close $handle
-    set header [lrange $lines 0 1]
-    lappend rows {*}[lrange $lines 2 end]
 }
+set table [file join $out spec table.md]
+if {![file exists $table]} {
+    puts stderr "error: the benches left no table"
+    exit 1
+}
+set handle [open $table]
+set lines [split [string trim [read $handle]] \n]
+close $handle
+set header [lrange $lines 0 1]
+set rows [lrange $lines 2 end]
 
 set report [join [concat $header $rows] \n]
 file mkdir build

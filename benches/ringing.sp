@@ -1,0 +1,46 @@
+small load step of 1 to 2 mA and back, 100 ns edges, into 100 pF
+
+.include spice/ldo_core.spice
+.include spice/ldo.spice
+
+.param vdd=3.3 vset=1.2
+.param vrange={vset > 1.1 ? vdd : 0}
+
+* pins
+vin vin 0 {vdd}
+vref refsource 0 0.5
+rref refsource vref 10k
+ibias 0 ibias dc 2u
+rbias ibias 0 20meg
+cbias ibias 0 1p
+ven ensource 0 {vdd}
+ren ensource en 1k
+vrange rangesource 0 {vrange}
+rrange rangesource range 1k
+xdut vin 0 vref ibias en range vout ldo
+.nodeset v(vout)={vset}
+
+* 1 mA, up to 2 mA at 5 us and back at 15 us
+iload vout 0 pwl(0 1m 5u 1m 5.1u 2m 15u 2m 15.1u 1m)
+cload vout 0 100p
+
+.control
+set num_threads=1
+save v(vout)
+tran 1n 25u
+
+meas tran before avg v(vout) from=4u to=5u
+meas tran lowest min v(vout) from=5u to=15u
+meas tran highest max v(vout) from=15u to=25u
+meas tran after avg v(vout) from=24u to=25u
+let dip = (before - lowest) * 1000
+let peak = (highest - after) * 1000
+echo step_dip_mv = $&dip
+echo step_peak_mv = $&peak
+
+set wr_singlescale
+set wr_vecnames
+let output = v(vout)
+wrdata ringing.txt output
+.endc
+.end
