@@ -7,7 +7,7 @@ start-up from a supply ramp, from enable, and with the bias absent or late
 .param vrange={vset > 1.1 ? vdd : 0}
 .param rload={vset / 1m}
 
-* four copies of the regulator share one transient, each with its own pins.
+* five copies of the regulator share one transient, each with its own pins.
 * the 1 mA loads are resistors, because a current source would pull VOUT
 * below ground while the regulator is still off.
 vref refsource 0 0.5
@@ -63,9 +63,21 @@ rrangelate rangesourcelate rangelate 1k
 xlate inlate 0 reflate biaslate enlate rangelate outlate ldo
 cloadlate outlate 0 100p
 
+* supply ramp with en held low and the bias present, no load
+vindisabled indisabled 0 pwl(0 0 10u {vdd})
+rrefdisabled refsource refdisabled 10k
+ibiasdisabled 0 biasdisabled dc 2u
+rbiasdisabled biasdisabled 0 20meg
+cbiasdisabled biasdisabled 0 1p
+rendisabled endisabled 0 1k
+vrangedisabled rangesourcedisabled 0 pwl(0 0 10u {vrange})
+rrangedisabled rangesourcedisabled rangedisabled 1k
+xdisabled indisabled 0 refdisabled biasdisabled endisabled rangedisabled outdisabled ldo
+cloaddisabled outdisabled 0 100p
+
 .control
 set num_threads=1
-save v(outramp) v(outenable) v(outabsent) v(outlate)
+save v(outramp) v(outenable) v(outabsent) v(outlate) v(outdisabled)
 tran 20n 80u
 
 * final values and overshoot
@@ -81,6 +93,14 @@ meas tran peakabsent max v(outabsent) from=0 to=80u
 meas tran peaklate max v(outlate) from=0 to=30u
 let nobias = max(peakabsent, peaklate) * 1000
 echo no_bias_vout_mv = $&nobias
+
+* vout while disabled, once the supply has settled and during its ramp
+meas tran peakdisabled max v(outdisabled) from=20u to=80u
+let disabledpeak = peakdisabled * 1000
+echo disabled_vout_mv = $&disabledpeak
+meas tran rampdisabled max v(outdisabled) from=0 to=20u
+let disabledramp = rampdisabled * 1000
+echo disabled_ramp_vout_mv = $&disabledramp
 
 set wr_singlescale
 set wr_vecnames

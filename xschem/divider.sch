@@ -47,13 +47,13 @@ C {lab_pin.sym} 1600 30 0 0 {name=l22 lab=T1}
 C {sg13g2_pr/rppd.sym} 1760 0 0 0 {name=R1 w=2e-6 l=154e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1760 -30 0 0 {name=l23 lab=T1}
 C {lab_pin.sym} 1760 30 0 0 {name=l24 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1120 240 0 0 {name=S12 l=0.5u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1120 240 0 0 {name=S12 l=0.6u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1140 210 0 1 {name=l25 lab=T5}
 C {lab_pin.sym} 1100 240 0 0 {name=l26 lab=SEL12}
 C {lab_pin.sym} 1140 270 0 1 {name=l27 lab=FB}
 C {lab_pin.sym} 1140 240 0 1 {name=l28 lab=VSS}
-T {tap switch; wide so its resistance with the fb gate stays far above the loop's bandwidth} 1060 290 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 960 240 0 0 {name=S10 l=0.5u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {tap switch; wide so its resistance with the fb gate stays far above the loop's bandwidth; 0.6 um, since its gate can sit 3 V above fb while vout is still low} 1060 290 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 960 240 0 0 {name=S10 l=0.6u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 980 210 0 1 {name=l29 lab=T6}
 C {lab_pin.sym} 940 240 0 0 {name=l30 lab=SEL10}
 C {lab_pin.sym} 980 270 0 1 {name=l31 lab=FB}
