@@ -10,6 +10,7 @@ v2 charge budget and booster a charge on the rising edge of a 0 to 20 mA step in
 .include build/netlist/bias.spice
 .include build/netlist/stage1.spice
 .include build/netlist/stage2.spice
+.include build/netlist/hold.spice
 .include build/netlist/output.spice
 .include build/netlist/divider.spice
 .include build/netlist/control.spice
