@@ -12,7 +12,7 @@ PLOT_PYTHON ?= python3
 EXTREMES := tt,slow_hot,slow_cold,fast_cold,fast_hot
 SWEEPS := build/sweeps
 
-.PHONY: all netlist model sim test control booster accuracy crossings datasheet reach layout rules picture sweep-load sweep-line
+.PHONY: all netlist model sim test control booster leakage accuracy crossings datasheet reach layout rules picture sweep-load sweep-line
 
 all: netlist model layout
 	tclsh scripts/typical.tcl $(CONFIG)
@@ -41,6 +41,10 @@ control:
 
 booster: netlist
 	tclsh benches/blocks/booster.tcl
+
+# the dropout hold's leakage into V1 in regulation, on the schematic at the hot corners
+leakage: netlist
+	signoff sim $(CROSSINGS) hold_leakage --corner slow_hot,fast_hot --schematic --out build/leakage
 
 # seed 0 is the draw that make test takes, so its 30 samples are the first 30 here
 accuracy: netlist

@@ -47,7 +47,9 @@ set core [file join $output ldo_core.spice]
 set handle [open $core w]
 puts $handle "* ldo_core schematic view, written by scripts/netlist.tcl from the leaf netlists and spice/ldo_core.spice"
 foreach part [list [file join $output bias.spice] [file join $output stage1.spice] \
-        [file join $output stage2.spice] [file join $output hold.spice] [file join $root spice ldo_core.spice]] {
+        [file join $output stage2.spice] [file join $output hold.spice] \
+        [file join $output pulldown.spice] [file join $output release.spice] [file join $output standing.spice] \
+        [file join $root spice ldo_core.spice]] {
     set source [open $part]
     foreach line [split [string trimright [read $source]] \n] {
         if {![regexp -nocase {^x\S+\s.*\scparasitic\s} $line]} {

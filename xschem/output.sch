@@ -63,7 +63,7 @@ T {floor clamp: v2 stays within 3 V of vin} 720 290 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cmim.sym} 260 -240 0 0 {name=CP1 model=cap_cmim w=63.2e-6 l=63.2e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 260 -270 0 0 {name=l25 lab=V2}
 C {lab_pin.sym} 260 -210 0 0 {name=l26 lab=VOUT}
-C {sg13g2_pr/cap_cmim.sym} 380 -240 0 0 {name=CP2 model=cap_cmim w=63.2e-6 l=63.2e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 380 -240 0 0 {name=CP2 model=cap_cmim w=38.7e-6 l=38.7e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 380 -270 0 0 {name=l40 lab=V2}
 C {lab_pin.sym} 380 -210 0 0 {name=l41 lab=VOUT}
 T {12 pF local miller in two units (5,625 um2 at most a device): the inner tcfc loop needs it to hold 45 degrees at 1 mA and 100 pF} 280 -100 0 0 0.15 0.15 {}

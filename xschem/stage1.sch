@@ -111,3 +111,14 @@ C {sg13g2_pr/cap_cpara.sym} 2800 0 0 0 {name=W1 model=cparasitic C=50f spicepref
 C {lab_pin.sym} 2800 -30 0 0 {name=l77 lab=V1}
 C {lab_pin.sym} 2800 30 0 0 {name=l78 lab=VSS}
 T {v1 route to stage 2 and cm} 2820 0 0 0 0.15 0.15 {}
+T {supply-slope cancel: takes out of v1 what ca feeds in while vin ramps} 0 1100 0 0 0.3 0.3 {}
+C {sg13g2_pr/cap_cmim.sym} 0 1250 0 0 {name=CL model=cap_cmim w=51.6e-6 l=51.6e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 0 1220 0 0 {name=l79 lab=VIN}
+C {lab_pin.sym} 0 1280 0 0 {name=l80 lab=KL}
+T {4 pF, equal to ca: its ramp current into dl comes back out of v1 through the mirror} -60 1300 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 260 1250 0 0 {name=CK l=1u w=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 280 1220 0 1 {name=l81 lab=KL}
+C {lab_pin.sym} 240 1250 0 0 {name=l82 lab=NCAS}
+C {lab_pin.sym} 280 1280 0 1 {name=l83 lab=DL}
+C {lab_pin.sym} 280 1250 0 1 {name=l84 lab=VSS}
+T {a switch while dl sits below ncas; cut off when stage 1 saturates disabled, so dl is not lifted} 200 1300 0 0 0.15 0.15 {}
