@@ -12,7 +12,8 @@ foreach name {HEADER NETLIST DIR VDD CORNER} {
 }
 set folder $::env(SIGNOFF_DIR)
 set vdd [parse_positive $::env(SIGNOFF_VDD) "supply"]
-foreach path [list $::env(SIGNOFF_HEADER) $::env(SIGNOFF_NETLIST) [file join $root spice ldo_model.spice]] {
+foreach path [list $::env(SIGNOFF_HEADER) $::env(SIGNOFF_NETLIST) [file join $root spice ldo_model.spice] \
+        {*}[lmap block {bias pulldown release} {file join $root build netlist $block.spice}]] {
     if {![file isfile $path]} {
         fail "missing $path"
     }
@@ -27,7 +28,12 @@ proc deck {name values {cells 1}} {
         error "$name.sp: no value for $token"
     }
     set includes [list ".include \"$::env(SIGNOFF_HEADER)\""]
-    if {$cells} {
+    if {$cells eq "blocks"} {
+        # the fast paths alone, from their schematics, since an extracted core is one flat cell
+        foreach block {bias pulldown release} {
+            lappend includes ".include \"[file join $root build netlist $block.spice]\""
+        }
+    } elseif {$cells} {
         lappend includes ".include \"$::env(SIGNOFF_NETLIST)\""
     } else {
         lappend includes ".include \"[file join $root spice ldo_model.spice]\"" ".include \"[file join $folder parameters.spice]\""
@@ -157,12 +163,15 @@ front_end {
             @v2_low@ [expr {max(0.0, $vdd - 1.8)}] @drain_low@ [expr {[value vout_q] - 0.3}]
         deck blocks $map
     }
+    set ::before(paths) {
+        deck paths $::operating blocks
+    }
     set ::before(steps) {
         deck steps [list {*}$::operating @ga_step@ [expr {[value ga_q] + 0.3}] \
             @vout_drop@ [expr {[value vout_q] - 0.3}] \
             @fb_down@ [expr {[value fb_q] - 0.2}] @fb_up@ [expr {[value fb_q] + 0.2}]]
     }
-    simulate {operating {} transistor {} blocks operating steps operating}
+    simulate {operating {} transistor {} blocks operating steps operating paths operating}
 
     set parameters [derive_parameters $folder $vdd $values]
     set card [list ".model ldo_va ldo_model"]

@@ -5,7 +5,7 @@
 module ldo_model(vin, vss, vref, ibias, en, range, vout, sense);
     inout vin, vss, vref, ibias, en, range, vout, sense;
     electrical vin, vss, vref, ibias, en, range, vout, sense;
-    electrical v1, v2, sa, sb, vff, hpa, hpb, zv, g4;
+    electrical v1, v2, sa, sb, vff, hpa, hpb, zv, ud, lh;
 
     // divider
     parameter real beta_high = 0.4167 from (0:1);
@@ -71,16 +71,17 @@ module ldo_model(vin, vss, vref, ibias, en, range, vout, sense);
     parameter real gdb = 2 from [0:inf);
     parameter real tau_db = 0.4e-6 from (0:inf);
 
-    // release path and supply-slope sink
-    parameter real crc = 3e-12 from (0:inf);
-    parameter real c_g4 = 0.3e-12 from [0:inf);
-    parameter real irf = 3e-6 from (0:inf);
-    parameter real release_dead = 1.5 from (0:inf);
-    parameter real release_v2 = 40 from [0:inf);
-    parameter real release_vff = 20 from [0:inf);
-    // the mirror input rm carries at most release_k (vin - release_vt)^2, its gate at ground
-    parameter real release_k = 44e-6 from (0:inf);
-    parameter real release_vt = 0.39 from [0:inf);
+    // v2 pull-down, release pull-up and the core's standing current on vout
+    parameter real pd_gain = 0 from [0:inf);
+    parameter real pd_th = 0.06 from [0:inf);
+    parameter real pd_max = 400e-6 from (0:inf);
+    parameter real tau_u = 70e-9 from (0:inf);
+    parameter real pu_gain = 0 from [0:inf);
+    parameter real pu_th = 0.03 from [0:inf);
+    parameter real pu_max = 300e-6 from (0:inf);
+    parameter real tau_h = 1e-6 from (0:inf);
+    parameter real pu_vff = 0.5 from [0:inf);
+    parameter real i_core = 0 from [0:inf);
 
     // a current source's output loses its current within about knee of its rail
     parameter real knee = 0.1 from (0:inf);
@@ -92,7 +93,7 @@ module ldo_model(vin, vss, vref, ibias, en, range, vout, sense);
     real span2, p2, u2, stage2, stagef, istage1;
     real xa, swing_a, delta_a, ia, isink;
     real swing_b, delta_b, ib, isource_b;
-    real qgate, ifd, excess, excess_max, nut, s;
+    real qgate, ifd, nut, s, ipd, ipu;
 
     analog function real soft;
         input x, width;
@@ -214,16 +215,18 @@ module ldo_model(vin, vss, vref, ibias, en, range, vout, sense);
         I(sb, vff) <+ ib / 2 * headroom(V(sb, vff), knee);
         I(sb, sense) <+ cb * ddt(V(sb, sense));
 
-        // release path: a vout rise lifts g4 above the dead zone of rs against rl; the mirror
-        // input rm bounds the excess, and its pmos outputs lose their current as v2 or vff
-        // reach vin
-        I(g4, sense) <+ crc * ddt(V(g4, sense));
-        I(g4, vss) <+ c_g4 * ddt(V(g4, vss));
-        I(g4, vss) <+ irf * (limexp(V(g4, vss) / nut) - 1);
-        excess = soft(2 * irf * limexp(V(g4, vss) / nut) - 2 * release_dead * irf, 0.1 * irf);
-        excess_max = release_k * pow(soft(V(vin, vss) - release_vt, 0.05), 2);
-        excess = excess_max * tanh(excess / excess_max);
-        I(vin, v2) <+ release_v2 * excess * headroom(V(vin, v2), knee);
-        I(vin, vff) <+ release_vff * excess * headroom(V(vin, vff), knee);
+        // v2 pull-down: vout's drop below its level of the last tau_u, past a threshold
+        I(ud, vss) <+ 1e-12 * ddt(V(ud, vss) + V(sense, vss)) + 1e-12 * V(ud, vss) / tau_u;
+        ipd = enable * pd_max * tanh(pd_gain * soft(V(ud, vss) - pd_th, 2e-3) / pd_max);
+        I(v2, vss) <+ ipd * headroom(V(v2, vss), knee);
+
+        // release pull-up: vout above its level of the last tau_h, past a threshold
+        I(lh, vss) <+ 1e-12 * ddt(V(lh, vss) - V(sense, vss)) + 1e-12 * V(lh, vss) / tau_h;
+        ipu = enable * pu_max * tanh(pu_gain * soft(V(lh, vss) - pu_th, 2e-3) / pu_max);
+        I(vin, v2) <+ ipu * headroom(V(vin, v2), knee);
+        I(vin, vff) <+ pu_vff * ipu * headroom(V(vin, vff), knee);
+
+        // the core's standing current on vout
+        I(vout, vss) <+ enable * i_core;
     end
 endmodule

@@ -279,13 +279,13 @@ set source_rest 0.15
 
 proc derive_parameters {folder vdd values} {
     global frequency_low frequency_mid frequency_high frequency_drive frequency_buffer source_rest
-    foreach name {vout_q v2_q vff_q fb_q ga_q i2_rest ivff_rest i2_a_off i2_b_off ivff_b_off divider_current divider_tap v2_full} {
+    foreach name {vout_q v2_q vff_q fb_q ga_q i2_rest ivff_rest i2_a_off i2_b_off ivff_b_off divider_current divider_tap v2_full core_vout_current} {
         if {![dict exists $values $name]} {
             error "no value $name was printed"
         }
         set $name [dict get $values $name]
     }
-    foreach name {ac_fb ac_ga ac_gb ac_v2 ac_cm ac_gate_rest ac_miller_rest ac_gate_full ac_miller_full ac_fb_free ac_out_free stage2 pass drain feedforward steps} {
+    foreach name {ac_fb ac_ga ac_gb ac_v2 ac_cm ac_gate_rest ac_miller_rest ac_gate_full ac_miller_full ac_fb_free ac_out_free stage2 pass drain feedforward steps paths} {
         set $name [read_waveform [file join $folder $name.txt]]
     }
     set omega_mid [expr {2 * $::pi * $frequency_mid}]
@@ -308,10 +308,13 @@ proc derive_parameters {folder vdd values} {
     }
     set c2_core [expr {[lindex [ac_value $ac_v2 v2core $frequency_mid] 1] / $omega_mid}]
 
-    # stage 1's slew current, from the plateaus of VOUT's current after FB steps
+    # stage 1's slew current, from the plateaus of VOUT's current after FB steps, each taken
+    # from its level before the step, since the core's standing current on VOUT flows in both
     set times [waveform_column $steps time]
-    set down [window_mean $times [waveform_column $steps down] 200e-9 300e-9]
-    set up [window_mean $times [waveform_column $steps up] 200e-9 300e-9]
+    set down [expr {[window_mean $times [waveform_column $steps down] 200e-9 300e-9] -
+        [window_mean $times [waveform_column $steps down] 50e-9 100e-9]}]
+    set up [expr {[window_mean $times [waveform_column $steps up] 200e-9 300e-9] -
+        [window_mean $times [waveform_column $steps up] 50e-9 100e-9]}]
     if {$down >= 0 || $up <= 0} {
         error "FB steps move VOUT's current the wrong way ([format %.4g $down], [format %.4g $up] A)"
     }
@@ -380,6 +383,15 @@ proc derive_parameters {folder vdd values} {
     set ff_fit [ekv_fit $ff_gates $diode 0.1e-6 1e-6 50e-6 100e-6]
     set ff_ratio [expr {[crossing_at $diode [waveform_column $feedforward mirror] $ivff_rest] / $ivff_rest}]
 
+    # v2 pull-down and release pull-up, from their block runs
+    set path_times [waveform_column $paths time]
+    lassign [pulldown_fit $path_times [waveform_column $paths down_slow] [waveform_column $paths down_mid] \
+        [waveform_column $paths down_fast]] pd_gain pd_th pd_max tau_u
+    lassign [release_fit $path_times [waveform_column $paths up_step] [waveform_column $paths up_more] \
+        [waveform_column $paths up_large] [waveform_column $paths up_vff] [waveform_column $paths level]] \
+        pu_gain pu_th pu_max tau_h pu_vff
+    set i_core [expr {max(0.0, $core_vout_current)}]
+
     set model [dict create \
         beta_high [expr {$divider_tap / $vout_q}] beta_low [expr {$divider_tap / $vout_q * 6 / 5}] \
         r_divider [expr {$vout_q / $divider_current}] \
@@ -390,7 +402,9 @@ proc derive_parameters {folder vdd values} {
         pass_is $pass_is pass_vt [dict get $fit vt_v] pass_nut [dict get $fit nut_v] pass_lambda $lambda \
         fd_is [dict get $ff_fit is_a] fd_vt [dict get $ff_fit vt_v] fd_nut [dict get $ff_fit nut_v] ff_ratio $ff_ratio \
         isa $isa sink_a_max $sink_a_max sink_a_knee $sink_a_knee source_b_max $source_b_max source_b_knee $source_b_knee vsa_rest $source_rest vsb_rest $source_rest gmt $gmt ka [dict get $booster ka] ct $ct gda $gda tau_da $tau_da ga_max $ga_max \
-        isb $isb gmb $gmb cb $cb gdb $gdb tau_db $tau_db]
+        isb $isb gmb $gmb cb $cb gdb $gdb tau_db $tau_db \
+        pd_gain $pd_gain pd_th $pd_th pd_max $pd_max tau_u $tau_u \
+        pu_gain $pu_gain pu_th $pu_th pu_max $pu_max tau_h $tau_h pu_vff $pu_vff i_core $i_core]
     set figures [dict create \
         gm1_us [expr {[dict get $stage gm1_s] * 1e6}] r1_mohm [expr {[dict get $stage r1_ohm] / 1e6}] \
         c1_pf [expr {$c1 * 1e12}] c_drive_pf [expr {$c_drive * 1e12}] cm_pf [expr {$cm * 1e12}] i1_max_ua [expr {$i1_max * 1e6}] \
@@ -403,8 +417,101 @@ proc derive_parameters {folder vdd values} {
         pass_vt_v [dict get $fit vt_v] pass_nut_mv [expr {[dict get $fit nut_v] * 1e3}] \
         pass_is_ma [expr {$pass_is * 1e3}] pass_lambda_per_v $lambda \
         gm_pass_rest_ms [expr {1e3 * ([ekv_current [expr {$vdd - $v2_q + 1e-3}] $fit] - [ekv_current [expr {$vdd - $v2_q - 1e-3}] $fit]) / 2e-3}] \
-        ff_ratio $ff_ratio]
+        ff_ratio $ff_ratio \
+        pd_th_mv [expr {$pd_th * 1e3}] pd_max_ua [expr {$pd_max * 1e6}] tau_u_ns [expr {$tau_u * 1e9}] \
+        pu_th_mv [expr {$pu_th * 1e3}] pu_max_ua [expr {$pu_max * 1e6}] \
+        tau_h_us [expr {$tau_h * 1e6}] i_core_ua [expr {$i_core * 1e6}]]
     dict create model $model figures $figures
+}
+
+# a bounded path i = max * tanh(gain * (x - threshold) / max): two points below its limit give
+# gain and threshold, a saturated one the limit, with 2 % to spare
+proc bounded_fit {x1 i1 x2 i2 saturated what} {
+    if {$i1 <= 0 || $i2 <= $i1 || $x2 <= $x1} {
+        error "$what: its current does not rise with its input ([format %.4g $i1] and [format %.4g $i2] A)"
+    }
+    set max [expr {1.02 * max($saturated, $i2)}]
+    set y1 [expr {$max * 0.5 * log(($max + $i1) / ($max - $i1))}]
+    set y2 [expr {$max * 0.5 * log(($max + $i2) / ($max - $i2))}]
+    set gain [expr {($y2 - $y1) / ($x2 - $x1)}]
+    list $gain [expr {max(0.0, $x1 - $y1 / $gain)}] $max
+}
+
+# first time after start that a current passes a level
+proc first_above {times currents start level what} {
+    foreach time $times current $currents {
+        if {$time > $start && $current >= $level} {
+            return $time
+        }
+    }
+    error "$what never reaches [format %.4g $level] A"
+}
+
+# pull-down: v2 current over its rest while vout falls at 2 and 4 mV/ns from 100 ns and
+# 30 mV/ns for 10 ns. It acts on vout's drop seen through a high-pass of time constant tau:
+# the drop reaches the threshold at each ramp's onset, which gives tau and the threshold; the
+# 4 mV/ns ramp's rise to 63 % of its peak gives the gain, the fast ramp's peak the limit
+proc pulldown_fit {times slow mid fast} {
+    set rest [window_mean $times $mid 50e-9 100e-9]
+    set slow [lmap current $slow {expr {$current - $rest}}]
+    set mid [lmap current $mid {expr {$current - $rest}}]
+    set fast [lmap current $fast {expr {$current - $rest}}]
+    set peak [tcl::mathfunc::max {*}$fast]
+    if {$peak <= 0} {
+        error "the pull-down does not answer a fast fall of VOUT"
+    }
+    set slow_onset [expr {[first_above $times $slow 100e-9 [expr {0.02 * $peak}] "the pull-down on 2 mV/ns"] - 100e-9}]
+    set mid_onset [expr {[first_above $times $mid 100e-9 [expr {0.02 * $peak}] "the pull-down on 4 mV/ns"] - 100e-9}]
+    if {$mid_onset >= $slow_onset} {
+        error "the pull-down answers a slow fall of VOUT no later than a fast one"
+    }
+    # 2e6 tau (1 - exp(-ts / tau)) = 4e6 tau (1 - exp(-tm / tau)) has a root only when the slow
+    # onset comes later than twice the fast one; otherwise the node holds its level over the
+    # ramps, and tau is taken as 10 us
+    set tau 10e-6
+    if {$slow_onset > 2 * $mid_onset} {
+        set low 1e-10
+        set high 10e-6
+        for {set step 0} {$step < 200} {incr step} {
+            set tau [expr {sqrt($low * $high)}]
+            if {(1 - exp(-$slow_onset / $tau)) > 2 * (1 - exp(-$mid_onset / $tau))} {
+                set high $tau
+            } else {
+                set low $tau
+            }
+        }
+    }
+    set threshold [expr {(2e6 * $tau * (1 - exp(-$slow_onset / $tau)) + 4e6 * $tau * (1 - exp(-$mid_onset / $tau))) / 2}]
+    set mid_peak [tcl::mathfunc::max {*}$mid]
+    set t63 [expr {[first_above $times $mid 100e-9 [expr {0.63 * $mid_peak}] "the pull-down on 4 mV/ns"] - 100e-9}]
+    set drop [expr {4e6 * $tau * (1 - exp(-$t63 / $tau)) - $threshold}]
+    if {$drop <= 0} {
+        error "the pull-down rises before VOUT passes its threshold"
+    }
+    set max [expr {1.02 * max($peak, $mid_peak)}]
+    set gain [expr {$max * 0.5 * log(($max + 0.63 * $mid_peak) / ($max - 0.63 * $mid_peak)) / $drop}]
+    list $gain $threshold $max $tau
+}
+
+# release: v2 and vff currents over their rest while vout stands 80, 120 and 200 mV up from
+# 100 ns; level is the detector's gate after the 80 mV step, which settles back with tau_h
+proc release_fit {times step more large vff level} {
+    set rest [window_mean $times $level 50e-9 100e-9]
+    set level [lmap value $level {expr {$value - $rest}}]
+    set high [window_mean $times $level 130e-9 140e-9]
+    set low [window_mean $times $level 370e-9 380e-9]
+    if {$high <= 0 || $low <= 0 || $low >= $high} {
+        error "the release's level node does not decay after the step ([format %.4g $high] and [format %.4g $low] V)"
+    }
+    set tau_h [expr {240e-9 / log($high / $low)}]
+    set held [window_mean $times $level 140e-9 160e-9]
+    set levels {}
+    foreach wave [list $step $more $large $vff] {
+        lappend levels [expr {[window_mean $times $wave 140e-9 160e-9] - [window_mean $times $wave 50e-9 100e-9]}]
+    }
+    lassign $levels step_level more_level large_level vff_level
+    lassign [bounded_fit $held $step_level [expr {$held * 1.5}] $more_level $large_level "the release"] gain threshold max
+    list $gain $threshold $max $tau_h [expr {$vff_level / $step_level}]
 }
 
 # largest gate rise of a drive: the linear estimate is what its gain alone would give

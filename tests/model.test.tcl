@@ -208,3 +208,100 @@ case record_outside {
 case derive_missing_value {
     fails "no value" {derive_parameters $cases 3.3 {}}
 }
+
+# fast paths: synthetic records from the model's own laws
+proc bounded {x gain threshold max} {
+    expr {$max * tanh($gain * max(0.0, $x - $threshold) / $max)}
+}
+
+# the pull-down on ramps of 2, 4 and 30 mV/ns from 100 ns, seen through a high-pass of tau
+proc pulldown_record {gain threshold max tau {rest 1e-6}} {
+    set times {}
+    set waves {{} {} {}}
+    for {set index 0} {$index <= 4000} {incr index} {
+        set time [expr {$index * 0.1e-9}]
+        lappend times $time
+        set column 0
+        foreach slope {2e6 4e6 30e6} end {140e-9 140e-9 110e-9} {
+            set t [expr {min(max(0.0, $time - 100e-9), $end - 100e-9)}]
+            set drop [expr {$slope * $tau * (1 - exp(-$t / $tau)) * exp(-max(0.0, $time - $end) / $tau)}]
+            lset waves $column end+1 [expr {$rest + [bounded $drop $gain $threshold $max]}]
+            incr column
+        }
+    }
+    list $times {*}$waves
+}
+
+case pulldown_known {
+    lassign [pulldown_record 0.01 0.06 500e-6 200e-9] times slow mid fast
+    lassign [pulldown_fit $times $slow $mid $fast] gain threshold max tau
+    near tau $tau 200e-9 0.1
+    near threshold $threshold 0.06 0.1
+    near max $max 510e-6 0.02
+    near gain $gain 0.01 0.15
+}
+case pulldown_holding_node {
+    lassign [pulldown_record 0.01 0.06 500e-6 1e-3] times slow mid fast
+    lassign [pulldown_fit $times $slow $mid $fast] gain threshold max tau
+    near tau $tau 10e-6 1e-9
+    near threshold $threshold 0.06 0.1
+}
+case pulldown_swapped {
+    lassign [pulldown_record 0.01 0.06 500e-6 200e-9] times slow mid fast
+    fails "no later" {pulldown_fit $times $mid $slow $fast}
+}
+case pulldown_dead {
+    lassign [pulldown_record 0.01 0.06 500e-6 200e-9 0] times slow mid fast
+    set zero [lmap value $fast {expr {0.0}}]
+    fails "does not answer" {pulldown_fit $times $zero $zero $zero}
+}
+
+# the release on steps of 80, 120 and 200 mV at 100 ns, its gate 0.9 of the step, settling with tau_h
+proc release_record {gain threshold max tau_h} {
+    set times {}
+    set waves {{} {} {} {} {}}
+    for {set index 0} {$index <= 4000} {incr index} {
+        set time [expr {$index * 0.1e-9}]
+        lappend times $time
+        set decay [expr {$time > 100e-9 ? exp(-($time - 100e-9) / $tau_h) : 0.0}]
+        set step [bounded [expr {0.9 * 0.08 * $decay}] $gain $threshold $max]
+        set more [bounded [expr {0.9 * 0.12 * $decay}] $gain $threshold $max]
+        set large [bounded [expr {0.9 * 0.2 * $decay}] $gain $threshold $max]
+        lset waves 0 end+1 [expr {1e-7 + $step}]
+        lset waves 1 end+1 [expr {1e-7 + $more}]
+        lset waves 2 end+1 [expr {1e-7 + $large}]
+        lset waves 3 end+1 [expr {0.5 * $step}]
+        lset waves 4 end+1 [expr {0.6 + 0.9 * 0.08 * $decay}]
+    }
+    list $times {*}$waves
+}
+
+case release_known {
+    lassign [release_record 3e-3 0.03 300e-6 2e-6] times step more large vff level
+    lassign [release_fit $times $step $more $large $vff $level] gain threshold max tau_h ratio
+    near tau_h $tau_h 2e-6 0.02
+    near threshold $threshold 0.03 0.1
+    near gain $gain 3e-3 0.15
+    near ratio $ratio 0.5 0.01
+}
+case release_swapped {
+    lassign [release_record 3e-3 0.03 300e-6 2e-6] times step more large vff level
+    fails "does not rise" {release_fit $times $more $step $large $vff $level}
+}
+case release_flat_level {
+    lassign [release_record 3e-3 0.03 300e-6 2e-6] times step more large vff level
+    set flat [lmap value $level {expr {0.6}}]
+    fails "does not decay" {release_fit $times $step $more $large $vff $flat}
+}
+case bounded_known {
+    set max 1e-4
+    lassign [bounded_fit 0.05 [bounded 0.05 2e-3 0.02 $max] 0.07 [bounded 0.07 2e-3 0.02 $max] \
+        [bounded 1.0 2e-3 0.02 $max] "path"] gain threshold fitted
+    near gain $gain 2e-3 0.1
+    near threshold $threshold 0.02 0.1
+    near max $fitted 1.02e-4 0.01
+}
+case bounded_both_orders {
+    fails "does not rise" {bounded_fit 0.1 2e-5 0.05 1e-5 1e-4 "path"}
+    fails "does not rise" {bounded_fit 0.05 2e-5 0.1 1e-5 1e-4 "path"}
+}

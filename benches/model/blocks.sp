@@ -48,6 +48,8 @@ op
 let i2_rest = i(vv2c)
 let ivff_rest = i(vvffc)
 let divider_current = -i(vvoutd)
+let core_vout_current = -i(vvoutc)
+echo core_vout_current = $&core_vout_current
 let divider_tap = v(fbd)
 echo i2_rest = $&i2_rest
 echo ivff_rest = $&ivff_rest
