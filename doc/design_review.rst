@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before the circuit was designed, by reading and hand calculation only. Ten findings (R1 to R10) came from that review and a second review of the plan added three cases (C1 to C3). The table keeps each finding with its failing case, its severity, what the design does about it and the bench or run that shows it. "Run" means a `signoff sim` run of the named bench on the schematic at the named corner; figures are in the README's results table.
+The plan was reviewed before the circuit was designed, by reading and hand calculation only. Ten findings (R1 to R10) came from that review and a second review of the plan added three cases (P1 to P3). The table keeps each finding with its failing case, its severity, what the design does about it and the bench or run that shows it. "Run" means a `signoff sim` run of the named bench on the schematic at the named corner; figures are in the README's results table.
 
 .. list-table::
    :header-rows: 1
@@ -62,17 +62,17 @@ The plan was reviewed before the circuit was designed, by reading and hand calcu
      - minor
      - Booster C pulls V2 up and booster B drives the feed-forward NMOS on the same VOUT rise; Cb = 10 pF.
      - loadstep bench prints overshoot_mv and settling after both edges
-   * - C1
+   * - P1
      - The loop probed at FB shows 82 degrees of margin at 20 mA and 100 pF while the inner loop through Ct, booster A, V2 and the pass device crosses unity near 25 MHz with negative margin. This held in simulation: the first cut rang at 10 MHz after a load step.
      - serious
      - CP, a 12 pF local Miller capacitor from V2 to VOUT, and drive replicas that keep the drives' small-signal gain low. The stability bench probes FB and the VOUT connection feeding the divider, Cm, Ct and Cb, and reports the worst margin of both.
      - stability bench, both probes, every iload and cload of the row
-   * - C2
+   * - P2
      - A 3 uA drive cannot lift booster A's gate within 12 ns against booster A's gate-drain charge as V2 falls.
      - serious
      - Drive A's output device is a PMOS whose gate is coupled to V1, so its current rises exponentially with the V1 drop rather than being capped by its bias.
      - loadstep and sre benches
-   * - C3
+   * - P3
      - At ff, 125 C and 1.6 V stage 2's input level can pull V1 below what stage 1's NMOS side needs.
      - minor
      - Stage 2's input is a pair against a replica level VR = VGS + 0.15 V, so V1 tracks VR rather than a bare VGS. Runs of the regulation bench and of the error bench without mismatch at ff, 125 C (1.6 V and 3.6 V) and at ss, -40 C, 3.6 V held the error within 0.4 mV at 1.6 V and 3.6 mV at 3.6 V (`signoff sim` outside CI, with those corners added to a scratch copy of the configuration).
@@ -192,3 +192,143 @@ The change to the loop (a release path, an undershoot detector and a DC path on 
      - serious
      - Confirmed: VOUT collapsed on the first line-transient run. Fixed by the supply-slope sink (see B3).
      - line_transient
+
+Drawn core and model
+--------------------
+
+The drawn core and the model were reviewed from their netlists, probed load-step, line-step and disabled-state waveforms on the schematic core, and trials on copies (findings C1 to C17). The changes were built on the schematic one bench at a time and are covered by the rows below; figures are in the README's results table, marked schematic or extracted.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - id
+     - failing case
+     - severity
+     - fix in the design
+     - covered by
+   * - C1
+     - slow_hot, 1.2 V, 0 to 20 mA in 100 ns: 280 mV. Drive A moved GA only 11 mV in 8 ns, and booster A sat in triode after 25 ns with 20 uA of sink left.
+     - serious
+     - Drive A four times faster at the same rest level (DAD 4u/0.5u, DAP x40 at 11.5 uA, DAL x4, RA 60 kOhm with RAK beside it). A bounded pull-down on V2 from VOUT's fall (pulldown block), CP cut to 8.2 pF, and a capped hot standing current on VOUT (standing block). No excess sink on SA, which fired on a VIN ramp. Schematic: 139 mV at slow_hot, 106 mV at tt.
+     - undershoot row at every corner, both settings, extracted
+   * - C2
+     - An ideal 1 mA pulse on V2 helps only if it starts within about 8 ns of the edge; an unbounded detector oscillated.
+     - serious
+     - The pull-down fires about 80 mV below VOUT's level of the last microsecond (its common-gate sensor on 4 pF holds its level), within a few nanoseconds, and is bounded at about 0.4 mA at every supply (UOL limits its drive to 20 uA, UN is x20). UN at x40 rang the loop inside the step (+200 mV), x20 halves that.
+     - loadstep and small_step_ringing rows at every corner; the model bench's block run of the pull-down
+   * - C3
+     - Settling 7.2 us at slow_hot: stage 1 winds up while V2 crawls back.
+     - serious
+     - The pull-down ends the crawl within the edge. Schematic: 1.1 us at slow_hot, 0.75 us at tt.
+     - settling row, both edges, every corner
+   * - C4
+     - The release had 30 to 40 uA of pull-up in its first 40 ns, against about 140 uA needed.
+     - serious
+     - A release pull-up (release block) that senses VOUT's level through 6 pF, against a dead zone of 1.6 times its rest current, and drives V2 (x8, up to 0.3 mA) and VFF (x4). It is held off while stage 1 is wound down (LW on V1), so it cannot act as a soft start. The overshoot row is not met at slow_hot; three attempts are recorded.
+     - overshoot row, every corner, both settings; doc/attempts
+   * - C5
+     - EN low with the bias present: booster C conducted from V2 into SB and the supply drew 302 uA.
+     - serious
+     - PG lifts GB to VIN while PU holds V2, and PK holds GA at ground, so boosters A, B and C are off.
+     - disabled_current row at every corner
+   * - C6
+     - gate_stress ran only at fast_cold and never with a load while EN was low; 3.39 to 3.48 V at 3.6 V and 27 or 125 C.
+     - serious
+     - While disabled, V2 is clamped about 3.1 V above VOUT (chain C1 to C3, switched by CZ), and PU is off above about 2 V of VIN. The stress bench has a disabled segment with a 0 to 20 mA load.
+     - gate_stress at fast_cold and gate_stress_typical at tt, 3.6 V, 27 and 125 C
+   * - C7
+     - Recovery from dropout: VOUT to 1.366 V at slow_hot, 20 mA, and 1.587 V at tt, because V1 winds down and slews back slowly.
+     - serious
+     - The hold block: a V2-floor detector and a pass-device VSD sense switch a clamp onto V1 only in dropout.
+     - dropout_recovery row at every corner, 0, 1 and 20 mA, both settings; not met on the 1.0 V setting (pending)
+   * - C8
+     - XNSA, XN2T, XPSB, XNS1 and XNS2 sit in triode.
+     - minor
+     - XNSA (14u/4u, 10 uA) and XPSB (6u/4u, 3 uA) were re-sized with the new booster currents. XN2T, XNS1 and XNS2 are unchanged and not re-checked.
+     - not covered by a run yet (pending)
+   * - C9
+     - The tap switches (L = 0.5 um) reached 3.07 V from gate to drain.
+     - minor
+     - L = 0.6 um.
+     - gate_stress rows
+   * - C10
+     - With C5 fixed, VOUT sat at 0.8 to 1.04 V while disabled.
+     - minor
+     - PD pulls VOUT toward ground while disabled; VOUT reads 0.3 to 4.2 mV in the startup bench's disabled copy.
+     - startup bench (disabled_vout_mv)
+   * - C11
+     - gain_margin_db read -89.8 dB from a phase crossing at 250 Hz below the unity crossing.
+     - minor
+     - The gain margin is taken at phase crossings above the highest unity crossing, and at the one just below a unity crossing with a negative phase margin.
+     - tests/measure.test.tcl (loop_peak, loop_worst_above_first and _last)
+   * - C12
+     - The core measured 238,870 um2, mostly empty.
+     - minor
+     - A floorplan of two device columns with the MIM array over the rows.
+     - ldo_core.area_um2 in signoff/ldo_core.toml, README
+   * - C13
+     - Drive A's coupling puts CA dVIN/dt into V1 and lets PGA lag a rising VIN, so the line transient read 139 to 240 mV.
+     - serious
+     - CL (4 pF from VIN into stage 1's mirror node DL through CK) takes out of V1 what CA feeds in, and the ramp sensor (DAZ, DAM, DAN, DAO) feeds PGA the ramp current on a rising VIN, as DAV sinks it on a falling one. Schematic: 45 mV at slow_hot.
+     - line_transient row at every corner, 0 and 20 mA, both settings
+   * - C14
+     - In the first 15 ns every device on the path is in weak inversion, so the rest currents at the hot corners set the dip.
+     - serious
+     - The standing block sinks 11 uA from VOUT at 27 C and 31 uA at slow_hot, capped near 60 uA at ff and 125 C by TL; its gate sits on VREF through 100 kOhm and 1 pF.
+     - quiescent and quiescent_every_corner rows
+   * - C15
+     - The trial that met the transient rows at nominal (k9) was not a design.
+     - serious
+     - Its ideas were built into the blocks with the fixes of C17; see C1, C13 and C14.
+     - as C1 and C13
+   * - C16
+     - A slope-sensed pull-up fired during the climb back after an undershoot.
+     - serious
+     - The release senses VOUT's level against its level of the last microsecond, so a climb back towards the setting reads as no rise.
+     - overshoot and settling rows
+   * - C17
+     - k9's ramp sensor fed PGA a difference of two 0.3 uA rest currents against a 0.36 uA sink (1.4 sigma), and its cancelling capacitor lifted DL while disabled (3.49 V of gate stress).
+     - serious
+     - The sensor's copy is long (4u/4u) so it returns DAV's rest within 1 % at any drain voltage, and DAS keeps its full 0.3 uA of margin. CK cuts CL off once stage 1 saturates, so DL is not lifted (3.22 V at fast_cold). The release's dead zone holds about 5.6 sigma of its pair's mismatch at -40 C, from the kit's mismatch coefficients.
+     - untrimmed_error rows, 30 samples; gate_stress rows
+
+Transient repairs and the trim
+------------------------------
+
+The plan for the transient repairs and the trim was reviewed by a reviewer who had no part in it and ran nothing (findings T1 to T5).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - id
+     - failing case
+     - severity
+     - fix in the design
+     - covered by
+   * - T1
+     - A ladder of 1/8 unit spans only +-15 mV at 1.2 V and +-10.4 mV at 1.0 V, and its nominal code sits near one end.
+     - serious
+     - Not built yet: the trim stands in pending.
+     - trimmed_error (pending)
+   * - T2
+     - A cleared register or a missing VDDD does not give the untrimmed tap.
+     - serious
+     - Not built yet: the trim stands in pending.
+     - trim rows (pending)
+   * - T3
+     - A V1 clamp near V1's level leaks 190 to 380 nA, 9 to 18 mV at VOUT.
+     - serious
+     - The hold is switched on only in dropout. It leaks 0.04 nA into V1 at slow_hot and 0.2 nA at fast_hot in regulation, and the error bench at slow_hot moved by 0.004 mV on average with the hold's V1 pin connected against open (same seeds, 30 samples).
+     - `make leakage`; the error rows
+   * - T4
+     - The quiescent budget was spent (98.9 uA in the trial e4).
+     - serious
+     - The quiescent budget document keeps the measured split; the new release pull-up takes 2.2 uA against 10.6 uA before, and booster A's sink fell from 20 to 10 uA.
+     - quiescent row at tt; quiescent_every_corner
+   * - T5
+     - The trim row and the flow add 9 to 27 minutes of CI.
+     - serious
+     - Not built yet; the CPU table of the plan stands.
+     - the CI run's time

@@ -104,3 +104,38 @@ Model lost on the release and on supply steps
 ---------------------------------------------
 
 In the model's load-step sweep 110 of the 120 runs with 0 pF on VOUT did not converge after the release, and on fast line steps at no load the model's VOUT fell more than 0.5 V below ground. Both came from ideal current sources in the model that the transistors cannot be. The release path's currents into V2 and VFF had no bound: a VOUT rise lifted G4 through crc, the excess current lifted V2, and V2 lifted VOUT back through CP, so the loop drove V2 to 3.88 V with VIN at 3.3 V. On a 1 us supply step from 1.6 to 3.6 V, stage 1 and stage 2 drove V1 to 3.7 V and V2 to 22 V, and the pass device stayed off for 20 us while they came back, so the divider pulled VOUT through ground, where the feed-forward NMOS went on sinking. Each output of a current source now keeps only tanh(V / 0.1 V) of its current as the voltage across it goes to zero, the release excess is bounded by what its mirror input carries with its gate at ground, and G4 carries 0.3 pF to ground. The same supply step at tt then dips to 0.66 V and recovers, as the transistors' 0.67 V does, and the model's undershoot on the agreement step moved from 148.65 to 148.64 mV at tt (``signoff sim signoff/ldo.toml model --corner tt``, model).
+
+Drive A's gate following a rising supply
+----------------------------------------
+
+With drive A four times faster, a rising VIN made drive A's diode carry the current that CA needs to follow the supply, and the x40 output copied it into GA. Booster A then fired through the whole 10 us ramp and VOUT sat 100 to 200 mV off its setting (202 mV at slow_hot, schematic). CL, 4 pF from VIN into stage 1's mirror node, now takes out of V1 what CA feeds in, and a ramp sensor on PGA (DAZ copied by DAM, DAN and DAO) supplies PGA the ramp current itself. The line transient fell to 45 mV at slow_hot.
+
+Ramp sensor copying its rest current with an offset
+---------------------------------------------------
+
+The first ramp sensor copied DAZ with a 1 um long device whose drain sat near VIN, and the copy returned 41 % more than DAV drew from PGA, so the balance at PGA had no margin against mismatch. Both devices are now 4u/4u, and the copy returns DAV's 0.3 uA within 1 %.
+
+Stage 1's mirror node lifted while disabled
+-------------------------------------------
+
+CL lifted DL above the cascode's source level during the supply ramp with EN low, which left AL at VIN and put 3.49 V from gate to drain on XPL2 at fast_cold. CK, an NMOS switch on NCAS between CL and DL, now opens once DL passes the cascode's source level; gate stress fell to 3.22 V.
+
+Loop ringing inside the load step
+---------------------------------
+
+With the pull-down's output device at x40 (24 um) the pass gate fell 0.45 V in 6 ns, and VOUT rang up to 200 mV above its setting inside the rising step, at 40 ns period. UN at x20 halves the ringing (104 mV at slow_hot) and leaves the undershoot within 1 mV; at x13 the settling after the step grew to 3.5 us.
+
+Release pull-up as a soft start
+-------------------------------
+
+The level-sensed release pull-up also fires while VOUT climbs at start-up, and limits the climb to its threshold over its restore time, about 20 mV/us. In 30 mismatch samples at tt the error bench found VOUT still 170 to 230 mV low at 30 us in six samples. LW, an NMOS switch on V1 in the pull-up's chain, holds it off while stage 1 is wound down.
+
+Release thresholds against mismatch and ringing
+-----------------------------------------------
+
+A release dead zone of 1.27 times its rest current met the overshoot at slow_hot (113 mV) with 1.7 sigma of mismatch, where a closed dead zone holds V2 up by up to 0.3 mA at rest. Cascoded and larger devices at 1.3 times fired on the ringing inside the rising step at tt and fast_cold (175 mV of undershoot, 8.7 us of settling), and a resistor offset limit-cycled after the release. The design keeps a dead zone of 1.6 times, and the overshoot row stays open (three attempts recorded).
+
+Model extraction reading a standing current as slew
+---------------------------------------------------
+
+The hot standing current sinks 11 uA from the core's VOUT pin at tt, and the model bench read it as stage 1's slew current after FB steps, with both plateaus below zero. The plateaus are now taken from their level before the step, and the standing current is a model parameter of its own.

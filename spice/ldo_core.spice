@@ -6,7 +6,7 @@ xstage1 VIN VSS VREF FB V1 PB NCAS NSD stage1
 xstage2 VIN VSS V1 V2 VFF SA SB GA GB PB IBIAS VOUT stage2
 xhold VIN VSS V1 V2 VOUT PB IBIAS hold
 xpulldown VIN VSS VOUT V2 PB IBIAS pulldown
-xrelease VIN VSS VOUT V2 VFF PB IBIAS release
+xrelease VIN VSS VOUT V2 VFF PB IBIAS V1 release
 xstanding VIN VSS VREF VOUT PB standing
 
 * tcfc network, also the booster coupling

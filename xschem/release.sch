@@ -12,6 +12,7 @@ C {iopin.sym} -400 -230 0 0 {name=p4 lab=V2}
 C {iopin.sym} -400 -200 0 0 {name=p5 lab=VFF}
 C {ipin.sym} -400 -170 0 0 {name=p6 lab=PB}
 C {ipin.sym} -400 -140 0 0 {name=p7 lab=NB}
+C {ipin.sym} -400 -80 0 0 {name=p8 lab=V1}
 T {level detector: lh follows vout and settles back to lb in about 1 us} 0 -420 0 0 0.3 0.3 {}
 C {sg13g2_pr/cap_cmim.sym} 0 -240 0 0 {name=LC model=cap_cmim w=63.2e-6 l=63.2e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 0 -270 0 0 {name=l1 lab=VOUT}
@@ -71,7 +72,7 @@ C {lab_pin.sym} 540 240 0 1 {name=l36 lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} 780 240 0 0 {name=LN l=1u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 800 210 0 1 {name=l37 lab=LP}
 C {lab_pin.sym} 760 240 0 0 {name=l38 lab=LG}
-C {lab_pin.sym} 800 270 0 1 {name=l39 lab=VSS}
+C {lab_pin.sym} 800 270 0 1 {name=l39 lab=LW}
 C {lab_pin.sym} 800 240 0 1 {name=l40 lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1040 240 0 0 {name=LP l=40u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1060 210 0 1 {name=l41 lab=LP}
@@ -96,3 +97,9 @@ C {lab_pin.sym} 1800 240 0 0 {name=l54 lab=LP}
 C {lab_pin.sym} 1840 270 0 1 {name=l55 lab=VFF}
 C {lab_pin.sym} 1840 240 0 1 {name=l56 lab=VIN}
 T {x4 onto vff: the feed-forward device sinks} 1760 290 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 780 480 0 0 {name=LW l=1u w=40u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 800 450 0 1 {name=l57 lab=LW}
+C {lab_pin.sym} 760 480 0 0 {name=l58 lab=V1}
+C {lab_pin.sym} 800 510 0 1 {name=l59 lab=VSS}
+C {lab_pin.sym} 800 480 0 1 {name=l60 lab=VSS}
+T {off while stage 1 is wound down at start-up, so the pull-up cannot hold vout back} 720 530 0 0 0.15 0.15 {}
