@@ -40,14 +40,23 @@ proc shelf {column units} {
 # device cells
 # labels and extent are read back from the saved cell, because magic without a
 # window reports no label positions
+# Every new cell is renamed at once. The generator names a cell by a short hash of its
+# parameters and draws into a cell of that name if one exists, so two sizes that share a
+# hash would otherwise be drawn over each other.
+set cells {}
 proc make {kind params} {
-    global cell
+    global cell cells
+    if {[dict exists $cells "$kind $params"]} {
+        return [dict get $cells "$kind $params"]
+    }
     load $cell
     box values 0 0 0 0
     magic::gencell sg13g2::$kind scratch {*}$params
-    set name [instance list celldef scratch]
+    set hashed [instance list celldef scratch]
     select cell scratch
     delete
+    set name ${hashed}_[dict size $cells]
+    cellname rename $hashed $name
     writeall force $name
     set scale 0.01
     set layer ""
@@ -70,6 +79,7 @@ proc make {kind params} {
             [expr {[tcl::mathfunc::max {*}$xs] * $scale}] [expr {[tcl::mathfunc::max {*}$ys] * $scale}]]
     close $handle
     load $cell
+    dict set cells "$kind $params" [list $name $bbox $pins]
     return [list $name $bbox $pins]
 }
 
@@ -398,43 +408,39 @@ proc jumper {net where} {
         lappend lows [tcl::mathfunc::min {*}$xs]
         lappend highs [tcl::mathfunc::max {*}$xs]
     }
+    if {[llength $lows] < 2} return
+    set ys [lmap id [ids $net $where] {tracky $id}]
+    set y1 [tcl::mathfunc::min {*}$ys]
+    set y2 [tcl::mathfunc::max {*}$ys]
     set x [g [expr {([tcl::mathfunc::max {*}$lows] + [tcl::mathfunc::min {*}$highs]) / 2}]]
-    while {1 in [lmap id [ids $net $where] {crowded $id $x}]} {
+    while {1 in [lmap id [ids $net $where] {crowded $id $x}] || ![free $x 0.25 $y1 $y2]} {
         set x [expr {$x + 0.5}]
     }
-    set ys {}
     foreach id [ids $net $where] {
         pad via3 $x [tracky $id] 0.25
         reach $id $x
-        lappend ys [tracky $id]
     }
-    set y1 [tcl::mathfunc::min {*}$ys]
-    set y2 [tcl::mathfunc::max {*}$ys]
     rect metal4 [expr {$x - 0.2}] $y1 [expr {$x + 0.2}] $y2
     keep $x 0.25 $y1 $y2
 }
 
 # MIM plates
-# a plate is brought down on metal4 to the nearest track of its net in the column under it
-proc target {net x y} {
+# a plate is brought down on metal4 to a track of its net in the column under it,
+# the nearest one where there is room
+proc targets {net x y} {
     global tracks spans
-    set best ""
+    set found {}
     foreach id [ids $net] {
         set where [dict get [lindex $tracks $id] column]
         if {$where eq "bridge"} continue
         lassign [dict get $spans $where] left right
         if {$x < $left || $x > $right} continue
-        set distance [expr {abs([tracky $id] - $y)}]
-        if {$best eq "" || $distance < $nearest} {
-            set best $id
-            set nearest $distance
-        }
+        lappend found [list $id [expr {abs([tracky $id] - $y)}]]
     }
-    return $best
+    return [lmap item [lsort -real -index 1 $found] {lindex $item 0}]
 }
 
-proc descend {net x y} {
-    set id [target $net $x $y]
+proc descend {x y id} {
     set ty [tracky $id]
     rect metal4 [expr {$x - 0.2}] [expr {min($y, $ty)}] [expr {$x + 0.2}] [expr {max($y, $ty)}]
     pad via3 $x $ty 0.25
@@ -442,14 +448,18 @@ proc descend {net x y} {
     keep $x 0.25 $y $ty
 }
 
-# the free x nearest the wanted one, between low and high, for a drop of the net from y
+# the free x nearest the wanted one, between low and high, for a drop of the net from y,
+# with its track; a farther track is tried only where the two nearest have no room anywhere
 proc clear {net x y low high} {
-    for {set step 0} {$step < 400} {incr step} {
-        set candidate [g [expr {$x + ($step % 2 ? -1 : 1) * (($step + 1) / 2) * 0.5}]]
-        if {$candidate < $low || $candidate > $high} continue
-        set id [target $net $candidate $y]
-        if {$id ne "" && ![crowded $id $candidate] && [free $candidate 0.25 $y [tracky $id]]} {
-            return $candidate
+    foreach last {1 end} {
+        for {set step 0} {$step < 400} {incr step} {
+            set candidate [g [expr {$x + ($step % 2 ? -1 : 1) * (($step + 1) / 2) * 0.5}]]
+            if {$candidate < $low || $candidate > $high} continue
+            foreach id [lrange [targets $net $candidate $y] 0 $last] {
+                if {![crowded $id $candidate] && [free $candidate 0.25 $y [tracky $id]]} {
+                    return [list $candidate $id]
+                }
+            }
         }
     }
     error "no room for a $net drop near $x $y"
@@ -517,6 +527,7 @@ proc under {placed x y net} {
 proc capacitors {} {
     global platenets
     set placed [mimarray]
+    set dropped {}
 
     foreach unit $placed {
         dict with unit {
@@ -525,8 +536,8 @@ proc capacitors {} {
             if {$top in $platenets} {
                 set tx [expr {$center + $side / 4.0}]
             } else {
-                set tx [clear $top [expr {$center + $side / 4.0}] [expr {$y1 - 4.1}] \
-                        [expr {$center + 2.0}] [expr {$x2 - 2.0}]]
+                lassign [clear $top [expr {$center + $side / 4.0}] [expr {$y1 - 4.1}] \
+                        [expr {$center + 2.0}] [expr {$x2 - 2.0}]] tx topid
             }
             rect metal6 [expr {$tx - 1.1}] [expr {$y1 - 3.9}] [expr {$tx + 1.1}] [expr {$y1 + 2.0}]
             rect metal5 [expr {$tx - 0.8}] [expr {$y1 - 4.6}] [expr {$tx + 0.8}] [expr {$y1 - 1.5}]
@@ -540,16 +551,30 @@ proc capacitors {} {
                 rect metal5 [expr {$tx - 0.8}] [expr {[dict get $below y2] - 1.0}] [expr {$tx + 0.8}] [expr {$y1 - 1.5}]
             } else {
                 pad via4 $tx [expr {$y1 - 4.1}] 0.2
-                descend $top $tx [expr {$y1 - 4.1}]
+                descend $tx [expr {$y1 - 4.1}] $topid
             }
 
-            # bottom plate on a metal5 tab
-            if {$bottom ni $platenets} {
-                set bx [clear $bottom $bx [expr {$y1 - 1.2}] [expr {$x1 + 2.0}] [expr {min($center - 2.0, $tx - 3.0)}]]
+            # bottom plate on a metal5 tab; a plate net with devices gets one drop, from
+            # the first of its plates that stands over one of its tracks
+            set drop [expr {$bottom ni $platenets}]
+            if {!$drop && $bottom ni $dropped && [ids $bottom] ne ""} {
+                set drop [expr {![catch {clear $bottom $bx [expr {$y1 - 1.2}] [expr {$x1 + 2.0}] \
+                        [expr {min($center - 2.0, $tx - 3.0)}]}]}]
+                if {$drop} { lappend dropped $bottom }
+            }
+            if {$drop} {
+                lassign [clear $bottom $bx [expr {$y1 - 1.2}] [expr {$x1 + 2.0}] \
+                        [expr {min($center - 2.0, $tx - 3.0)}]] bx bottomid
                 rect metal5 [expr {$bx - 0.5}] [expr {$y1 - 1.5}] [expr {$bx + 0.5}] [expr {$y1 + 0.5}]
                 pad via4 $bx [expr {$y1 - 1.2}] 0.2
-                descend $bottom $bx [expr {$y1 - 1.2}]
+                descend $bx [expr {$y1 - 1.2}] $bottomid
             }
+        }
+    }
+
+    foreach net $platenets {
+        if {[ids $net] ne "" && $net ni $dropped} {
+            error "no $net plate stands over a $net track"
         }
     }
 
@@ -639,13 +664,13 @@ proc finish {} {
 # a device is drain, gate, source, width, length and fingers; a resistor is
 # width, length, segments and its two ends
 
-# stage1: folded cascode with the common-centroid PMOS pair
+# stage1: folded cascode with the common-centroid PMOS pair, and the slope cancel past the end dummy
 row 0 2 sg13_hv_nmos VSS {
     {VSS VSS VSS 4 2}
     {AL NCAS DL 4 2} {V1 NCAS DR 4 2} {V1 NCAS DR 4 2} {AL NCAS DL 4 2}
     {VSS VSS VSS 4 2} {VSS VSS VSS 2 4}
     {DL NSD SL 2 4} {DR NSD SR 2 4} {DR NSD SR 2 4} {DL NSD SL 2 4}
-    {VSS VSS VSS 2 4}
+    {VSS VSS VSS 2 4} {KL NCAS DL 8 1}
 }
 row 0 2 sg13_hv_pmos VIN {
     {VIN VIN VIN 8 4}
@@ -664,66 +689,101 @@ row 0 1 sg13_hv_pmos CS {
 # stage1's loads and sources, with the replica's degeneration beside its sources
 row 0 2 rppd - {{2 230 5 VIN QL} {2 230 5 VIN QR} {2 230 5 SL VSS} {2 230 5 SR VSS} {1 230 5 RS0 VSS}}
 
-# the slope sink's node for its MIM unit above
-row 0 1 spare - {ZV}
-
-# bias: NMOS line and PMOS line over the shared resistor bank
+# bias beside the dropout hold's pair and mirrors
 row 0 2 sg13_hv_nmos VSS {
     {VSS VSS VSS 2 4}
     {IBIAS IBIAS VSS 1 4} {PB IBIAS VSS 1 4} {PB IBIAS VSS 1 4} {IBIAS IBIAS VSS 1 4}
     {NCAS NCAS VSS 0.8 10} {NSD NSD RS0 2 4}
     {VSS VSS VSS 2 4}
+    {VSS VSS VSS 10 1} {HX V1 HS 10 1} {HQ VC HS 10 1} {VSS VSS VSS 10 1}
+    {HS TN VSS 1 4} {TN TN VSS 1 4} {SN SN VSS 1 4} {HQ SN VSS 1 4} {VC VC VSS 0.3 2} {SG IBIAS VSS 1 8}
 }
 row 0 2 sg13_hv_pmos VIN {
     {VIN VIN VIN 2 4}
     {PB PB VIN 4 4} {NCAS PB VIN 2 4} {NSD PB VIN 5 4} {BVI PB VIN 2 4}
-    {VIN VIN VIN 2 4}
+    {VIN VIN VIN 2 4} {VC PB VIN 1 8} {HQ PB VIN 1 8}
+    {VIN VIN VIN 1 2} {DD DD VIN 1 2} {TN DD VIN 1 2} {HX HX VIN 1 2}
+    {HQ HQ VIN 1 1} {HM HQ VIN 10 1} {SG SG VIN 8 1} {SN SG VOUT 8 1} {SN SG VOUT 8 1} {SN SG VOUT 8 1}
 }
 
-# stage2: the rows on SA and V2 come first, next to the tabs of Ct and Cb
+# the hold's cascode in its own well
+row 0 3 sg13_hv_pmos HM {
+    {V1 VSS HM 10 1}
+}
+
+# the hold's long sinks
+row 0 3 sg13_hv_nmos VSS {
+    {HX IBIAS VSS 0.5 40} {DD IBIAS VSS 0.5 40} {TN IBIAS VSS 0.5 20}
+}
+
+# the pull-down sensor and the slope sink, for their MIM units above
+row 0 1 spare - {US ZV}
+
+# stage2: every device on V2 stands in the first two rows, next to the tabs of Ct and Cb,
+# with V2's drains together in each row
+# the pull-down sensor UM beside its bias US, and the ramp sensor's replicas beside DAV and DAZ
+row 1 2 sg13_hv_nmos VSS {
+    {VSS VSS VSS 2 0.5} {GA GA RA 8 0.5 4}
+    {V2 GA SA 100 0.6 10} {V2 UG VSS 12 0.6 2} {DD VC V2 6 2}
+    {SA IBIAS VSS 14 4 2} {VSS VSS VSS 4 4}
+    {US IBIAS VSS 4 4} {UD IBIAS US 20 0.6 2} {VSS VSS VSS 2 0.6} {UG UG VSS 0.6 0.6}
+    {VSS VSS VSS 2 1} {PGA NV ZV 2 1} {NV NV NV2 2 1} {VSS VSS VSS 2 1}
+    {VSS VSS VSS 4 4} {ZM ZV VSS 4 4} {ZV ZV VSS 4 4} {NV2 NV2 VSS 4 4} {VSS VSS VSS 4 4}
+} 1
+row 1 1 sg13_hv_pmos VIN {
+    {VIN VIN VIN 4 2} {X2 X2 VIN 4 2} {VFF X2 VIN 2 2} {VFF GB SB 100 0.5 10} {V2 GB SB 100 0.5 10}
+    {V2 X2 VIN 40 2 10} {V2 LP VIN 64 0.5 8} {LP LP VIN 8 0.5} {VFF LP VIN 32 0.5 4} {VIN VIN VIN 2 0.5}
+}
+row 1 2 sg13_hv_pmos VIN {
+    {VIN VIN VIN 4 0.5} {PGA PGA VIN 4 0.5} {GA PGA VIN 160 0.5 16}
+    {SB PB VIN 6 4} {NGB PB VIN 0.6 4} {GB GB RB 20 0.5 2} {VR PB VIN 4 4} {NV PB VIN 0.6 4}
+    {VIN VIN VIN 4 2} {ZM ZM VIN 4 2} {PGA ZM VIN 4 2} {VIN VIN VIN 4 2}
+    {UD UD VIN 1 0.5} {UG UD UOS 6 0.5} {UOS PB VIN 10 1} {UD PB VIN 3 1}
+}
+
+# stage2's input pair and booster B's drive, with the release's LD beside LS
 row 1 2 sg13_hv_nmos VSS {
     {VSS VSS VSS 4 4} {T2 IBIAS VSS 4 4}
     {VSS VSS VSS 10 2} {X2 V1 T2 10 2} {VIN VR T2 10 2} {VSS VSS VSS 10 2}
-    {VR VR RR 10 2} {X2 IBIAS VSS 0.6 8} {PGA IBIAS VSS 0.6 8} {GA GA RA 2 0.5}
-    {V2 GA SA 100 0.6 10} {SA IBIAS VSS 20 4 4}
-    {NGB NGB VSS 0.3 4} {GB NGB VSS 3 4} {VSS VSS VSS 3 4}
-} 1
-
-# V2's drains stand together in each row, over the booster's drain below
-row 1 1 sg13_hv_pmos VIN {
-    {VIN VIN VIN 4 2} {X2 X2 VIN 4 2} {VFF X2 VIN 2 2} {V2 X2 VIN 40 2 10}
-    {V2 GB SB 100 0.5 10} {VFF GB SB 100 0.5 10} {VR PB VIN 4 4} {VIN VIN VIN 4 4}
-}
-row 1 2 sg13_hv_pmos VIN {
-    {VIN VIN VIN 2 0.5} {VFF D4 VIN 20 0.5 10} {V2 D4 VIN 40 0.5 20}
-    {D4 D4 VIN 2 0.5} {V2 D4 VIN 40 0.5 20} {VFF D4 VIN 20 0.5 10} {VIN VIN VIN 2 0.5}
-}
-row 1 2 sg13_hv_pmos VIN {
-    {VIN VIN VIN 8 1} {PGA PGA VIN 8 1} {GA PGA VIN 80 1 8}
-    {SB PB VIN 20 4 2} {NGB PB VIN 0.6 4} {GB GB RB 20 0.5 2} {VIN VIN VIN 4 4}
+    {VR VR RR 10 2} {X2 IBIAS VSS 0.6 8} {PGA IBIAS VSS 0.6 8}
+    {NGB NGB VSS 0.3 4} {GB NGB VSS 3 4} {RA IBIAS VSS 14 4 2} {RA IBIAS VSS 14 4 2}
+    {VSS VSS VSS 4 4} {LB LB VSS 4 4} {LE LH VSS 10 4} {VSS VSS VSS 4 4}
+    {LG LG VSS 2 1} {LP LG VSS 4 1}
 }
 
-# release path: RD among the RS units, RF among the RL units, RM among RU and RV
-# the slope sink shares the row, past the end dummy
+# release: LF beside LL
+row 1 2 sg13_hv_pmos VIN {
+    {VIN VIN VIN 2 8} {LB PB VIN 2 8} {LE PB VIN 2 2} {VIN VIN VIN 2 2}
+    {LE LE VIN 1 0.5} {LG LE LOS 9 0.5} {LG LE LOS 9 0.5} {LOS PB VIN 40 4 4}
+    {TR PB VIN 2 4} {UG PB VIN 0.5 40}
+}
+
+# standing current: TS in five parallel parts over TL in two
 row 1 2 sg13_hv_nmos VSS {
-    {VSS VSS VSS 2 2} {D4 G4 VSS 12 2 6} {G4 G4 VSS 12 2 6} {D4 G4 VSS 12 2 6} {VSS VSS VSS 2 2}
-    {PGA IBIAS ZV 2 1} {ZV ZV VSS 2 1} {ZV IBIAS VSS 0.6 32}
+    {VOUT TG TSS 400 0.6 40} {VOUT TG TSS 400 0.6 40} {VOUT TG TSS 400 0.6 40}
 }
-row 1 2 sg13_hv_pmos VIN {
-    {VIN VIN VIN 1 4} {D4 PB VIN 9 4 9} {G4 PB VIN 6 4 6} {D4 PB VIN 9 4 9} {VIN VIN VIN 1 4}
+row 1 2 sg13_hv_nmos VSS {
+    {VOUT TG TSS 400 0.6 40} {VOUT TG TSS 400 0.6 40} {LP IBIAS VSS 0.3 40}
 }
-row 1 2 rppd - {{1 288 6 RR VSS} {1 77 2 RA VSS} {1 192 4 VIN RB}}
+row 1 2 sg13_hv_nmos VSS {
+    {TSS TR VSS 300 1 30} {TSS TR VSS 300 1 30} {TR TR VSS 10 1}
+}
+row 1 2 rppd - {{1 288 8 RR VSS} {1 231 7 RA VSS} {1 192 6 VIN RB} {0.5 320 10 LH LB} {0.5 96 3 VREF TG}}
 
 # MIM array over the rows
 # a unit is its side, the units stacked in it, its top plate and its bottom plate
-shelf 0 {{63.2 2 V1 VOUT}}
+shelf 0 {{63.2 2 V1 VOUT} {51.6 1 VIN KL}}
 shelf 1 {{63.2 2 SA VOUT} {57.7 2 SB VOUT}}
-shelf 1 {{51.6 1 V1 PGA} {25.8 1 V1 NGB} {44.7 1 VOUT G4}}
-shelf 0 {{51.6 1 VIN ZV}}
+shelf 0 {{51.6 1 VOUT US} {51.6 1 VIN ZV}}
+shelf 1 {{63.2 1 VOUT LH} {51.6 1 V1 PGA}}
+shelf 1 {{25.8 1 V1 NGB} {25.8 1 TG VSS}}
 
-# nets joined on their own tracks by a jumper where the tracks overlap
-set joined {V2}
-# nets that only MIM plates carry, joined on metal5
+# nets of one column joined on their own tracks by a jumper where the tracks overlap
+set joined {
+    V2 AL DL DR SL SR QL QR CS RS0 HX HQ HS TN SN SG HM
+    GA RA X2 SB LP GB NGB RB VR NV ZM RR NV2 UD UG UOS LB LE LG LH LOS PGA TG TSS TR
+}
+# nets joined on metal5 between their MIM plates
 set platenets {VOUT}
 
 # layout, written to the working folder
