@@ -20,19 +20,19 @@ rrange rangesource range 1k
 xdut vin 0 vref ibias en range vout ldo
 .nodeset v(vout)={vset}
 
-* 1 mA, up to 2 mA at 5 us and back at 15 us
-iload vout 0 pwl(0 1m 5u 1m 5.1u 2m 15u 2m 15.1u 1m)
+* 1 mA, up to 2 mA at 2 us and back at 24 us, each edge followed by 22 us at its load
+iload vout 0 pwl(0 1m 2u 1m 2.1u 2m 24u 2m 24.1u 1m)
 cload vout 0 100p
 
 .control
 set num_threads=1
 save v(vout)
-tran 1n 25u
+tran 1n 46u
 
-meas tran before avg v(vout) from=4u to=5u
-meas tran lowest min v(vout) from=5u to=15u
-meas tran highest max v(vout) from=15u to=25u
-meas tran after avg v(vout) from=24u to=25u
+meas tran before avg v(vout) from=1u to=2u
+meas tran lowest min v(vout) from=2u to=24u
+meas tran highest max v(vout) from=24u to=46u
+meas tran after avg v(vout) from=45u to=46u
 let dip = (before - lowest) * 1000
 let peak = (highest - after) * 1000
 echo step_dip_mv = $&dip

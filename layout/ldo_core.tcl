@@ -696,7 +696,7 @@ row 0 2 sg13_hv_nmos VSS {
     {NCAS NCAS VSS 0.8 10} {NSD NSD RS0 2 4}
     {VSS VSS VSS 2 4}
     {VSS VSS VSS 10 1} {HX V1 HS 10 1} {HQ VC HS 10 1} {VSS VSS VSS 10 1}
-    {HS TN VSS 1 4} {TN TN VSS 1 4} {SN SN VSS 1 4} {HQ SN VSS 1 4} {VC VC VSS 0.3 2} {SG IBIAS VSS 1 8}
+    {HS TN VSS 1 4} {TN TN VSS 1 4} {SN SN VSS 1 4} {SC SN VSS 1 4} {HQ NCAS SC 2 1} {VC VC VSS 0.3 2} {SG IBIAS VSS 1 8}
 }
 row 0 2 sg13_hv_pmos VIN {
     {VIN VIN VIN 2 4}
@@ -708,7 +708,7 @@ row 0 2 sg13_hv_pmos VIN {
 
 # the hold's cascode in its own well
 row 0 3 sg13_hv_pmos HM {
-    {V1 VSS HM 10 1}
+    {V1 VL HM 10 1}
 }
 
 # the hold's long sinks
@@ -747,14 +747,14 @@ row 1 2 sg13_hv_nmos VSS {
     {VSS VSS VSS 10 2} {X2 V1 T2 10 2} {VIN VR T2 10 2} {VSS VSS VSS 10 2}
     {VR VR RR 10 2} {X2 IBIAS VSS 0.6 8} {PGA IBIAS VSS 0.6 8}
     {NGB NGB VSS 0.3 4} {GB NGB VSS 3 4} {RA IBIAS VSS 14 4 2} {RA IBIAS VSS 14 4 2}
-    {VSS VSS VSS 4 4} {LB LB VSS 4 4} {LE LH VSS 10 4} {VSS VSS VSS 4 4}
-    {LG LG VSS 2 1} {LP LG VSS 4 1}
+    {VSS VSS VSS 4 4} {LB LB VSS 4 4} {LT LH VSS 10 4} {VSS VSS VSS 4 4} {LE NCAS LT 10 1}
+    {LG LG VSS 2 1} {LP LG LW 4 1} {LW V1 VSS 40 1 4}
 }
 
 # release: LF beside LL
 row 1 2 sg13_hv_pmos VIN {
-    {VIN VIN VIN 2 8} {LB PB VIN 2 8} {LE PB VIN 2 2} {VIN VIN VIN 2 2}
-    {LE LE VIN 1 0.5} {LG LE LOS 9 0.5} {LG LE LOS 9 0.5} {LOS PB VIN 40 4 4}
+    {VIN VIN VIN 2 8} {LB PB VIN 2 8} {LE PB VIN 1.8 2} {VIN VIN VIN 2 2}
+    {LE LE VIN 1 0.5} {LK LE LOS 9 0.5} {LK LE LOS 9 0.5} {LOS PB VIN 40 4 4} {LG VL LK 9 0.5} {LG VL LK 9 0.5}
     {TR PB VIN 2 4} {UG PB VIN 0.5 40}
 }
 
@@ -788,7 +788,7 @@ set platenets {VOUT}
 
 # layout, written to the working folder
 set cell ldo_core
-set portnets {VIN VSS VREF IBIAS FB VOUT V2 VFF BVI GA GB}
+set portnets {VIN VSS VREF IBIAS FB VOUT V2 VFF BVI GA GB VL}
 units microns
 load $cell
 drc off

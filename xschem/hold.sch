@@ -12,6 +12,8 @@ C {ipin.sym} -400 -230 0 0 {name=p4 lab=V2}
 C {ipin.sym} -400 -200 0 0 {name=p5 lab=VOUT}
 C {ipin.sym} -400 -170 0 0 {name=p6 lab=PB}
 C {ipin.sym} -400 -140 0 0 {name=p7 lab=NB}
+C {ipin.sym} -400 -110 0 0 {name=p8 lab=VL}
+C {ipin.sym} -400 -80 0 0 {name=p9 lab=NCAS}
 T {dropout detector} 0 -420 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 -240 0 0 {name=DD l=2u w=6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -270 0 1 {name=l1 lab=DD}
@@ -113,10 +115,10 @@ C {lab_pin.sym} 1840 720 0 1 {name=l64 lab=VIN}
 T {x10 into v1} 1760 770 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2080 720 0 0 {name=HK l=1u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 2100 690 0 1 {name=l65 lab=HM}
-C {lab_pin.sym} 2060 720 0 0 {name=l66 lab=VSS}
+C {lab_pin.sym} 2060 720 0 0 {name=l66 lab=VL}
 C {lab_pin.sym} 2100 750 0 1 {name=l67 lab=V1}
 C {lab_pin.sym} 2100 720 0 1 {name=l68 lab=HM}
-T {grounded-gate cascode in its own well: hp's gate sits at vin while v1 is near 0 before enable} 2020 770 0 0 0.15 0.15 {}
+T {cascode in its own well, its gate on the floor rail vl: hm stays a threshold above vl, so hp never holds vin from gate to drain while v1 is near 0} 2020 770 0 0 0.15 0.15 {}
 T {pass device vsd} 0 1020 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 1200 0 0 {name=SA l=1u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 1170 0 1 {name=l69 lab=VIN}
@@ -143,8 +145,14 @@ C {lab_pin.sym} 800 1230 0 1 {name=l83 lab=VSS}
 C {lab_pin.sym} 800 1200 0 1 {name=l84 lab=VSS}
 T {diode} 720 1250 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1040 1200 0 0 {name=SM l=4u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1060 1170 0 1 {name=l85 lab=HQ}
+C {lab_pin.sym} 1060 1170 0 1 {name=l85 lab=SC}
 C {lab_pin.sym} 1020 1200 0 0 {name=l86 lab=SN}
 C {lab_pin.sym} 1060 1230 0 1 {name=l87 lab=VSS}
 C {lab_pin.sym} 1060 1200 0 1 {name=l88 lab=VSS}
 T {1:1 into the hold mirror} 980 1250 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1300 1200 0 0 {name=SC l=1u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1320 1170 0 1 {name=l89 lab=HQ}
+C {lab_pin.sym} 1280 1200 0 0 {name=l90 lab=NCAS}
+C {lab_pin.sym} 1320 1230 0 1 {name=l91 lab=SC}
+C {lab_pin.sym} 1320 1200 0 1 {name=l92 lab=VSS}
+T {cascode on ncas: keeps vin off sm while hq sits at vin} 1240 1250 0 0 0.15 0.15 {}

@@ -13,6 +13,8 @@ C {iopin.sym} -400 -200 0 0 {name=p5 lab=VFF}
 C {ipin.sym} -400 -170 0 0 {name=p6 lab=PB}
 C {ipin.sym} -400 -140 0 0 {name=p7 lab=NB}
 C {ipin.sym} -400 -80 0 0 {name=p8 lab=V1}
+C {ipin.sym} -400 -50 0 0 {name=p9 lab=NCAS}
+C {ipin.sym} -400 -20 0 0 {name=p10 lab=VL}
 T {level detector: lh follows vout and settles back to lb in about 1 us} 0 -420 0 0 0.3 0.3 {}
 C {sg13g2_pr/cap_cmim.sym} 0 -240 0 0 {name=LC model=cap_cmim w=63.2e-6 l=63.2e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 0 -270 0 0 {name=l1 lab=VOUT}
@@ -35,17 +37,17 @@ C {lab_pin.sym} 800 -210 0 1 {name=l11 lab=VSS}
 C {lab_pin.sym} 800 -240 0 1 {name=l12 lab=VSS}
 T {replica of ls} 720 -190 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1040 -240 0 0 {name=LS l=4u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1060 -270 0 1 {name=l13 lab=LE}
+C {lab_pin.sym} 1060 -270 0 1 {name=l13 lab=LT}
 C {lab_pin.sym} 1020 -240 0 0 {name=l14 lab=LH}
 C {lab_pin.sym} 1060 -210 0 1 {name=l15 lab=VSS}
 C {lab_pin.sym} 1060 -240 0 1 {name=l16 lab=VSS}
 T {x2.5 of ld, 1.3 uA at rest} 980 -190 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1300 -240 0 0 {name=LL l=2u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1300 -240 0 0 {name=LL l=2u w=1.8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1320 -270 0 1 {name=l17 lab=VIN}
 C {lab_pin.sym} 1280 -240 0 0 {name=l18 lab=PB}
 C {lab_pin.sym} 1320 -210 0 1 {name=l19 lab=LE}
 C {lab_pin.sym} 1320 -240 0 1 {name=l20 lab=VIN}
-T {2.1 uA, 1.6 times ls: fires 12 mV above the recent level at -40 C, over 5 sigma of mismatch} 1240 -190 0 0 0.15 0.15 {}
+T {1.9 uA, 1.6 times ls: fires about 12 mV above the recent level at -40 C, over 5 sigma of mismatch} 1240 -190 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1560 -240 0 0 {name=LM l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1580 -270 0 1 {name=l21 lab=VIN}
 C {lab_pin.sym} 1540 -240 0 0 {name=l22 lab=LE}
@@ -61,7 +63,7 @@ T {limits the drive to about 20 uA} -60 290 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 260 240 0 0 {name=LO l=0.5u w=18u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 280 210 0 1 {name=l29 lab=LOS}
 C {lab_pin.sym} 240 240 0 0 {name=l30 lab=LE}
-C {lab_pin.sym} 280 270 0 1 {name=l31 lab=LG}
+C {lab_pin.sym} 280 270 0 1 {name=l31 lab=LK}
 C {lab_pin.sym} 280 240 0 1 {name=l32 lab=VIN}
 T {x18 of lm} 200 290 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 520 240 0 0 {name=LG l=1u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
@@ -103,3 +105,15 @@ C {lab_pin.sym} 760 480 0 0 {name=l58 lab=V1}
 C {lab_pin.sym} 800 510 0 1 {name=l59 lab=VSS}
 C {lab_pin.sym} 800 480 0 1 {name=l60 lab=VSS}
 T {off while stage 1 is wound down at start-up, so the pull-up cannot hold vout back} 720 530 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1040 -480 0 0 {name=LT l=1u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1060 -510 0 1 {name=l61 lab=LE}
+C {lab_pin.sym} 1020 -480 0 0 {name=l62 lab=NCAS}
+C {lab_pin.sym} 1060 -450 0 1 {name=l63 lab=LT}
+C {lab_pin.sym} 1060 -480 0 1 {name=l64 lab=VSS}
+T {cascode: holds ls near ld's drain level, and keeps 3.6 V off ls when vout drops 1.2 V through lc} 980 -430 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1300 480 0 0 {name=LK l=0.5u w=18u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1320 450 0 1 {name=l65 lab=LK}
+C {lab_pin.sym} 1280 480 0 0 {name=l66 lab=VL}
+C {lab_pin.sym} 1320 510 0 1 {name=l67 lab=LG}
+C {lab_pin.sym} 1320 480 0 1 {name=l68 lab=VIN}
+T {cascode on the floor rail vl: keeps lo within 3.3 V from gate to drain while le sits at 3.6 V} 1240 530 0 0 0.15 0.15 {}
