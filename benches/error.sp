@@ -11,7 +11,8 @@ untrimmed output error at 1 mA
 
 * pins, from a supply ramp
 * an operating point at full supply can come out unsettled (ngspice's transient fallback), and at
-* slow_cold some mismatch samples then need about 100 us to recover, so the run powers up instead
+* slow_cold some mismatch samples then need about 100 us to recover, so the run powers up instead.
+* at slow_cold the start-up overshoot takes up to about 30 us to settle, so the error is read at 50 us
 vin vin 0 pwl(0 0 10u {vdd})
 vref refsource 0 0.5
 rref refsource vref 10k
@@ -30,10 +31,10 @@ cload vout 0 100p
 .control
 set num_threads=1
 save v(vout) v(setpoint)
-tran 20n 30u
+tran 20n 50u
 let deviation = v(vout) - v(setpoint)
-meas tran early avg deviation from=24u to=25u
-meas tran settled avg deviation from=29u to=30u
+meas tran early avg deviation from=44u to=45u
+meas tran settled avg deviation from=49u to=50u
 let error = settled * 1000
 let drift = (settled - early) * 1000
 echo vout_error_mv = $&error

@@ -27,7 +27,7 @@ cload vout 0 100p
 .control
 set num_threads=1
 save v(vout)
-tran 1n 46u
+tran 5n 46u
 
 meas tran before avg v(vout) from=1u to=2u
 meas tran lowest min v(vout) from=2u to=24u

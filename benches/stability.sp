@@ -32,7 +32,7 @@ vprobeout vout sense dc 0 ac 0
 iprobeout 0 vout dc 0 ac 0
 
 iload vout 0 {iload}
-.nodeset v(vout)={vset} v(sense)={vset}
+.nodeset v(vout)={vset} v(sense)={vset} v(v2)={vdd - 0.9}
 cload vout 0 {cload}
 .csparam vset={vset}
 

@@ -22,16 +22,20 @@ Block diagram
     VREF ----->| stage1 |---->| stage2                        |----->| output         |
     FB ------->| folded |     |  pair against replica level   |      |  pass PMOS     |--+--> VOUT
                | cascode|     |  drive A -> booster A (SA)    | VFF  |  FF NMOS       |  |
-               +--------+     |  drive B -> boosters B, C (SB)|----->|  V2 pull-ups,  |  |
-                   ^          +--------^-------------^--------+      |  clamp, CP     |  |
-                   |                   |SA           |SB             +----------------+  |
+               +--------+     |  drive B -> boosters B, C (SB)|----->|  V2 pull-up,   |  |
+                   ^   ^      +--------^-------------^--------+      |  clamp, CP     |  |
+                   |   |               |SA           |SB             +----------------+  |
+                   |   +-- hold (V1, in dropout)                                         |
+                   |       pulldown (V2, on a VOUT drop)  release (V2, VFF, on a rise)    |
+                   |       standing (VOUT, rises with temperature)                        |
                    +---- Cm ----+      +---- Ct --+  +---- Cb --+                         |
                                 +-----------------+-------------+-------------------------+
-    IBIAS --> [ bias: mirrors, cascode line, BVI ]         ldo_core = bias, stage1, stage2, Cm, Ct, Cb
+    IBIAS --> [ bias: mirrors, cascode line, BVI ]
+    ldo_core = bias, stage1, stage2, hold, pulldown, release, standing, Cm, Ct, Cb
     EN, RANGE --> [ control: VL..VIN logic, bias valid, PUB, SEL12, SEL10, VL, VF ]
     VOUT --> [ divider: 12 x 20 kOhm rppd, tap 5 (1.2 V) or 6 (1.0 V) ] --> FB
 
-The core (bias, stage 1, stage 2 and the capacitors Cm, Ct and Cb) is drawn. The output block, the divider and the control block are schematics.
+The core (bias, stage 1, stage 2, the dropout hold, the V2 pull-down, the release pull-up, the standing current and the capacitors Cm, Ct and Cb) is drawn. The output block, the divider and the control block are schematics.
 
 Pins
 ====
@@ -73,7 +77,7 @@ Pins
      - 1.2 or 1.0 V
      - 0 to 20 mA, 0 to 100 pF
 
-The bias stays on while EN is low, so the supply current when disabled is the quiescent current. With EN low the pass device is held off and VOUT is pulled down onto a follower about one threshold above the floor rail VL, which keeps the pass device within 3.3 V from gate to drain. A load drawn while the regulator is disabled must not pull VOUT below VIN - 3.3 V.
+While EN is low the bias stays on, and boosters A, B and C are held off. Above about 2 V of VIN the pass gate is held by a weak pull-up and clamped about 3.1 V above VOUT, and a pull-down holds VOUT near ground, so a load of 0 to 20 mA drawn while the regulator is disabled puts no more than 3.3 V on any gate. The supply current while disabled is given under Electrical characteristics.
 
 Corners
 =======
@@ -131,7 +135,7 @@ Load step
 
    VOUT on the 0 to 20 mA load step and its release, 100 ns edges, 100 pF, 1.2 V, at tt and slow_hot. From ``signoff run signoff/ldo.toml``, bench loadstep, extracted core.
 
-The undershoot and overshoot rows have their worst figures at slow_hot, and neither row is met (see Unmet rows).
+The undershoot row has its worst figures at the hot corners and the overshoot row at fast_hot; neither is met (see Unmet rows). Inside the rising step VOUT rings up to about 105 mV above its setting on the schematic at slow_hot, as the pull-down on V2 overshoots.
 
 Loop gain
 ---------
@@ -176,7 +180,7 @@ Start-up
 
    VOUT at tt with a 1 mA resistive load and 100 pF, at both settings. Left, VIN ramps from 0 to 3.3 V in 10 us with EN tied to VIN. Right, VIN is held at 3.3 V and EN rises at 5 us. From ``signoff run signoff/ldo.toml``, bench startup, extracted core.
 
-Before EN rises, VOUT rests near 0.1 V on the disabled pull-down. The larger start-up overshoot of the two, which the bench prints as overshoot_mv, is 102 mV at 1.2 V and 86 mV at 1.0 V, after EN in both cases. The specification sets no limit on it.
+Before EN rises, VOUT rests near ground on the disabled pull-down. The larger start-up overshoot of the two, which the bench prints as overshoot_mv, is 155 mV at tt and 1.2 V (58 to 111 mV elsewhere, extracted core, ``signoff run signoff/ldo.toml``). At slow_cold the overshoot takes up to about 30 us to settle, because stage 1 winds down during the ramp and the release pull-up is held off while it does. The specification sets no limit on it.
 
 Dropout
 -------
@@ -209,14 +213,14 @@ Layout
 
 .. figure:: ldo_core_layout.png
 
-   The drawn core (bias, stage 1, stage 2, Cm, Ct and Cb), 238,870 um2, drawn by ``make picture`` from the GDS that ``make layout`` writes.
+   The drawn core (bias, stage 1, stage 2, hold, pull-down, release, standing current, Cm, Ct and Cb), 78,378 um2, drawn by ``make picture`` from the GDS that ``make layout`` writes.
 
 In the sign-off run that gave the characteristics above, ``signoff run signoff/ldo_core.toml`` passed DRC, LVS and extraction on the drawn core. The extraction carries wiring capacitance and no wire resistance.
 
 Unmet rows
 ==========
 
-The rows below are not met on the extracted core. Each binding row stands in the pending list with its best figure and the attempts made, and the table above gives its figures. The attempts are kept as short records, one for each attempt (for example "Undershoot: the Miller capacitor CP"). The project's own rows overshoot, line_transient and bias_absent name three such records each as out of reach, so a release run accepts them as unmet. The undershoot and settling rows belong to the specification's locked limits, which the project's configuration cannot mark out of reach, so ``signoff run signoff/ldo.toml --release`` fails on them. The behavioural model document (Behavioural model, section Reach of the undershoot row) shows with the model that no drive gain and no size of booster A reaches 150 mV at slow_hot while booster A's gate swing is bounded by VIN = 1.6 V.
+The rows below are not met on the extracted core. Each stands in the pending list with its best figure. The overshoot row names three attempt records as out of reach (for example "Overshoot: level detector with a dead zone"), so a release run accepts it as unmet. The undershoot row belongs to the specification's locked limits, which the project's configuration cannot mark out of reach, so ``signoff run signoff/ldo.toml --release`` fails on it.
 
 .. list-table::
    :header-rows: 1
@@ -225,18 +229,43 @@ The rows below are not met on the extracted core. Each binding row stands in the
    * - row
      - what limits it
    * - undershoot
-     - At slow_hot the no-load pass device waits for about 0.3 V of gate travel during the first tens of nanoseconds of the edge, although V2 completes its travel within the 100 ns edge at every corner.
-   * - settling
-     - After the rising edge VOUT overshoots by about 30 mV and returns over several microseconds.
+     - 140 mV at slow_hot and 107 mV at tt on the schematic, 154 to 157 mV at the hot corners on the extracted core. The wiring on the pull-down's small nodes and on drive A's gate slows the first 10 ns of the path.
    * - overshoot
-     - The release path must tell a 100 ns release from a 10 us supply ramp by slope alone, through one RC high-pass, and its dead zone must hold against three sigma of mismatch.
-   * - line_transient
-     - Drive A's gate is coupled to V1, so a VIN slope draws current through stage 1 and shifts VOUT.
-   * - bias_absent
-     - With the pass gate at VIN, the 3.3 V oxide rating needs VOUT at least VIN - 3.3 V, so the row cannot hold above VIN = 3.4 V.
-   * - model_undershoot, model_settling (stretch, model)
-     - The model follows the transistors, so it misses where they miss. Stretch rows gate nothing and are not pending.
-   * - psr (stretch)
-     - Missed at slow_hot, 1.2 V, where the pass device works close to triode. A stretch row gates nothing and is not pending.
+     - The release pull-up's threshold must hold over 5 sigma of mismatch at -40 C and must not fire on the ringing inside the rising step, so at the hot corners it acts too late.
+   * - dropout_recovery
+     - Below VIN of about 1.3 to 1.45 V stage 1 has no headroom, and VOUT follows VIN past the 1.0 V setting while VIN returns from 1.2 V.
+   * - disabled_current
+     - At 3.6 V and -40 C the pass gate, clamped about 3.1 V above a grounded VOUT, leaves the pass device 55 uA of leakage.
+   * - psr, sre_benefit (stretch)
+     - Missed at slow_hot (PSR) and at tt (the boosters' share of the undershoot). Stretch rows gate nothing and are not pending.
+
+Quiescent current
+=================
+
+The quiescent_every_corner row gives the supply current at no load at every corner, 2 uA bench bias included (extracted core, ``signoff run signoff/ldo.toml``). The standing current on VOUT rises with temperature by design, so the hot corners draw the most.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - 1.2 V (uA)
+     - 1.0 V (uA)
+   * - tt
+     - 90.4
+     - 88.3
+   * - slow_hot
+     - 101.7
+     - 99.9
+   * - slow_cold
+     - 66.6
+     - 65.1
+   * - fast_cold
+     - 88.4
+     - 86.2
+   * - fast_hot
+     - 124.3
+     - 122.7
+
+With EN low and the bias present the supply draws 62.5 uA at tt, 43.5 uA at slow_hot, 49.2 uA at slow_cold, 123.6 uA at fast_cold and 44.8 uA at fast_hot (disabled_current, no load).
 
 The planted faults are described in the faults document (Planted faults).

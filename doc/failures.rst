@@ -139,3 +139,13 @@ Model extraction reading a standing current as slew
 ---------------------------------------------------
 
 The hot standing current sinks 11 uA from the core's VOUT pin at tt, and the model bench read it as stage 1's slew current after FB steps, with both plateaus below zero. The plateaus are now taken from their level before the step, and the standing current is a model parameter of its own.
+
+Start-up overshoot held by the wound-down stage 1
+-------------------------------------------------
+
+With the release pull-up held off while V1 is low, a start-up at slow_cold overshoots to about 1.29 V and stays there until stage 1 has slewed V1 back, about 22 us, so the error bench, which read VOUT at 30 us, found the settled error 10 to 44 mV high in every sample. The bench now reads at 49 to 50 us (-7.7 to 5.4 mV at slow_cold on the schematic). A gate on stage 1's mirror node AL instead of V1 was tried and not kept: the folded cascode keeps current in both branches while FB is low, so AL does not open far enough to stop the pull-up at start-up (VOUT still 200 to 600 mV low at 30 us at tt), and after the release at fast_cold the pull-up then lifted V2 to 3.3 V and the settling grew to 5.4 us.
+
+Operating point of the stability bench at fast_cold, 20 mA, no load
+---------------------------------------------------------------------
+
+On the extracted core the stability bench found no operating point at fast_cold, 20 mA, no load capacitance and 1.2 V: gmin and source stepping failed and the transient fallback stopped on a too small timestep. A starting guess for V2 one volt below VIN (.nodeset, 0.9 V) gives the point at once (74.8 degrees).

@@ -50,7 +50,7 @@ SA is coupled to SENSE by Ct and sunk by sink_a_max tanh(V_SA / sink_a_knee), wh
 
 Boosters B and C and drive B. Drive B lowers the gate of both boosters by gdb times the high-pass of V1 (tau_db). Their gate-source swing adds the rise of SB, and their current follows the square law with gmb about isb. Half goes into V2 (booster C) and half into VFF (booster B). SB is coupled to SENSE by Cb and fed from VIN by source_b_max tanh((VIN - V_SB) / source_b_knee).
 
-Release path and supply-slope sink. A SENSE rise couples through crc onto the sense diode, whose current is irf exp(V_G4 / nU_T). The mirror takes twice that current against release_dead times twice irf, and the excess, multiplied by release_v2 and release_vff, pulls V2 and VFF up. The excess is bounded by what the mirror input can carry with its gate at ground, release_k (VIN - release_vt)^2, 64 uA at VIN = 1.6 V and 450 uA at 3.6 V on the schematic's RM at tt, and the outputs keep their headroom share as V2 and VFF near VIN. Without these bounds the loop through CP drove V2 above VIN on a fast release with no load capacitance. A falling VIN pulls through ZV, coupled to VIN by c_drive, the current that the drive coupling would otherwise take from HPA, so only a rising VIN acts on booster A.
+V2 pull-down, release pull-up and standing current. The pull-down acts on the drop D of SENSE below its level of the last tau_u (a high-pass of SENSE) and pulls V2 down with pd_max tanh(pd_gain soft(D - pd_th) / pd_max). The release acts on the rise H of SENSE above its level of the last tau_h and pulls V2 up with pu_max tanh(pu_gain soft(H - pu_th) / pu_max), and VFF with pu_vff times that. Both keep their headroom share. The core's standing current on VOUT (mostly the hot standing current of the standing block) is a constant i_core from VOUT to VSS while EN is high. A falling VIN pulls through ZV, coupled to VIN by c_drive, the current that the drive coupling would otherwise take from HPA, so only a rising VIN acts on booster A.
 
 Parameters
 ----------
@@ -64,10 +64,12 @@ The command testbench ``model`` (``benches/model.tcl``, procedures in ``scripts/
 
 Stage 1 and 2 come from the current into V2 and VOUT per volt on FB. gm1 is taken from the ratio of GA's response to FB and to VOUT, which cancels drive A's gain. Booster A's gmt and the conductance of SA come from the current into V2 per volt on GA at DC and 3 MHz, and its quadratic term ka from the peak current after the GA step, with SA's rise taken as the charge passed over the node's capacitance. The pass device's EKV form is fitted at 1 and 10 uA and at 10 and 20 mA.
 
+The pull-down and the release pull-up are fitted from their own blocks (``benches/model/paths.sp``), which the bench simulates from their schematics because an extracted core is one flat cell. The pull-down sees SENSE fall at 2 and 4 mV/ns for 100 ns and at 30 mV/ns for 10 ns with V2 held. The onsets of the two slow ramps give tau_u and pd_th (where the slow onset comes no later than twice the faster one, the node holds its level over the ramps and tau_u is 10 us), the 4 mV/ns ramp's rise to 63 % of its peak gives pd_gain, and the fast ramp's peak, with 2 % to spare, gives pd_max. The release sees SENSE step up by 80, 120 and 200 mV with V2 and VFF held. The detector's gate after the 80 mV step gives tau_h from its decay, the first two plateaus give pu_gain and pu_th, the third pu_max, and the VFF plateau gives pu_vff. i_core is the current into the core's VOUT pin at the operating point.
+
 Values
 ~~~~~~
 
-The table below was printed by ``signoff sim signoff/ldo.toml model --corner tt,slow_hot,slow_cold,fast_cold,fast_hot --out build/sweeps/model -j 1`` (extracted core with schematic output, divider and control).
+The table below was printed before the V2 pull-down, the release pull-up and the standing current were added to the circuit and the model, and has not been rerun since; the model bench of ``signoff run signoff/ldo.toml`` prints the present parameters at tt (Results of the README). The table below was printed by ``signoff sim signoff/ldo.toml model --corner tt,slow_hot,slow_cold,fast_cold,fast_hot --out build/sweeps/model -j 1`` (extracted core with schematic output, divider and control).
 
 .. list-table::
    :header-rows: 1
@@ -158,7 +160,7 @@ The table below was printed by ``signoff sim signoff/ldo.toml model --corner tt,
      - 3.61
      - 3.50
 
-These parameters are design values, not extracted: v1_rest (1.0 V), vsa_rest and vsb_rest (0.15 V), beta_low (6/5 of the measured beta_high), the release path (crc 3 pF, irf 3 uA, dead zone 1.5, gains 40 and 20, 0.3 pF on G4, release_k 44 uA/V2 and release_vt 0.39 V from an operating point of RM at tt), the headroom knee (0.1 V), the bias pin's 350 kOhm, CF (8 pF) and VFF's own 0.3 pF. EN only scales the pass and feed-forward currents.
+These parameters are design values, not extracted: v1_rest (1.0 V), vsa_rest and vsb_rest (0.15 V), beta_low (6/5 of the measured beta_high), the headroom knee (0.1 V), the bias pin's 350 kOhm, CF (8 pF) and VFF's own 0.3 pF. EN only scales the pass and feed-forward currents.
 
 Note that the fit of booster A's node gives 9.8 pF at SA (10.5 pF at slow_hot), below the 12 pF of the drawn Ct pair. The model takes the drawn pair because the undershoot depends strongly on it, and prints the fitted value as sa_node_pf. At slow_hot the drain sweep reaches into the triode region, so lambda there also carries the knee.
 
@@ -167,7 +169,7 @@ Agreement
 
 The locked row model_agreement compares the model's undershoot with the transistors' on the loadstep testbench's rising edge (0 to 20 mA in 100 ns into 100 pF, 1.2 V setting). The transistor run stops 3 us after the edge. The model runs the whole step, and its settling is taken as in the loadstep testbench (12 mV band, worst of both edges). The model's phase margin is the worst of both settings at 1 mA and 100 pF, broken at the output.
 
-The rows were printed by ``signoff sim signoff/ldo.toml model --corner tt,slow_hot,slow_cold,fast_cold,fast_hot --out build/sweeps/model -j 1``, the run that ``make sweep-load`` starts (model, against the extracted core).
+These rows, like the sweeps and the reach tables below, come from the design before the pull-down and the release pull-up and have not been rerun. The rows were printed by ``signoff sim signoff/ldo.toml model --corner tt,slow_hot,slow_cold,fast_cold,fast_hot --out build/sweeps/model -j 1``, the run that ``make sweep-load`` starts (model, against the extracted core).
 
 .. list-table::
    :header-rows: 1

@@ -70,3 +70,13 @@ C {lab_pin.sym} 1020 240 0 0 {name=l36 lab=UG}
 C {lab_pin.sym} 1060 270 0 1 {name=l37 lab=VSS}
 C {lab_pin.sym} 1060 240 0 1 {name=l38 lab=VSS}
 T {x20 of ugd, at most about 0.4 mA: stronger rang the loop during the step} 980 290 0 0 0.15 0.15 {}
+T {estimated wire loads, from the drawn core} 0 560 0 0 0.3 0.3 {}
+C {sg13g2_pr/cap_cpara.sym} 0 740 0 0 {name=W1 model=cparasitic C=30f spiceprefix=X}
+C {lab_pin.sym} 0 710 0 0 {name=l39 lab=UD}
+C {lab_pin.sym} 0 770 0 0 {name=l40 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 150 740 0 0 {name=W2 model=cparasitic C=40f spiceprefix=X}
+C {lab_pin.sym} 150 710 0 0 {name=l41 lab=UG}
+C {lab_pin.sym} 150 770 0 0 {name=l42 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 300 740 0 0 {name=W3 model=cparasitic C=130f spiceprefix=X}
+C {lab_pin.sym} 300 710 0 0 {name=l43 lab=US}
+C {lab_pin.sym} 300 770 0 0 {name=l44 lab=VSS}

@@ -117,3 +117,16 @@ C {lab_pin.sym} 1280 480 0 0 {name=l66 lab=VL}
 C {lab_pin.sym} 1320 510 0 1 {name=l67 lab=LG}
 C {lab_pin.sym} 1320 480 0 1 {name=l68 lab=VIN}
 T {cascode on the floor rail vl: keeps lo within 3.3 V from gate to drain while le sits at 3.6 V} 1240 530 0 0 0.15 0.15 {}
+T {estimated wire loads, from the drawn core} 0 800 0 0 0.3 0.3 {}
+C {sg13g2_pr/cap_cpara.sym} 0 980 0 0 {name=W1 model=cparasitic C=30f spiceprefix=X}
+C {lab_pin.sym} 0 950 0 0 {name=l69 lab=LE}
+C {lab_pin.sym} 0 1010 0 0 {name=l70 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 150 980 0 0 {name=W2 model=cparasitic C=25f spiceprefix=X}
+C {lab_pin.sym} 150 950 0 0 {name=l71 lab=LG}
+C {lab_pin.sym} 150 1010 0 0 {name=l72 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 300 980 0 0 {name=W3 model=cparasitic C=50f spiceprefix=X}
+C {lab_pin.sym} 300 950 0 0 {name=l73 lab=LP}
+C {lab_pin.sym} 300 1010 0 0 {name=l74 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 450 980 0 0 {name=W4 model=cparasitic C=170f spiceprefix=X}
+C {lab_pin.sym} 450 950 0 0 {name=l75 lab=LH}
+C {lab_pin.sym} 450 1010 0 0 {name=l76 lab=VSS}

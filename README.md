@@ -11,12 +11,16 @@ The architecture follows "An Output-Capacitorless Low-Dropout Regulator with Sle
  VREF ----->| stage1 |---->| stage2                        |----->| output         |
  FB ------->| folded |     |  pair against replica level   |      |  pass PMOS     |--+--> VOUT
             | cascode|     |  drive A -> booster A (SA)    | VFF  |  FF NMOS       |  |
-            +--------+     |  drive B -> boosters B, C (SB)|----->|  V2 pull-ups,  |  |
-                ^          +--------^-------------^--------+      |  clamp, CP     |  |
-                |                   |SA           |SB             +----------------+  |
+            +--------+     |  drive B -> boosters B, C (SB)|----->|  V2 pull-up,   |  |
+                ^   ^      +--------^-------------^--------+      |  clamp, CP     |  |
+                |   |               |SA           |SB             +----------------+  |
+                |   +-- hold (V1, in dropout)                                         |
+                |       pulldown (V2, on a VOUT drop)  release (V2, VFF, on a rise)    |
+                |       standing (VOUT, rises with temperature)                        |
                 +---- Cm ----+      +---- Ct --+  +---- Cb --+                         |
                              +-----------------+-------------+-------------------------+
- IBIAS --> [ bias: mirrors, cascode line, BVI ]         ldo_core = bias, stage1, stage2, Cm, Ct, Cb
+ IBIAS --> [ bias: mirrors, cascode line, BVI ]
+ ldo_core = bias, stage1, stage2, hold, pulldown, release, standing, Cm, Ct, Cb
  EN, RANGE --> [ control: VL..VIN logic, bias valid, PUB, SEL12, SEL10, VL, VF ]
  VOUT --> [ divider: 12 x 20 kOhm rppd, tap 5 (1.2 V) or 6 (1.0 V) ] --> FB
 ```
@@ -24,12 +28,16 @@ The architecture follows "An Output-Capacitorless Low-Dropout Regulator with Sle
 | block | form | contents |
 |---|---|---|
 | bias | xschem | IBIAS pin diode (the NMOS bias line), PMOS line, NMOS cascode line, replica for the degenerated sinks, bias-valid current |
-| stage1 | xschem | PMOS pair of four 10u/2u units a side with its n-well on the common source, degenerated folding sinks with NMOS cascodes, degenerated PMOS mirror load |
-| stage2 | xschem | NMOS pair against a replica level, x10 mirror into V2, drives A and B, boosters A, B and C with their source biases, a release path that pulls V2 and VFF up on a VOUT rise, and a supply-slope sink on drive A's gate |
-| output | xschem | 3.5 mm pass PMOS, feed-forward NMOS, V2 pull-ups, V2 floor clamp, CP (12 pF V2 to VOUT, two units), CF and CU, the disabled pull-down onto a follower near VL |
-| divider | xschem | twelve matched rppd units of 2 x 154 um, NMOS tap switches into FB |
+| stage1 | xschem | PMOS pair of four 10u/2u units a side with its n-well on the common source, degenerated folding sinks with NMOS cascodes, degenerated PMOS mirror load, and CL through CK, which takes out of V1 what drive A's coupling feeds in while VIN ramps |
+| stage2 | xschem | NMOS pair against a replica level, x10 mirror into V2, drive A (x40, 11.5 uA) and drive B, boosters A, B and C with their source biases, and drive A's ramp sensor, which feeds its gate the current a VIN ramp needs in either direction |
+| pulldown | xschem | V2 pull-down: a common-gate sensor on 4 pF from VOUT against a dead zone, bounded at about 0.4 mA |
+| release | xschem | V2 and VFF pull-up: a level detector on 6 pF from VOUT that settles back to its replica in about a microsecond, against a dead zone of 1.6 times its rest current, bounded at about 0.3 mA and held off while stage 1 is wound down |
+| standing | xschem | a standing current on VOUT from an NMOS whose gate sits on VREF through 100 kOhm and 1 pF: 11 uA at 27 C, 31 uA at slow_hot, capped near 60 uA |
+| hold | xschem | V1 hold for recovery from dropout, switched on by a V2-floor detector and a pass-device VSD sense |
+| output | xschem | 3.5 mm pass PMOS, feed-forward NMOS, V2 pull-ups, V2 floor clamp, CP (8.2 pF V2 to VOUT, two units), CF and CU, and the disabled state: GB lifted and GA grounded, V2 clamped about 3.1 V above VOUT, VOUT pulled toward ground |
+| divider | xschem | twelve matched rppd units of 2 x 154 um, NMOS tap switches (L = 0.6 um) into FB |
 | control | xschem | floor rail VL, VF, EN and RANGE entry, bias-valid detector, pull-up gate PUB |
-| ldo_core | SPICE (spice/ldo_core.spice), drawn in Magic (layout/ldo_core.tcl) | bias, stage1, stage2, Cm, Ct, Cb, each capacitor two MIM units |
+| ldo_core | SPICE (spice/ldo_core.spice), drawn in Magic (layout/ldo_core.tcl) | bias, stage1, stage2, hold, pulldown, release, standing, Cm, Ct, Cb, each capacitor two MIM units |
 | ldo | SPICE (spice/ldo.spice) | ldo_core, output, divider, control |
 
 ## Pins
@@ -40,51 +48,54 @@ The architecture follows "An Output-Capacitorless Low-Dropout Regulator with Sle
 | VSS | supply | 0 V | ground and substrate |
 | VREF | input | 0.5 V | reference, through the source's own 10 kOhm |
 | IBIAS | input | 2 uA into the pin | bias current |
-| EN | input | 0 or VIN | high enables; low holds the pass device off and pulls VOUT down onto a follower about one threshold above VL (0.1 to 0.15 V at 1.6 V and 0.7 to 0.9 V at 3.3 to 3.6 V in the startup bench, whose absent bias asserts the same pull-down), so that the pass device never holds more than 3.3 V from gate to drain; a load drawn while disabled must not pull VOUT below VIN - 3.3 V |
+| EN | input | 0 or VIN | high enables; low turns the pass device off and holds VOUT near ground. Above about 3.1 V of VIN the pass gate is held no more than about 3.1 V above VOUT, so a load of 0 to 20 mA drawn while disabled never puts more than 3.3 V on any gate |
 | RANGE | input | 0 or VIN | high selects 1.2 V, low selects 1.0 V |
 | VOUT | output | 1.2 or 1.0 V | 0 to 20 mA, 0 to 100 pF |
 
-The bias stays on while EN is low, so the supply current when disabled is the quiescent current.
+While EN is low the bias stays on, but boosters A, B and C are held off. Above about 2 V of VIN the pass gate is held by a weak pull-up and clamped about 3.1 V above VOUT, and a pull-down holds VOUT near ground. The disabled supply current is in the results table.
 
 ## Results
 
-Every figure below comes from one `signoff run signoff/ldo.toml` on this tree (the run that `make test` makes). Each row ran with the extracted core: bias, stage1, stage2, Cm, Ct and Cb come from Magic's extraction of the drawn core (wiring capacitance, no wire resistance), while the output block, the divider and the control block are schematic netlists with their estimated wire loads. signoff's own tables call such runs "on the schematic" because some cells are not drawn. Each figure is the worst over the four locked corners (tt: 3.3 V, 27 C; slow_hot: ss, 1.6 V, 125 C; slow_cold: ss, 1.6 V, -40 C; fast_cold: ff, 3.6 V, -40 C), the project's own fast_hot corner (ff, 1.6 V, 125 C) and both settings, unless the row names fewer. Rows that are not met stand in `signoff/pending` with their best figures and the attempts made. The model rows are figures of the Verilog-A model (Behavioural model), whose parameters the model bench takes from block runs at each corner, and the model's own undershoot, settling and phase margin are stretch rows that gate nothing.
+The figures below come from one `signoff run signoff/ldo.toml` on this design (the run that `make test` makes), on the extracted core, except the untrimmed error at slow_cold, the phase margin at fast_cold and 20 mA and the model's agreement, which come from `signoff sim` runs of those benches after the error bench's reading moved to 50 us, the stability bench gained a starting guess for V2 and the model's pull-down ramps were lengthened: bias, stage1, stage2, hold, pulldown, release, standing, Cm, Ct and Cb come from Magic's extraction of the drawn core (wiring capacitance, no wire resistance), while the output block, the divider and the control block are schematic netlists with their estimated wire loads. signoff's own tables call such runs "on the schematic" because some cells are not drawn. Each figure is the worst over the four locked corners (tt: 3.3 V, 27 C; slow_hot: ss, 1.6 V, 125 C; slow_cold: ss, 1.6 V, -40 C; fast_cold: ff, 3.6 V, -40 C), the project's own fast_hot corner (ff, 1.6 V, 125 C) and both settings, unless the row names fewer. Where a schematic figure is given beside it, it comes from `signoff sim signoff/ldo.toml BENCH --schematic` at that corner on the same design. Rows that are not met stand in `signoff/pending` with their best figures. The model rows are figures of the Verilog-A model (Behavioural model), whose parameters the model bench takes from block runs at the corner.
 
 | row | limit | worst figure | where | status |
 |---|---|---|---|---|
-| regulation at the typical corner | at most 15 mV | 1.88 mV | tt, 1.2 V | met |
-| regulation, 0, 1 and 20 mA | at most 15 mV | 2.18 mV | slow_cold, 1.2 V | met |
-| untrimmed error at 1 mA, mean and 3 sigma of 30 samples | within 15 mV | 12.4 mV | slow_hot, 1.2 V | met |
-| the same at fast_hot (project row) | within 15 mV | -12.9 mV | fast_hot, 1.2 V | met |
-| phase margin, 0 to 20 mA, 0 to 100 pF, worst of two probes | at least 45 deg | 48.4 deg | slow_cold, 1 mA, 100 pF, 1.0 V | met |
-| start-up from a 10 us VIN ramp | at most 50 us | 9.0 us | slow_cold, 1.2 V | met |
-| start-up from EN | at most 50 us | 21.9 us | slow_cold, 1.2 V | met |
-| undershoot, 0 to 20 mA in 100 ns, 100 pF | at most 150 mV | 282 mV (167 mV at tt) | slow_hot, 1.2 V | not met |
-| settling to 12 mV after each edge | at most 3 us | 7.1 us (4.5 us at tt) | slow_hot, 1.2 V | not met |
-| dropout at 20 mA, slow_hot | at most 250 mV | 152 mV | slow_hot, 1.2 V | met |
-| quiescent current at no load, tt | at most 100 uA | 92.6 uA | tt, 1.2 V | met |
-| PSR at 1 kHz and 20 mA (stretch) | at least 45 dB | 43.4 dB (54.8 dB at best) | slow_hot, 1.2 V | not met |
-| undershoot reduction by the boosters (stretch) | at least 30 % | 42.4 % | slow_hot, 1.2 V | met |
-| model against transistors, undershoot at tt | at most 20 % | 11.1 % (148.6 mV against 167.2 mV) | tt, 1.2 V | met |
-| model's undershoot (stretch, model) | at most 150 mV | 267 mV (124 mV at best) | slow_hot, 1.2 V | not met |
-| model's settling (stretch, model) | at most 3 us | 12.4 us (3.3 us at best) | fast_hot, 1.2 V | not met |
-| model's phase margin at 1 mA and 100 pF (stretch, model) | at least 45 deg | 59.9 deg | fast_cold | met |
-| overshoot after the 20 to 0 mA release (project row) | at most 150 mV | 221 mV (148 mV at fast_cold) | slow_hot, 1.0 V | not met |
-| VOUT during a 10 us VIN ramp to the other end of the range and back (project row) | within 60 mV | 144 mV | slow_hot, no load, 1.2 V | not met |
-| VOUT with IBIAS absent or 20 us late (project row) | at most 100 mV | 887 mV (106 mV at slow_cold) | fast_cold | not met |
-| gate stress over a ramp, EN, RANGE and load step (project row) | at most 3.3 V | 3.25 V | fast_cold | met |
-| VOUT at the AC benches' operating points (project rows) | within 15 mV | -1.90 mV | fast_cold, 20 mA | met |
+| regulation at the typical corner | at most 15 mV | 1.92 mV | tt, 1.2 V | met |
+| regulation, 0, 1 and 20 mA | at most 15 mV | 3.19 mV | every corner | met |
+| untrimmed error at 1 mA, mean and 3 sigma of 30 samples | within 15 mV | -10.6 mV (slow_cold, read at 50 us on the schematic: -7.7 to 5.4 mV, sigma 3.0 mV) | tt, 1.2 V | met |
+| the same at fast_hot (project row) | within 15 mV | -11.2 mV | fast_hot, 1.2 V | met |
+| phase margin, 0 to 20 mA, 0 to 100 pF, worst of two probes | at least 45 deg | 52.0 deg | slow_cold, no load, 100 pF, 1.0 V | met |
+| start-up from a 10 us VIN ramp | at most 50 us | 17.3 us | slow_cold, 1.2 V | met |
+| start-up from EN | at most 50 us | 23.9 us | slow_cold, 1.2 V | met |
+| undershoot, 0 to 20 mA in 100 ns, 100 pF | at most 150 mV | 157 mV (154 mV at slow_hot, 146 mV at tt; schematic 140 mV at slow_hot, 107 mV at tt) | fast_hot, 1.0 V | not met |
+| settling to 12 mV after each edge | at most 3 us | 2.78 us | slow_cold, 1.2 V | met |
+| dropout at 20 mA, slow_hot | at most 250 mV | 172 mV | slow_hot, 1.2 V | met |
+| quiescent current at no load, tt | at most 100 uA | 90.4 uA | tt, 1.2 V | met |
+| quiescent current at every corner (project row) | at most 150 uA | 124.3 uA (66.6 at slow_cold, 88.4 at fast_cold, 101.7 at slow_hot) | fast_hot, 1.2 V | met |
+| PSR at 1 kHz and 20 mA (stretch) | at least 45 dB | 44.4 dB (60.1 dB at tt) | slow_hot, 1.2 V | not met |
+| undershoot reduction by the boosters (stretch) | at least 30 % | -151 % (27.6 to 38.0 % at the other corners) | tt, 1.2 V | not met |
+| model against transistors, undershoot at tt | at most 20 % | 29.2 % (103.3 mV against 145.8 mV; 7.3 % against the schematic core, 98.2 against 106.0 mV) | tt, 1.2 V | not met |
+| overshoot after the 20 to 0 mA release (project row) | at most 150 mV | 240 mV (144 mV at slow_cold, 202 mV at tt) | fast_hot, 1.0 V | not met |
+| VOUT during a 10 us VIN ramp to the other end of the range and back (project row) | within 60 mV | 47.6 mV | slow_hot, no load, 1.2 V | met |
+| ringing after a 1 to 2 mA step, to within 2 mV (project row) | at most 1 us | 0.81 us | slow_hot, 1.0 V | met |
+| VOUT with IBIAS absent or 20 us late (project row) | at most 100 mV | 88.7 mV | fast_cold, 1.0 V | met |
+| recovery from dropout, VIN from the corner's supply to 1.2 V and back in 10 us ramps (project row) | at most 60 mV above the setting | 272 mV (at most 57 mV at 1.2 V except slow_cold and slow_hot at light and full load) | slow_cold, no load, 1.0 V | not met |
+| gate stress over a ramp, EN, RANGE, a load step and a disabled 0 to 20 mA load (project row) | at most 3.3 V | 3.18 V | fast_cold | met |
+| the same at tt, 3.6 V, 27 and 125 C (project row) | at most 3.3 V | 3.22 V | tt, 3.6 V, 125 C | met |
+| VIN current with EN low and the bias present (project row) | at most 100 uA | 123.6 uA (43.5 to 62.5 uA at the other corners) | fast_cold | not met |
+| VOUT at the AC benches' operating points (project rows) | within 15 mV | -1.93 mV | tt, 1.2 V | met |
 
-The drawn core (`signoff run signoff/ldo_core.toml`) passes DRC, LVS and extraction, its own error row (within 15 mV, 30 samples at tt) and its layout fault, and ends SIGNOFF PASS. It measures 238,870 um2. `make accuracy` (200 samples at tt and fast_hot, extracted core) gives a worst bound of -10.9 mV at fast_hot and 1.2 V (Accuracy, section Results). Three attempts at the PSR stretch row, made by hand on a copy of the schematic netlist of the psr bench at slow_hot (CF removed, stage 2's mirror and stage 1's load at twice their length), each moved it by less than 0.1 dB: at 1.6 V and 20 mA the pass device works close to triode and the loop's unity crossing falls to about 100 kHz, which leaves little loop gain at 1 kHz.
+The drawn core (`signoff run signoff/ldo_core.toml`) passes DRC, LVS and extraction, its own error row (within 15 mV, 30 samples at tt) and its layout fault, and ends SIGNOFF PASS. It measures 78,378 um2, as two columns of device rows under the MIM array (0.239 mm2 before). The quiescent budget by block is in the Quiescent budget document. Three attempts at the PSR stretch row, made by hand on a copy of the schematic netlist of the psr bench at slow_hot (CF removed, stage 2's mirror and stage 1's load at twice their length), each moved it by less than 0.1 dB: at 1.6 V and 20 mA the pass device works close to triode and the loop's unity crossing falls to about 100 kHz, which leaves little loop gain at 1 kHz. The stretch row on the boosters' share of the undershoot reads -151 % at tt, where the circuit with its booster gates held undershoots less than the free one; the cause has not been traced, and the row gates nothing.
 
 ## Release status
 
-`signoff run signoff/ldo_core.toml --release` ends SIGNOFF PASS. `signoff run signoff/ldo.toml --release` ends SIGNOFF FAIL, with the same figures as the table above. Five rows are unmet:
+`signoff run signoff/ldo_core.toml --release` ends SIGNOFF PASS. `signoff run signoff/ldo.toml --release` ends SIGNOFF FAIL, with the figures of the table above:
 
-- overshoot, line_transient and bias_absent are the project's own rows. Each names the records of three attempts as out of reach (doc/attempts), so the release accepts them as unmet and prints them.
-- undershoot and settling are rows of the specification's locked limits. The project's configuration cannot mark a locked row out of reach, so the release fails on them. Their attempts are recorded beside the others, and the model's reach analysis (`make reach`, Behavioural model, section Reach of the undershoot row) finds no drive gain or booster size that meets the undershoot row at slow_hot, where VIN = 1.6 V bounds booster A's gate swing.
+- the overshoot row is the project's own. It names the records of three attempts as out of reach (doc/attempts), so the release accepts it as unmet and prints it.
+- the undershoot row belongs to the specification's locked limits, which the project's configuration cannot mark out of reach, so the release fails on it.
+- dropout_recovery and disabled_current are new project rows, not yet met and with no attempts recorded, and the one-time trim is not built yet.
 
-Each unmet row stands in `signoff/pending` with its best figure and its attempts.
+Each unmet row stands in `signoff/pending` with its best figure.
 
 ![drawn core](doc/ldo_core_layout.png)
 
@@ -94,12 +105,13 @@ The project needs the `signoff` command of this machine, ngspice 45, OpenVAF, xs
 
 | command | what it does |
 |---|---|
-| `make` | netlists the schematics into build/netlist and runs every bench once at the typical corner, then prints their rows as one table (build/typical.md); it fails only where a bench cannot run, and missed rows show in the table |
+| `make` | netlists the schematics into build/netlist, compiles the model, draws the core, then runs every bench once at the typical corner in one parallel `signoff sim` (JOBS cores, 8 unless set) and prints their rows as one table (build/typical.md); it fails only where a bench cannot run, and missed rows show in the table |
 | `make test` | netlists, draws the core, measures its latch-up tie distance and wide-line spacing (`make rules`), runs `signoff run` on every configuration in signoff/, then the project's own tests (`tclsh tests/run.tcl`) |
 | `make sim BENCH=loadstep CORNER=slow_hot` | one bench at one corner through `signoff sim` |
 | `make netlist` | only the netlists |
 | `make model` | compiles the Verilog-A model (model/ldo.va) with OpenVAF into build/model/ldo.osdi, which signoff/ldo.toml loads; `make`, `make sim` and `make test` build it first |
 | `make control` | the control block's own testbench at six corners (about 30 s, not part of CI) |
+| `make leakage` | the dropout hold's leakage into V1 in regulation, at slow_hot and fast_hot on the schematic (benches/blocks/hold_leakage.sp, about 30 s, not part of CI) |
 | `make booster` | V2's charge budget on the rising load edge (booster A's charge above its standing current, V2's travel and how much of it the edge achieved) at the five corners, on the schematic netlists (about 15 s, not part of CI); results in the V2 charge budget document |
 | `make layout` | draws the core in Magic from layout/ldo_core.tcl into build/layout/ldo_core.gds |
 | `make rules` | the project's own measurement of the kit's LU.b and wide-line spacing rules on the drawn core (scripts/rules.py) |
@@ -111,13 +123,13 @@ The project needs the `signoff` command of this machine, ngspice 45, OpenVAF, xs
 | `make sweep-load` | the behavioural model's load-step sweep (0 to 1, 5, 10 and 20 mA, 10 ns to 1 us edges, 0 to 100 pF, both settings) at the five corners, each with the parameters of its own model bench run, and four extracted-core transistor points at tt (about 8 minutes on three cores after the model bench, which takes about 3 minutes once, not part of CI); tables in the Sweeps of the behavioural model document, figures in build/sweeps/load.csv |
 | `make sweep-line` | the model's line-step sweep (VIN steps inside 1.6 to 3.6 V with 10 us to 100 ns ramps, 0 and 20 mA) at the same corners, and three transistor points at tt (about 4 minutes, not part of CI); tables in the Sweeps of the behavioural model document, figures in build/sweeps/line.csv |
 
-`make` and `make test` do everything on a fresh machine; `.ci/run` installs what they need and calls `make test`. The plots of `make datasheet` need matplotlib in the `python3` on the path (`python3 -m pip install matplotlib`), which CI does not install; `PLOT_PYTHON` names another Python.
+`make` and `make test` do everything on a fresh machine; `.ci/run` installs what they need and calls `make`, then `make test`. The plots of `make datasheet` need matplotlib in the `python3` on the path (`python3 -m pip install matplotlib`), which CI does not install; `PLOT_PYTHON` names another Python.
 
 ## Files
 
 | folder | contents |
 |---|---|
-| xschem/ | leaf schematics, one block a file, hand-written |
+| xschem/ | leaf schematics, one block a file |
 | spice/ | ldo_core and ldo, hand-written SPICE composites, and ldo_model, the model's drop-in subcircuit |
 | layout/ | the core's Magic Tcl script, and the GDS post-step that adds the rppd marker layer |
 | model/ | the Verilog-A model of the regulator (Behavioural model) |
