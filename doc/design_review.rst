@@ -265,7 +265,7 @@ The drawn core and the model were reviewed from their netlists, probed load-step
    * - C12
      - The core measured 238,870 um2, mostly empty.
      - minor
-     - A floorplan of two device columns with the MIM array over the rows.
+     - A floorplan of two device columns with the MIM array over the rows: 78,378 um2.
      - ldo_core.area_um2 in signoff/ldo_core.toml, README
    * - C13
      - Drive A's coupling puts CA dVIN/dt into V1 and lets PGA lag a rising VIN, so the line transient read 139 to 240 mV.
@@ -290,7 +290,7 @@ The drawn core and the model were reviewed from their netlists, probed load-step
    * - C17
      - k9's ramp sensor fed PGA a difference of two 0.3 uA rest currents against a 0.36 uA sink (1.4 sigma), and its cancelling capacitor lifted DL while disabled (3.49 V of gate stress).
      - serious
-     - The sensor's copy is long (4u/4u) so it returns DAV's rest within 1 % at any drain voltage, and DAS keeps its full 0.3 uA of margin. CK cuts CL off once stage 1 saturates, so DL is not lifted (3.22 V at fast_cold). The release's dead zone holds about 5.6 sigma of its pair's mismatch at -40 C, from the kit's mismatch coefficients.
+     - The sensor's copy is long (4u/4u) so it returns DAV's rest within 1 % at any drain voltage, and DAS keeps its full 0.3 uA of margin. CK cuts CL off once stage 1 saturates, so DL is not lifted (3.18 V of gate stress at fast_cold, extracted core). The release's dead zone holds about 5.6 sigma of its pair's mismatch at -40 C, from the kit's mismatch coefficients.
      - untrimmed_error rows, 30 samples; gate_stress rows
 
 Transient repairs and the trim

@@ -148,4 +148,4 @@ With the release pull-up held off while V1 is low, a start-up at slow_cold overs
 Operating point of the stability bench at fast_cold, 20 mA, no load
 ---------------------------------------------------------------------
 
-On the extracted core the stability bench found no operating point at fast_cold, 20 mA, no load capacitance and 1.2 V: gmin and source stepping failed and the transient fallback stopped on a too small timestep. A starting guess for V2 one volt below VIN (.nodeset, 0.9 V) gives the point at once (74.8 degrees).
+On the extracted core the stability bench found no operating point at fast_cold, 20 mA, no load capacitance and 1.2 V: gmin and source stepping failed and the transient fallback stopped on a too small timestep. A starting guess for V2 0.9 V below VIN (.nodeset) gives the point at once (74.8 degrees).
