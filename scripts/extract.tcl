@@ -424,6 +424,11 @@ proc derive_parameters {folder vdd values} {
     dict create model $model figures $figures
 }
 
+# the input that a bounded path max * tanh(y / max) needs to carry the current i
+proc bounded_input {max current} {
+    expr {$max * 0.5 * log(($max + $current) / ($max - $current))}
+}
+
 # a bounded path i = max * tanh(gain * (x - threshold) / max): two points below its limit give
 # gain and threshold, a saturated one the limit, with 2 % to spare
 proc bounded_fit {x1 i1 x2 i2 saturated what} {
@@ -431,8 +436,8 @@ proc bounded_fit {x1 i1 x2 i2 saturated what} {
         error "$what: its current does not rise with its input ([format %.4g $i1] and [format %.4g $i2] A)"
     }
     set max [expr {1.02 * max($saturated, $i2)}]
-    set y1 [expr {$max * 0.5 * log(($max + $i1) / ($max - $i1))}]
-    set y2 [expr {$max * 0.5 * log(($max + $i2) / ($max - $i2))}]
+    set y1 [bounded_input $max $i1]
+    set y2 [bounded_input $max $i2]
     set gain [expr {($y2 - $y1) / ($x2 - $x1)}]
     list $gain [expr {max(0.0, $x1 - $y1 / $gain)}] $max
 }
@@ -489,7 +494,7 @@ proc pulldown_fit {times slow mid fast} {
         error "the pull-down rises before VOUT passes its threshold"
     }
     set max [expr {1.02 * max($peak, $mid_peak)}]
-    set gain [expr {$max * 0.5 * log(($max + 0.63 * $mid_peak) / ($max - 0.63 * $mid_peak)) / $drop}]
+    set gain [expr {[bounded_input $max [expr {0.63 * $mid_peak}]] / $drop}]
     list $gain $threshold $max $tau
 }
 
