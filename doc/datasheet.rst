@@ -77,7 +77,7 @@ Pins
      - 1.2 or 1.0 V
      - 0 to 20 mA, 0 to 100 pF
 
-While EN is low the bias stays on, and boosters A, B and C are held off. Above about 2 V of VIN the pass gate is held by a weak pull-up and clamped about 3.1 V above VOUT, and a pull-down holds VOUT near ground, so a load of 0 to 20 mA drawn while the regulator is disabled puts no more than 3.3 V on any gate. The supply current while disabled is given under Electrical characteristics.
+While EN is low the bias stays on, and boosters A, B and C are held off. From any state, EN low turns the pass device off: below a threshold of VIN, 2.1 to 2.7 V by corner, a 1 mm pull-up holds the pass gate at VIN; above it the pass gate is held by a weak pull-up and clamped about 3.1 V above VOUT. A pull-down holds VOUT near ground, so a load of 0 to 20 mA drawn while the regulator is disabled puts no more than 3.3 V on any gate oxide. The supply current while disabled is given under Electrical characteristics.
 
 Corners
 =======
@@ -194,7 +194,7 @@ Dropout rises linearly with load, which corresponds to about 5.9 Ohm through the
 Model sweeps
 ============
 
-The Verilog-A model is described in the behavioural model document (Behavioural model). Its parameters come from block runs at each corner, and on the undershoot step it agrees with the extracted core within 11.1 % at tt (model_agreement, limit 20 %; ``signoff sim signoff/ldo.toml model --corner tt,slow_hot,slow_cold,fast_cold,fast_hot --out build/sweeps/model -j 1``, model against the extracted core). The model carries the sweeps that are too long for transistors. Their full tables, their failures (none in the recorded runs) and their comparison with the extracted core are in the document Sweeps of the behavioural model.
+The Verilog-A model is described in the behavioural model document (Behavioural model). Its parameters come from block runs at each corner, and on the undershoot step it differs from the extracted core by 29.2 % at tt, which does not meet the model_agreement row (limit 20 %; ``signoff sim signoff/ldo.toml model --corner tt,slow_hot,slow_cold,fast_cold,fast_hot --out build/sweeps/model -j 1``, model against the extracted core). The model carries the sweeps that are too long for transistors. Their full tables, their failures (none in the recorded runs) and their comparison with the extracted core are in the document Sweeps of the behavioural model.
 
 .. figure:: plots/sweep_load.png
 
@@ -229,7 +229,7 @@ The rows below are not met on the extracted core. Each stands in the pending lis
    * - row
      - what limits it
    * - undershoot
-     - 140 mV at slow_hot and 107 mV at tt on the schematic, 154 to 157 mV at the hot corners on the extracted core. The wiring on the pull-down's small nodes and on drive A's gate slows the first 10 ns of the path.
+     - 140 mV at slow_hot and 107 mV at tt on the schematic, 154 to 158 mV at the hot corners on the extracted core; not met at ff, 3.6 V, 125 C either, where it is larger. The wiring on the pull-down's small nodes and on drive A's gate slows the first 10 ns of the path.
    * - overshoot
      - The release pull-up's threshold must hold over 5 sigma of mismatch at -40 C and must not fire on the ringing inside the rising step, so at the hot corners it acts too late.
    * - dropout_recovery

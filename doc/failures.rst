@@ -149,3 +149,13 @@ Operating point of the stability bench at fast_cold, 20 mA, no load
 ---------------------------------------------------------------------
 
 On the extracted core the stability bench found no operating point at fast_cold, 20 mA, no load capacitance and 1.2 V: gmin and source stepping failed and the transient fallback stopped on a too small timestep. A starting guess for V2 0.9 V below VIN (.nodeset) gives the point at once (74.8 degrees).
+
+Limit cycle after a load release into no load
+---------------------------------------------
+
+At slow_hot on the extracted core, a 20 to 0 mA release into no load and 0 pF never settled: VOUT swung between about 0.77 and 1.14 V at a period near 80 ns (no_load_release, 228 mV at 1.0 V). Both bounded paths on V2 are off at rest, so the stability bench cannot see the loop they form. The release pull-up fired on VOUT's rise, turned the pass device off and lifted VFF, and with no load and little capacitance VOUT then fell about 0.3 V in 20 ns; the V2 pull-down and drive A fired on that drop and pulled V2 down 0.25 V in 8 ns, which lifted VOUT above its recent level and fired the release again. The release now blanks the pull-down: a 1/8 copy of its gate current charges RH, which holds UO's source current away from UO while the pull-up acts and for about 0.2 us after, so UG stays at rest. A first blank that pulled UG to ground broke the cycle too, but UG took about 1.5 us to climb back through its weak rest source, and the settling after the rising step at tt grew from 2.8 to 4.1 us. RH is clamped by two NMOS diodes near 1.5 V, since without them it rose to VIN and put 3.6 V on the blank's gates at fast_cold.
+
+EN low with VIN at 1.6 V after regulation
+-----------------------------------------
+
+At slow_hot and slow_cold with VIN at 1.6 V, EN falling after VOUT had settled left VOUT at 1.19 to 1.20 V (disable_after_regulation). The pull-up gate puh stayed near VIN: HO, which turns the 1 mm pull-up off at high VIN, copies the VF ladder's current, and at 1.6 V and 125 C that copy (about 6 uA) beat HN (0.5/40 um), so the threshold meant to sit near 2 V of VIN lay below 1.6 V. The remaining pull-ups on V2 were weaker than stage 2 and drive A, which stay biased while disabled and kept regulating. A start with EN already low stayed off because CU held puh low during the ramp. The pull-up's gate is now driven by a comparator and a NAND with PDN. HO, a 1/16 copy of the ladder's current (0.5/2 um), is weighed against HR, a fixed 1 uA from the bias pin, on a small node; an inverting stage and the NAND then drive puh with tens of microamps, so the pull-up is on while disabled below 2.1 to 2.7 V of VIN and off above it at every corner (DC sweeps of the control and output blocks at ss, tt and ff, -40, 27 and 125 C). Two first cuts were not kept. A reference taken from the control block's bias-valid clamp starved at 1.6 V and 125 C (0.4 V on its gate). HO and HR driving puh directly fixed the row, but near the threshold their difference current took microseconds to move puh against CU's 4 pF, so during the stress bench's 10 us VIN ramp the pull-up stayed on past 3.3 V and booster A held 3.6 V from gate to drain.

@@ -30,11 +30,11 @@ The architecture follows "An Output-Capacitorless Low-Dropout Regulator with Sle
 | bias | xschem | IBIAS pin diode (the NMOS bias line), PMOS line, NMOS cascode line, replica for the degenerated sinks, bias-valid current |
 | stage1 | xschem | PMOS pair of four 10u/2u units a side with its n-well on the common source, degenerated folding sinks with NMOS cascodes, degenerated PMOS mirror load, and CL through CK, which takes out of V1 what drive A's coupling feeds in while VIN ramps |
 | stage2 | xschem | NMOS pair against a replica level, x10 mirror into V2, drive A (x40, 11.5 uA) and drive B, boosters A, B and C with their source biases, and drive A's ramp sensor, which feeds its gate the current a VIN ramp needs in either direction |
-| pulldown | xschem | V2 pull-down: a common-gate sensor on 4 pF from VOUT against a dead zone, bounded at about 0.4 mA |
-| release | xschem | V2 and VFF pull-up: a level detector on 6 pF from VOUT that settles back to its replica in about a microsecond, against a dead zone of 1.6 times its rest current, bounded at about 0.3 mA and held off while stage 1 is wound down |
+| pulldown | xschem | V2 pull-down: a common-gate sensor on 4 pF from VOUT against a dead zone, bounded at about 0.4 mA, held off while the release acts |
+| release | xschem | V2 and VFF pull-up: a level detector on 6 pF from VOUT that settles back to its replica in about a microsecond, against a dead zone of 1.6 times its rest current, bounded at about 0.3 mA and held off while stage 1 is wound down; while it acts and for about 0.2 us after, it holds the pull-down off |
 | standing | xschem | a standing current on VOUT from an NMOS whose gate sits on VREF through 100 kOhm and 1 pF: 11 uA at 27 C, 31 uA at slow_hot, capped near 60 uA |
 | hold | xschem | V1 hold for recovery from dropout, switched on by a V2-floor detector and a pass-device VSD sense |
-| output | xschem | 3.5 mm pass PMOS, feed-forward NMOS, V2 pull-ups, V2 floor clamp, CP (8.2 pF V2 to VOUT, two units), CF and CU, and the disabled state: GB lifted and GA grounded, V2 clamped about 3.1 V above VOUT, VOUT pulled toward ground |
+| output | xschem | 3.5 mm pass PMOS, feed-forward NMOS, V2 pull-ups, V2 floor clamp, CP (8.2 pF V2 to VOUT, two units), CF and CU, and the disabled state: GB lifted and GA grounded, the 1 mm V2 pull-up on below a VIN threshold that a comparator against 1 uA from IBIAS sets, V2 clamped about 3.1 V above VOUT above it, VOUT pulled toward ground |
 | divider | xschem | twelve matched rppd units of 2 x 154 um, NMOS tap switches (L = 0.6 um) into FB |
 | control | xschem | floor rail VL, VF, EN and RANGE entry, bias-valid detector, pull-up gate PUB |
 | ldo_core | SPICE (spice/ldo_core.spice), drawn in Magic (layout/ldo_core.tcl) | bias, stage1, stage2, hold, pulldown, release, standing, Cm, Ct, Cb, each capacitor two MIM units |
@@ -48,11 +48,11 @@ The architecture follows "An Output-Capacitorless Low-Dropout Regulator with Sle
 | VSS | supply | 0 V | ground and substrate |
 | VREF | input | 0.5 V | reference, through the source's own 10 kOhm |
 | IBIAS | input | 2 uA into the pin | bias current |
-| EN | input | 0 or VIN | high enables; low turns the pass device off and holds VOUT near ground. Above about 3.1 V of VIN the pass gate is held no more than about 3.1 V above VOUT, so a load of 0 to 20 mA drawn while disabled never puts more than 3.3 V on any gate |
+| EN | input | 0 or VIN | high enables; low turns the pass device off and holds VOUT near ground. Above about 3.1 V of VIN the pass gate is held no more than about 3.1 V above VOUT, so a load of 0 to 20 mA drawn while disabled never puts more than 3.3 V on any gate oxide |
 | RANGE | input | 0 or VIN | high selects 1.2 V, low selects 1.0 V |
 | VOUT | output | 1.2 or 1.0 V | 0 to 20 mA, 0 to 100 pF |
 
-While EN is low the bias stays on, but boosters A, B and C are held off. Above about 2 V of VIN the pass gate is held by a weak pull-up and clamped about 3.1 V above VOUT, and a pull-down holds VOUT near ground. The disabled supply current is in the results table.
+While EN is low the bias stays on, and boosters A, B and C are held off. From any state, EN low turns the pass device off: below a threshold of VIN, 2.1 to 2.7 V by corner, a 1 mm pull-up holds the pass gate at VIN; above it the pass gate is held by a weak pull-up and clamped about 3.1 V above VOUT. A pull-down holds VOUT near ground. The disabled supply current is in the results table.
 
 ## Results
 
@@ -67,7 +67,7 @@ The figures below come from one `signoff run signoff/ldo.toml` on this design (t
 | phase margin, 0 to 20 mA, 0 to 100 pF, worst of two probes | at least 45 deg | 52.0 deg | slow_cold, no load, 100 pF, 1.0 V | met |
 | start-up from a 10 us VIN ramp | at most 50 us | 17.3 us | slow_cold, 1.2 V | met |
 | start-up from EN | at most 50 us | 23.9 us | slow_cold, 1.2 V | met |
-| undershoot, 0 to 20 mA in 100 ns, 100 pF | at most 150 mV | 157 mV (154 mV at slow_hot, 146 mV at tt; schematic 140 mV at slow_hot, 107 mV at tt) | fast_hot, 1.0 V | not met |
+| undershoot, 0 to 20 mA in 100 ns, 100 pF | at most 150 mV | 157 mV (154 mV at slow_hot, 146 mV at tt; schematic 140 mV at slow_hot, 107 mV at tt); not met at ff, 3.6 V, 125 C either, where it is larger | fast_hot, 1.0 V | not met |
 | settling to 12 mV after each edge | at most 3 us | 2.78 us | slow_cold, 1.2 V | met |
 | dropout at 20 mA, slow_hot | at most 250 mV | 172 mV | slow_hot, 1.2 V | met |
 | quiescent current at no load, tt | at most 100 uA | 90.4 uA | tt, 1.2 V | met |
@@ -78,9 +78,9 @@ The figures below come from one `signoff run signoff/ldo.toml` on this design (t
 | overshoot after the 20 to 0 mA release (project row) | at most 150 mV | 240 mV (144 mV at slow_cold, 202 mV at tt) | fast_hot, 1.0 V | not met |
 | VOUT during a 10 us VIN ramp to the other end of the range and back (project row) | within 60 mV | 47.6 mV | slow_hot, no load, 1.2 V | met |
 | ringing after a 1 to 2 mA step, to within 2 mV (project row) | at most 1 us | 0.81 us | slow_hot, 1.0 V | met |
-| VOUT with IBIAS absent or 20 us late (project row) | at most 100 mV | 88.7 mV | fast_cold, 1.0 V | met |
+| VOUT with IBIAS absent or 20 us late, no load current, 100 pF; not met with 0 pF (project row) | at most 100 mV | 88.7 mV | fast_cold, 1.0 V | met |
 | recovery from dropout, VIN from the corner's supply to 1.2 V and back in 10 us ramps (project row) | at most 60 mV above the setting | 272 mV (at most 57 mV at 1.2 V except slow_cold and slow_hot at light and full load) | slow_cold, no load, 1.0 V | not met |
-| gate stress over a ramp, EN, RANGE, a load step and a disabled 0 to 20 mA load (project row) | at most 3.3 V | 3.18 V | fast_cold | met |
+| gate stress (gate-source, gate-drain, or gate-bulk where no channel is formed) over a ramp, EN, RANGE, a load step and a disabled 0 to 20 mA load (project row) | at most 3.3 V | 3.18 V | fast_cold | met |
 | the same at tt, 3.6 V, 27 and 125 C (project row) | at most 3.3 V | 3.22 V | tt, 3.6 V, 125 C | met |
 | VIN current with EN low and the bias present (project row) | at most 100 uA | 123.6 uA (43.5 to 62.5 uA at the other corners) | fast_cold | not met |
 | VOUT at the AC benches' operating points (project rows) | within 15 mV | -1.93 mV | tt, 1.2 V | met |
