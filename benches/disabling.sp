@@ -21,7 +21,7 @@ ren ensource en 1k
 vrange rangesource 0 {vrange}
 rrange rangesource range 1k
 xdut vin 0 vref ibias en range vout ldo
-.nodeset v(vout)={vset}
+.nodeset v(vout)={vset} v(xdut.v2)={vdd - 0.9}
 rload vout 0 {rload}
 cload vout 0 {cload}
 

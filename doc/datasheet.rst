@@ -77,7 +77,7 @@ Pins
      - 1.2 or 1.0 V
      - 0 to 20 mA, 0 to 100 pF
 
-While EN is low the bias stays on, and boosters A, B and C are held off. From any state, EN low turns the pass device off: below a threshold of VIN, 2.1 to 2.7 V by corner, a 1 mm pull-up holds the pass gate at VIN; above it the pass gate is held by a weak pull-up and clamped about 3.1 V above VOUT. A pull-down holds VOUT near ground, so a load of 0 to 20 mA drawn while the regulator is disabled puts no more than 3.3 V on any gate oxide. The supply current while disabled is given under Electrical characteristics.
+While EN is low the bias stays on, and boosters A, B and C are held off. A 1 mm pull-up holds the pass gate at VIN until VIN passes a threshold, near 2 V of VIN at 27 C and below 1.6 V at 125 C; above it the pass gate is held by a weak pull-up and clamped about 3.1 V above VOUT. From power-up with EN low the pass device stays off at every corner. When EN falls after the regulator has run, the weak pull-up cannot overcome stage 2 at 1.6 V of VIN at the slow corners, so VOUT stays near its setting, and at tt with VIN at 1.6 V it falls only part of the way (disable_after_regulation, not met); at 3.3 and 3.6 V it turns off. A pull-down holds VOUT near ground, so a load of 0 to 20 mA drawn while the regulator is disabled puts no more than 3.3 V on any gate oxide. The supply current while disabled is given under Electrical characteristics.
 
 Corners
 =======

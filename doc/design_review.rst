@@ -235,7 +235,7 @@ The drawn core and the model were reviewed from their netlists, probed load-step
    * - C6
      - gate_stress ran only at fast_cold and never with a load while EN was low; 3.39 to 3.48 V at 3.6 V and 27 or 125 C.
      - serious
-     - While disabled, V2 is clamped about 3.1 V above VOUT (chain C1 to C3, switched by CZ), and PU is off above 2.1 to 2.7 V of VIN. The stress bench has a disabled segment with a 0 to 20 mA load.
+     - While disabled, V2 is clamped about 3.1 V above VOUT (chain C1 to C3, switched by CZ), and PU is off above about 2 V of VIN. The stress bench has a disabled segment with a 0 to 20 mA load.
      - gate_stress at fast_cold and gate_stress_typical at tt, 3.6 V, 27 and 125 C
    * - C7
      - Recovery from dropout: VOUT to 1.366 V at slow_hot, 20 mA, and 1.587 V at tt, because V1 winds down and slews back slowly.
@@ -350,12 +350,12 @@ Three faults were found in the signed-off design and its documents by probing ca
    * - D1
      - Release into no load and 0 pF at slow_hot: the release and the V2 pull-down fire each other and VOUT cycles without end.
      - serious
-     - The release holds the pull-down off while it acts and 0.2 us after.
+     - Not fixed: two blanks of the pull-down broke the settling or the gate stress; the row stands in pending.
      - no_load_release
    * - D2
      - EN falling after regulation at 1.6 V, slow corners: VOUT stays at 1.2 V, since the pull-up's threshold lay below 1.6 V.
      - serious
-     - A comparator against a fixed 1 uA from IBIAS now sets it at 2.1 to 2.7 V.
+     - Not fixed: three attempts broke gate stress or the bias-absent start; the row stands in pending.
      - disable_after_regulation
    * - D3
      - The datasheet's characteristics were an earlier design's; three rows claimed more than was measured.

@@ -153,9 +153,18 @@ On the extracted core the stability bench found no operating point at fast_cold,
 Limit cycle after a load release into no load
 ---------------------------------------------
 
-At slow_hot on the extracted core, a 20 to 0 mA release into no load and 0 pF never settled: VOUT swung between about 0.77 and 1.14 V at a period near 80 ns (no_load_release, 228 mV at 1.0 V). Both bounded paths on V2 are off at rest, so the stability bench cannot see the loop they form. The release pull-up fired on VOUT's rise, turned the pass device off and lifted VFF, and with no load and little capacitance VOUT then fell about 0.3 V in 20 ns; the V2 pull-down and drive A fired on that drop and pulled V2 down 0.25 V in 8 ns, which lifted VOUT above its recent level and fired the release again. The release now blanks the pull-down: a 1/8 copy of its gate current charges RH, which holds UO's source current away from UO while the pull-up acts and for about 0.2 us after, so UG stays at rest. A first blank that pulled UG to ground broke the cycle too, but UG took about 1.5 us to climb back through its weak rest source, and the settling after the rising step at tt grew from 2.8 to 4.1 us. RH is clamped by two NMOS diodes near 1.5 V, since without them it rose to VIN and put 3.6 V on the blank's gates at fast_cold.
+At slow_hot on the extracted core, a 20 to 0 mA release into no load and 0 pF never settles: VOUT swings between about 0.77 and 1.14 V at a period near 80 ns (no_load_release, 227 mV at 1.0 V). Both bounded paths on V2 are off at rest, so the stability bench cannot see the loop they form. The release pull-up fires on VOUT's rise, turns the pass device off and lifts VFF, and with no load and little capacitance VOUT then falls about 0.3 V in 20 ns; the V2 pull-down and drive A fire on that drop and pull V2 down 0.25 V in 8 ns, which lifts VOUT above its recent level and fires the release again. The row stands in pending. Two blanks of the pull-down, driven by a 1/8 copy of the release's gate current on a node RH, were built and not kept:
+
+* RH pulling UG to ground ended the cycle at every corner, both settings and 0 and 10 pF (at most 1.9 mV, extracted core), but UG took about 1.5 us to climb back through its weak rest source, and the settling after the rising step at tt grew from 2.8 to 4.1 us.
+* RH taking UO's source current through a cascode on NCAS, with RH held for about 0.2 us by a gate capacitor and clamped near 1.5 V by two NMOS diodes, ended the cycle at slow_hot and slow_cold, both settings and 0 and 10 pF (at most 0.96 mV, extracted core), and the settling read 2.98 us at slow_cold against 2.78 us without it. At 3.6 V, though, UO's source fell to about 0.1 V while its gate UD sits near VIN, which put 3.46 V on UO, and the release's gate LP swung to 3.39 V below VIN (gate_stress and gate_stress_typical, extracted core). A blank that holds UD at VIN instead needs an active-low hold signal that keeps its own oxide below 3.3 V.
 
 EN low with VIN at 1.6 V after regulation
 -----------------------------------------
 
-At slow_hot and slow_cold with VIN at 1.6 V, EN falling after VOUT had settled left VOUT at 1.19 to 1.20 V (disable_after_regulation). The pull-up gate puh stayed near VIN: HO, which turns the 1 mm pull-up off at high VIN, copies the VF ladder's current, and at 1.6 V and 125 C that copy (about 6 uA) beat HN (0.5/40 um), so the threshold meant to sit near 2 V of VIN lay below 1.6 V. The remaining pull-ups on V2 were weaker than stage 2 and drive A, which stay biased while disabled and kept regulating. A start with EN already low stayed off because CU held puh low during the ramp. The pull-up's gate is now driven by a comparator and a NAND with PDN. HO, a 1/16 copy of the ladder's current (0.5/2 um), is weighed against HR, a fixed 1 uA from the bias pin, on a small node; an inverting stage and the NAND then drive puh with tens of microamps, so the pull-up is on while disabled below 2.1 to 2.7 V of VIN and off above it at every corner (DC sweeps of the control and output blocks at ss, tt and ff, -40, 27 and 125 C). Two first cuts were not kept. A reference taken from the control block's bias-valid clamp starved at 1.6 V and 125 C (0.4 V on its gate). HO and HR driving puh directly fixed the row, but near the threshold their difference current took microseconds to move puh against CU's 4 pF, so during the stress bench's 10 us VIN ramp the pull-up stayed on past 3.3 V and booster A held 3.6 V from gate to drain.
+At slow_hot and slow_cold with VIN at 1.6 V, EN falling after VOUT had settled leaves VOUT at 1.15 to 1.20 V (disable_after_regulation). The pull-up gate puh stays near VIN: HO, which turns the 1 mm pull-up off at high VIN, copies the VF ladder's current, and at 1.6 V and 125 C that copy (about 6 uA) beats HN (0.5/40 um), so the threshold meant to sit near 2 V of VIN lies below 1.6 V. The remaining pull-ups on V2 are weaker than stage 2 and drive A, which stay biased while disabled and keep regulating. A start with EN already low stays off because CU holds puh low during the ramp. The row stands in pending. Three attempts on the output block's schematic were not kept:
+
+* HO at 1/16 of its size against a fixed 1 uA from the bias pin, cascoded onto puh, fixed the row at every corner, but near its threshold the difference current took microseconds to move puh against CU's 4 pF, so during the stress bench's 10 us VIN ramp the pull-up stayed on past 3.3 V and booster A held 3.6 V from gate to drain (gate_stress 3.60 V at fast_cold, extracted core).
+* The same comparator on a small node, driving puh through a NOR with PUB and an inverter, moved puh within tens of nanoseconds, but its threshold wandered up to 3.35 V at ss through its logic's current into the floor rail VL, the bias-absent start reached 366 mV at fast_hot, gate stress reached 3.33 V at fast_cold, and the stress and disable benches stopped on too small a timestep at the EN edge and at the operating point (schematic core).
+* HO at full size against 16 uA from the bias pin, switched by PUB, with HN at 0.5/10 um: HN's current at 3.6 V kept the pull-up on, which put 3.61 V on the pass gate (gate_stress) and drew 323 uA while disabled at fast_cold (schematic core).
+
+A reference taken from the control block's bias-valid clamp starved at 1.6 V and 125 C (0.4 V on its gate) and was dropped before these. The fix needs a comparator whose output moves puh fast without loading VL, or a disabled state in which stage 2 and drive A stop driving V2.

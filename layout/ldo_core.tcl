@@ -721,18 +721,18 @@ row 0 1 spare - {US ZV}
 
 # stage2: every device on V2 stands in the first two rows, next to the tabs of Ct and Cb,
 # with V2's drains together in each row
-# the pull-down sensor UM beside its bias US, its blank UKC and UK beside UGD, and the ramp sensor's replicas beside DAV and DAZ
+# the pull-down sensor UM beside its bias US, and the ramp sensor's replicas beside DAV and DAZ
 row 1 2 sg13_hv_nmos VSS {
     {VSS VSS VSS 2 0.5} {GA GA RA 8 0.5 4}
     {V2 GA SA 100 0.6 10} {V2 UG VSS 12 0.6 2} {DD VC V2 6 2}
     {SA IBIAS VSS 14 4 2} {VSS VSS VSS 4 4}
-    {US IBIAS VSS 4 4} {UD IBIAS US 20 0.6 2} {VSS VSS VSS 2 0.6} {UG UG VSS 0.6 0.6} {UOS NCAS UY 2 0.5} {UY RH VSS 2 0.5}
+    {US IBIAS VSS 4 4} {UD IBIAS US 20 0.6 2} {VSS VSS VSS 2 0.6} {UG UG VSS 0.6 0.6}
     {VSS VSS VSS 2 1} {PGA NV ZV 2 1} {NV NV NV2 2 1} {VSS VSS VSS 2 1}
     {VSS VSS VSS 4 4} {ZM ZV VSS 4 4} {ZV ZV VSS 4 4} {NV2 NV2 VSS 4 4} {VSS VSS VSS 4 4}
 } 1
 row 1 1 sg13_hv_pmos VIN {
     {VIN VIN VIN 4 2} {X2 X2 VIN 4 2} {VFF X2 VIN 2 2} {VFF GB SB 100 0.5 10} {V2 GB SB 100 0.5 10}
-    {V2 X2 VIN 40 2 10} {V2 LP VIN 64 0.5 8} {LP LP VIN 8 0.5} {VFF LP VIN 32 0.5 4} {RH LP VIN 1 0.5} {VIN VIN VIN 2 0.5}
+    {V2 X2 VIN 40 2 10} {V2 LP VIN 64 0.5 8} {LP LP VIN 8 0.5} {VFF LP VIN 32 0.5 4} {VIN VIN VIN 2 0.5}
 }
 row 1 2 sg13_hv_pmos VIN {
     {VIN VIN VIN 4 0.5} {PGA PGA VIN 4 0.5} {GA PGA VIN 160 0.5 16}
@@ -741,13 +741,13 @@ row 1 2 sg13_hv_pmos VIN {
     {UD UD VIN 1 0.5} {UG UD UOS 6 0.5} {UOS PB VIN 10 1} {UD PB VIN 3 1}
 }
 
-# stage2's input pair and booster B's drive, the release's blank sink LZ, hold capacitor LY and clamp LX1 and LX2, and its LD beside LS
+# stage2's input pair and booster B's drive, with the release's LD beside LS
 row 1 2 sg13_hv_nmos VSS {
     {VSS VSS VSS 4 4} {T2 IBIAS VSS 4 4}
     {VSS VSS VSS 10 2} {X2 V1 T2 10 2} {VIN VR T2 10 2} {VSS VSS VSS 10 2}
     {VR VR RR 10 2} {X2 IBIAS VSS 0.6 8} {PGA IBIAS VSS 0.6 8}
     {NGB NGB VSS 0.3 4} {GB NGB VSS 3 4} {RA IBIAS VSS 14 4 2} {RA IBIAS VSS 14 4 2}
-    {RH IBIAS VSS 0.5 4} {VSS RH VSS 10 4} {RH RH RX 2 1} {RX RX VSS 2 1} {VSS VSS VSS 4 4} {LB LB VSS 4 4} {LT LH VSS 10 4} {VSS VSS VSS 4 4} {LE NCAS LT 10 1}
+    {VSS VSS VSS 4 4} {LB LB VSS 4 4} {LT LH VSS 10 4} {VSS VSS VSS 4 4} {LE NCAS LT 10 1}
     {LG LG VSS 2 1} {LP LG LW 4 1} {LW V1 VSS 40 1 4}
 }
 
@@ -781,7 +781,7 @@ shelf 1 {{25.8 1 V1 NGB} {25.8 1 TG VSS}}
 # nets of one column joined on their own tracks by a jumper where the tracks overlap
 set joined {
     V2 AL DL DR SL SR QL QR CS RS0 HX HQ HS TN SN SG HM
-    GA RA X2 SB LP GB NGB RB VR NV ZM RR NV2 UD UG UOS LB LE LG LH LOS PGA TG TSS TR RH UY RX
+    GA RA X2 SB LP GB NGB RB VR NV ZM RR NV2 UD UG UOS LB LE LG LH LOS PGA TG TSS TR
 }
 # nets joined on metal5 between their MIM plates
 set platenets {VOUT}

@@ -5,8 +5,8 @@ xbias VIN VSS IBIAS NSD NCAS PB BVI bias
 xstage1 VIN VSS VREF FB V1 PB NCAS NSD stage1
 xstage2 VIN VSS V1 V2 VFF SA SB GA GB PB IBIAS VOUT stage2
 xhold VIN VSS V1 V2 VOUT PB IBIAS VL NCAS hold
-xpulldown VIN VSS VOUT V2 PB IBIAS RH NCAS pulldown
-xrelease VIN VSS VOUT V2 VFF PB IBIAS V1 NCAS VL RH release
+xpulldown VIN VSS VOUT V2 PB IBIAS pulldown
+xrelease VIN VSS VOUT V2 VFF PB IBIAS V1 NCAS VL release
 xstanding VIN VSS VREF VOUT PB standing
 
 * tcfc network, also the booster coupling

@@ -16,7 +16,6 @@ C {ipin.sym} -400 -110 0 0 {name=p8 lab=VF}
 C {ipin.sym} -400 -80 0 0 {name=p9 lab=PDN}
 C {iopin.sym} -400 -50 0 0 {name=p10 lab=GB}
 C {iopin.sym} -400 -20 0 0 {name=p11 lab=GA}
-C {ipin.sym} -400 10 0 0 {name=p12 lab=NB}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 -240 0 0 {name=MP l=0.5u w=3500u ng=350 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -270 0 1 {name=l1 lab=VIN}
 C {lab_pin.sym} -20 -240 0 0 {name=l2 lab=V2}
@@ -75,58 +74,24 @@ C {lab_pin.sym} 1060 -210 0 1 {name=l52 lab=GB}
 C {lab_pin.sym} 1060 -240 0 1 {name=l53 lab=VIN}
 T {lifts booster b and c's gate while pu holds v2, or booster c would conduct from v2 into sb} 980 -190 0 0 0.15 0.15 {}
 T {disabled state} 0 480 0 0 0.4 0.4 {}
-T {pull-up gate: a vin-level comparator and a nand of pdn with its inverted output} 0 520 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 600 0 0 {name=HO l=2u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 570 0 1 {name=lHOt lab=VIN}
-C {lab_pin.sym} -20 600 0 0 {name=lHOg lab=VF}
-C {lab_pin.sym} 20 630 0 1 {name=lHOd lab=pc}
-C {lab_pin.sym} 20 600 0 1 {name=lHOb lab=VIN}
-T {a 1/16 copy of the vf ladder's current, which grows 10 to 150 times from 1.6 to 3.6 V of vin} -60 650 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 520 600 0 0 {name=HR l=4u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 540 570 0 1 {name=lHRt lab=pc}
-C {lab_pin.sym} 500 600 0 0 {name=lHRg lab=NB}
-C {lab_pin.sym} 540 630 0 1 {name=lHRd lab=VSS}
-C {lab_pin.sym} 540 600 0 1 {name=lHRb lab=VSS}
-T {1 uA from the bias pin's 2 uA unit: ho outgrows it and lifts pc between 2.2 and 3.1 V of vin at every corner} 460 650 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 780 600 0 0 {name=HA l=5u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 800 570 0 1 {name=lHAt lab=VIN}
-C {lab_pin.sym} 760 600 0 0 {name=lHAg lab=pc}
-C {lab_pin.sym} 800 630 0 1 {name=lHAd lab=pn}
-C {lab_pin.sym} 800 600 0 1 {name=lHAb lab=VIN}
-T {pn high while vin is below the threshold} 720 650 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1040 600 0 0 {name=HB l=2u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1060 570 0 1 {name=lHBt lab=pn}
-C {lab_pin.sym} 1020 600 0 0 {name=lHBg lab=VF}
-C {lab_pin.sym} 1060 630 0 1 {name=lHBd lab=VL}
-C {lab_pin.sym} 1060 600 0 1 {name=lHBb lab=VSS}
-T {load about eight times as strong as ha at equal drive: pc sits 0.2 to 0.4 V below vin above the threshold at 125 C} 980 650 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 1300 600 0 0 {name=CN model=cap_cmim w=10e-6 l=10e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 1300 570 0 0 {name=lCNa lab=VIN}
-C {lab_pin.sym} 1300 630 0 0 {name=lCNb lab=pn}
-T {holds pn at vin, and hq off, while vin ramps below the comparator's supply} 1240 650 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 800 0 0 {name=HP l=0.5u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 770 0 1 {name=lHPt lab=VIN}
-C {lab_pin.sym} -20 800 0 0 {name=lHPg lab=PDN}
-C {lab_pin.sym} 20 830 0 1 {name=lHPd lab=puh}
-C {lab_pin.sym} 20 800 0 1 {name=lHPb lab=VIN}
-T {releases pu once enabled} -60 850 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 260 800 0 0 {name=HQ l=0.5u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 280 770 0 1 {name=lHQt lab=VIN}
-C {lab_pin.sym} 240 800 0 0 {name=lHQg lab=pn}
-C {lab_pin.sym} 280 830 0 1 {name=lHQd lab=puh}
-C {lab_pin.sym} 280 800 0 1 {name=lHQb lab=VIN}
-T {turns pu off within tens of ns once vin passes the threshold, above which v2 at vin could hold more than 3.3 V over a grounded vout; pm then holds v2 and the chain can pull it down} 200 850 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 520 800 0 0 {name=HN l=0.5u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 540 770 0 1 {name=lHNt lab=puh}
-C {lab_pin.sym} 500 800 0 0 {name=lHNg lab=PDN}
-C {lab_pin.sym} 540 830 0 1 {name=lHNd lab=hm}
-C {lab_pin.sym} 540 800 0 1 {name=lHNb lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 780 800 0 0 {name=HM l=0.5u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 800 770 0 1 {name=lHMt lab=hm}
-C {lab_pin.sym} 760 800 0 0 {name=lHMg lab=pn}
-C {lab_pin.sym} 800 830 0 1 {name=lHMd lab=VL}
-C {lab_pin.sym} 800 800 0 1 {name=lHMb lab=VSS}
-T {pu on only while disabled and below the threshold; puh stays at or above vl} 720 850 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 600 0 0 {name=HP l=0.5u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 570 0 1 {name=lHPs lab=VIN}
+C {lab_pin.sym} -20 600 0 0 {name=lHPg lab=PDN}
+C {lab_pin.sym} 20 630 0 1 {name=lHPd lab=puh}
+C {lab_pin.sym} 20 600 0 1 {name=lHPb lab=VIN}
+T {releases pu once enabled} -60 650 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 260 600 0 0 {name=HN l=40u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 280 570 0 1 {name=lHNd lab=puh}
+C {lab_pin.sym} 240 600 0 0 {name=lHNg lab=PDN}
+C {lab_pin.sym} 280 630 0 1 {name=lHNs lab=VL}
+C {lab_pin.sym} 280 600 0 1 {name=lHNb lab=VSS}
+T {weak, so that ho can override it} 200 650 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 520 600 0 0 {name=HO l=0.5u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 540 570 0 1 {name=lHOs lab=VIN}
+C {lab_pin.sym} 500 600 0 0 {name=lHOg lab=VF}
+C {lab_pin.sym} 540 630 0 1 {name=lHOd lab=puh}
+C {lab_pin.sym} 540 600 0 1 {name=lHOb lab=VIN}
+T {turns pu off once vin - vf passes a threshold, near 2 V of vin; above it pm alone holds v2, so the chain can pull v2 down} 460 650 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 900 0 0 {name=DR l=20u w=3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 870 0 1 {name=lDRs lab=VIN}
 C {lab_pin.sym} -20 900 0 0 {name=lDRg lab=VL}

@@ -11,8 +11,6 @@ C {ipin.sym} -400 -260 0 0 {name=p3 lab=VOUT}
 C {iopin.sym} -400 -230 0 0 {name=p4 lab=V2}
 C {ipin.sym} -400 -200 0 0 {name=p5 lab=PB}
 C {ipin.sym} -400 -170 0 0 {name=p6 lab=NB}
-C {ipin.sym} -400 -140 0 0 {name=p7 lab=RH}
-C {ipin.sym} -400 -110 0 0 {name=p8 lab=NCAS}
 T {sensor: common gate on a 4 pF coupling from vout} 0 -420 0 0 0.3 0.3 {}
 C {sg13g2_pr/cap_cmim.sym} 0 -240 0 0 {name=UC model=cap_cmim w=51.6e-6 l=51.6e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 0 -270 0 0 {name=l1 lab=VOUT}
@@ -72,18 +70,6 @@ C {lab_pin.sym} 1020 240 0 0 {name=l36 lab=UG}
 C {lab_pin.sym} 1060 270 0 1 {name=l37 lab=VSS}
 C {lab_pin.sym} 1060 240 0 1 {name=l38 lab=VSS}
 T {x20 of ugd, at most about 0.4 mA: stronger rang the loop during the step} 980 290 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1300 240 0 0 {name=UKC l=0.5u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1320 210 0 1 {name=l45 lab=UOS}
-C {lab_pin.sym} 1280 240 0 0 {name=l46 lab=NCAS}
-C {lab_pin.sym} 1320 270 0 1 {name=l47 lab=UY}
-C {lab_pin.sym} 1320 240 0 1 {name=l48 lab=VSS}
-T {cascode: keeps VIN's 3.6 V off uk's gate while rh is low} 1240 290 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1560 240 0 0 {name=UK l=0.5u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1580 210 0 1 {name=l49 lab=UY}
-C {lab_pin.sym} 1540 240 0 0 {name=l50 lab=RH}
-C {lab_pin.sym} 1580 270 0 1 {name=l51 lab=VSS}
-C {lab_pin.sym} 1580 240 0 1 {name=l52 lab=VSS}
-T {blank: while rh is high it takes uol's current from uo, so ug stays at rest and un cannot fire; ug itself is not pulled, so un's standing current and the loop's balance hold} 1500 290 0 0 0.15 0.15 {}
 T {estimated wire loads, from the drawn core} 0 560 0 0 0.3 0.3 {}
 C {sg13g2_pr/cap_cpara.sym} 0 740 0 0 {name=W1 model=cparasitic C=30f spiceprefix=X}
 C {lab_pin.sym} 0 710 0 0 {name=l39 lab=UD}

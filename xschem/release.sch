@@ -15,7 +15,6 @@ C {ipin.sym} -400 -140 0 0 {name=p7 lab=NB}
 C {ipin.sym} -400 -80 0 0 {name=p8 lab=V1}
 C {ipin.sym} -400 -50 0 0 {name=p9 lab=NCAS}
 C {ipin.sym} -400 -20 0 0 {name=p10 lab=VL}
-C {opin.sym} -400 10 0 0 {name=p11 lab=RH}
 T {level detector: lh follows vout and settles back to lb in about 1 us} 0 -420 0 0 0.3 0.3 {}
 C {sg13g2_pr/cap_cmim.sym} 0 -240 0 0 {name=LC model=cap_cmim w=63.2e-6 l=63.2e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 0 -270 0 0 {name=l1 lab=VOUT}
@@ -118,36 +117,6 @@ C {lab_pin.sym} 1280 480 0 0 {name=l66 lab=VL}
 C {lab_pin.sym} 1320 510 0 1 {name=l67 lab=LG}
 C {lab_pin.sym} 1320 480 0 1 {name=l68 lab=VIN}
 T {cascode on the floor rail vl: keeps lo within 3.3 V from gate to drain while le sits at 3.6 V} 1240 530 0 0 0.15 0.15 {}
-T {blank: while the pull-up acts and for about 0.2 us after, rh is high and the v2 pull-down is held off, so the drop that the release causes into a light load cannot fire the pull-down back} 0 620 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1560 480 0 0 {name=LA l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1580 450 0 1 {name=l77 lab=VIN}
-C {lab_pin.sym} 1540 480 0 0 {name=l78 lab=LP}
-C {lab_pin.sym} 1580 510 0 1 {name=l79 lab=RH}
-C {lab_pin.sym} 1580 480 0 1 {name=l80 lab=VIN}
-T {x1/8 of lr: a few nA at rest, several uA while the pull-up acts} 1500 530 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1820 480 0 0 {name=LZ l=4u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1840 450 0 1 {name=l81 lab=RH}
-C {lab_pin.sym} 1800 480 0 0 {name=l82 lab=NB}
-C {lab_pin.sym} 1840 510 0 1 {name=l83 lab=VSS}
-C {lab_pin.sym} 1840 480 0 1 {name=l84 lab=VSS}
-T {0.5 uA} 1760 530 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2080 480 0 0 {name=LY l=4u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 2100 450 0 1 {name=l85 lab=VSS}
-C {lab_pin.sym} 2060 480 0 0 {name=l86 lab=RH}
-C {lab_pin.sym} 2100 510 0 1 {name=l87 lab=VSS}
-C {lab_pin.sym} 2100 480 0 1 {name=l88 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2340 480 0 0 {name=LX1 l=1u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 2360 450 0 1 {name=l89 lab=RH}
-C {lab_pin.sym} 2320 480 0 0 {name=l90 lab=RH}
-C {lab_pin.sym} 2360 510 0 1 {name=l91 lab=RX}
-C {lab_pin.sym} 2360 480 0 1 {name=l92 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2600 480 0 0 {name=LX2 l=1u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 2620 450 0 1 {name=l93 lab=RX}
-C {lab_pin.sym} 2580 480 0 0 {name=l94 lab=RX}
-C {lab_pin.sym} 2620 510 0 1 {name=l95 lab=VSS}
-C {lab_pin.sym} 2620 480 0 1 {name=l96 lab=VSS}
-T {clamp, two nmos diodes: rh stays below about 1.5 V, so no gate on it holds more than 3.3 V at 3.6 V of vin} 2280 530 0 0 0.15 0.15 {}
-T {gate capacitor, about 0.1 pF: with lz it holds the blank about 0.2 us past the pull-up's end, while the drop that the pull-up caused into a light load runs out} 2020 530 0 0 0.15 0.15 {}
 T {estimated wire loads, from the drawn core} 0 800 0 0 0.3 0.3 {}
 C {sg13g2_pr/cap_cpara.sym} 0 980 0 0 {name=W1 model=cparasitic C=30f spiceprefix=X}
 C {lab_pin.sym} 0 950 0 0 {name=l69 lab=LE}

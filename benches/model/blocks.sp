@@ -25,7 +25,7 @@ rgb gbsource gb 1m
 xcontrol vin 0 en range bvi vl vf pdn pub sel12 sel10 control
 
 * output block
-xoutput vin 0 v2o vffo vouto pub vl vf pdn gb ga ibias output
+xoutput vin 0 v2o vffo vouto pub vl vf pdn gb ga output
 vv2o v2o 0 dc @v2_q@ ac 0
 vvffo vffo 0 dc @vff_q@
 vvouto vouto 0 dc @vout_q@ ac 0
