@@ -153,10 +153,10 @@ On the extracted core the stability bench found no operating point at fast_cold,
 Limit cycle after a load release into no load
 ---------------------------------------------
 
-At slow_hot on the extracted core, a 20 to 0 mA release into no load and 0 pF never settles: VOUT swings between about 0.77 and 1.14 V at a period near 80 ns (no_load_release, 227 mV at 1.0 V). Both bounded paths on V2 are off at rest, so the stability bench cannot see the loop they form. The release pull-up fires on VOUT's rise, turns the pass device off and lifts VFF, and with no load and little capacitance VOUT then falls about 0.3 V in 20 ns; the V2 pull-down and drive A fire on that drop and pull V2 down 0.25 V in 8 ns, which lifts VOUT above its recent level and fires the release again. The row stands in pending. Two blanks of the pull-down, driven by a 1/8 copy of the release's gate current on a node RH, were built and not kept:
+At slow_hot on the extracted core, a 20 to 0 mA release into no load and 0 pF never settles: VOUT swings between about 0.77 and 1.14 V at a period near 80 ns (no_load_release, 227 mV at 1.0 V). Both bounded paths on V2 are off at rest, so the stability bench cannot see the loop they form. The release pull-up fires on VOUT's rise, turns the pass device off and lifts VFF, and with no load and little capacitance VOUT then falls about 0.3 V in 20 ns; the V2 pull-down and drive A fire on that drop and pull V2 down 0.25 V in 8 ns, which lifts VOUT above its recent level and fires the release again. The row stands in pending. Three blanks of the pull-down, driven by a 1/8 copy of the release's gate current on a node RH, were built and not kept:
 
 * RH pulling UG to ground ended the cycle at every corner, both settings and 0 and 10 pF (at most 1.9 mV, extracted core), but UG took about 1.5 us to climb back through its weak rest source, and the settling after the rising step at tt grew from 2.8 to 4.1 us.
-* RH taking UO's source current through a cascode on NCAS, with RH held for about 0.2 us by a gate capacitor and clamped near 1.5 V by two NMOS diodes, ended the cycle at slow_hot and slow_cold, both settings and 0 and 10 pF (at most 0.96 mV, extracted core), and the settling read 2.98 us at slow_cold against 2.78 us without it. At 3.6 V, though, UO's source fell to about 0.1 V while its gate UD sits near VIN, which put 3.46 V on UO, and the release's gate LP swung to 3.39 V below VIN (gate_stress and gate_stress_typical, extracted core). A blank that holds UD at VIN instead needs an active-low hold signal that keeps its own oxide below 3.3 V.
+* RH taking UO's source current through a cascode on NCAS, with RH held for about 0.2 us by a gate capacitor and clamped near 1.5 V by two NMOS diodes, ended the cycle at slow_hot and slow_cold, both settings and 0 and 10 pF (at most 0.96 mV, extracted core), and the settling read 2.98 us at slow_cold against 2.78 us without it. At 3.6 V, though, UO's source fell to about 0.1 V while its gate UD sits near VIN, which put 3.46 V on UO, and the release's gate LP swung to 3.39 V below VIN (gate_stress and gate_stress_typical, extracted core). * The same with a PMOS on VL (UKP) between UO's source and the cascode, so that UO's source stops one threshold above VL, kept UO within 3.3 V (gate_stress 3.18 V at fast_cold), but at tt, 3.6 V and 125 C, when the disabled load was dropped, the release's gate LP swung 3.32 V below VIN (gate_stress_typical, against 3.22 V for the design without the blank in the same run folder, extracted core). The cause was not traced in the time available, and the loadstep and no-load runs of this variant were not finished.
 
 EN low with VIN at 1.6 V after regulation
 -----------------------------------------
