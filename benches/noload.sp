@@ -18,7 +18,7 @@ ren ensource en 1k
 vrange rangesource 0 {vrange}
 rrange rangesource range 1k
 xdut vin 0 vref ibias en range vout ldo
-.nodeset v(vout)={vset}
+.nodeset v(vout)={vset} v(xdut.v2)={vdd - 0.9}
 
 * the load starts at zero, since the operating point fails with 20 mA drawn from an unpowered output
 iload vout 0 pwl(0 0 0.5u 0 0.6u 20m 6u 20m 6.1u 0)

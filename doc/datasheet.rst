@@ -236,6 +236,10 @@ The rows below are not met on the extracted core. Each stands in the pending lis
      - Below VIN of about 1.3 to 1.45 V stage 1 has no headroom, and VOUT follows VIN past the 1.0 V setting while VIN returns from 1.2 V.
    * - disabled_current
      - At 3.6 V and -40 C the pass gate, clamped about 3.1 V above a grounded VOUT, leaves the pass device 55 uA of leakage.
+   * - no_load_release
+     - After a 20 to 0 mA release into no load and 0 or 10 pF at slow_hot, the release pull-up and the V2 pull-down fire each other and VOUT cycles without end.
+   * - disable_after_regulation
+     - When EN falls after regulation at 1.6 V of VIN at the slow corners, the pull-up on the pass gate stays off and stage 2 keeps regulating.
    * - psr, sre_benefit (stretch)
      - Missed at slow_hot (PSR) and at tt (the boosters' share of the undershoot). Stretch rows gate nothing and are not pending.
 

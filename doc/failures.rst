@@ -155,7 +155,7 @@ Limit cycle after a load release into no load
 
 At slow_hot on the extracted core, a 20 to 0 mA release into no load and 0 pF never settles: VOUT swings between about 0.77 and 1.14 V at a period near 80 ns (no_load_release, 227 mV at 1.0 V). Both bounded paths on V2 are off at rest, so the stability bench cannot see the loop they form. The release pull-up fires on VOUT's rise, turns the pass device off and lifts VFF, and with no load and little capacitance VOUT then falls about 0.3 V in 20 ns; the V2 pull-down and drive A fire on that drop and pull V2 down 0.25 V in 8 ns, which lifts VOUT above its recent level and fires the release again. The row stands in pending. Three blanks of the pull-down, driven by a 1/8 copy of the release's gate current on a node RH, were built and not kept:
 
-* RH pulling UG to ground ended the cycle at every corner, both settings and 0 and 10 pF (at most 1.9 mV, extracted core), but UG took about 1.5 us to climb back through its weak rest source, and the settling after the rising step at tt grew from 2.8 to 4.1 us.
+* RH pulling UG to ground ended the cycle at every corner, both settings and 0 and 10 pF (at most 1.9 mV, extracted core), but UG took about 1.5 us to climb back through its weak rest source, and the settling at tt grew from 2.5 to 4.1 us.
 * RH taking UO's source current through a cascode on NCAS, with RH held for about 0.2 us by a gate capacitor and clamped near 1.5 V by two NMOS diodes, ended the cycle at slow_hot and slow_cold, both settings and 0 and 10 pF (at most 0.96 mV, extracted core), and the settling read 2.98 us at slow_cold against 2.78 us without it. At 3.6 V, though, UO's source fell to about 0.1 V while its gate UD sits near VIN, which put 3.46 V on UO, and the release's gate LP swung to 3.39 V below VIN (gate_stress and gate_stress_typical, extracted core). * The same with a PMOS on VL (UKP) between UO's source and the cascode, so that UO's source stops one threshold above VL, kept UO within 3.3 V (gate_stress 3.18 V at fast_cold), but at tt, 3.6 V and 125 C, when the disabled load was dropped, the release's gate LP swung 3.32 V below VIN (gate_stress_typical, against 3.22 V for the design without the blank in the same run folder, extracted core). The cause was not traced in the time available, and the loadstep and no-load runs of this variant were not finished.
 
 EN low with VIN at 1.6 V after regulation
@@ -163,7 +163,7 @@ EN low with VIN at 1.6 V after regulation
 
 At slow_hot and slow_cold with VIN at 1.6 V, EN falling after VOUT had settled leaves VOUT at 1.15 to 1.20 V (disable_after_regulation). The pull-up gate puh stays near VIN: HO, which turns the 1 mm pull-up off at high VIN, copies the VF ladder's current, and at 1.6 V and 125 C that copy (about 6 uA) beats HN (0.5/40 um), so the threshold meant to sit near 2 V of VIN lies below 1.6 V. The remaining pull-ups on V2 are weaker than stage 2 and drive A, which stay biased while disabled and keep regulating. A start with EN already low stays off because CU holds puh low during the ramp. The row stands in pending. Three attempts on the output block's schematic were not kept:
 
-* HO at 1/16 of its size against a fixed 1 uA from the bias pin, cascoded onto puh, fixed the row at every corner, but near its threshold the difference current took microseconds to move puh against CU's 4 pF, so during the stress bench's 10 us VIN ramp the pull-up stayed on past 3.3 V and booster A held 3.6 V from gate to drain (gate_stress 3.60 V at fast_cold, extracted core).
+* HO at 1/20 to 1/16 of its size against a fixed 1 uA from the bias pin, cascoded onto puh, fixed the row at every corner and both settings (at 1/20, extracted core), but near its threshold the difference current took microseconds to move puh against CU's 4 pF, so during the stress bench's 10 us VIN ramp the pull-up stayed on past 3.3 V and booster A held 3.6 V from gate to drain (gate_stress 3.60 V at fast_cold, extracted core).
 * The same comparator on a small node, driving puh through a NOR with PUB and an inverter, moved puh within tens of nanoseconds, but its threshold wandered up to 3.35 V at ss through its logic's current into the floor rail VL, the bias-absent start reached 366 mV at fast_hot, gate stress reached 3.33 V at fast_cold, and the stress and disable benches stopped on too small a timestep at the EN edge and at the operating point (schematic core).
 * HO at full size against 16 uA from the bias pin, switched by PUB, with HN at 0.5/10 um: HN's current at 3.6 V kept the pull-up on, which put 3.61 V on the pass gate (gate_stress) and drew 323 uA while disabled at fast_cold (schematic core).
 

@@ -56,7 +56,7 @@ While EN is low the bias stays on, and boosters A, B and C are held off. A 1 mm 
 
 ## Results
 
-The figures below come from one `signoff run signoff/ldo.toml` on this design (the run that `make test` makes), on the extracted core, except the untrimmed error at slow_cold, the phase margin at fast_cold and 20 mA and the model's agreement, which come from `signoff sim` runs of those benches after the error bench's reading moved to 50 us, the stability bench gained a starting guess for V2 and the model's pull-down ramps were lengthened: bias, stage1, stage2, hold, pulldown, release, standing, Cm, Ct and Cb come from Magic's extraction of the drawn core (wiring capacitance, no wire resistance), while the output block, the divider and the control block are schematic netlists with their estimated wire loads. signoff's own tables call such runs "on the schematic" because some cells are not drawn. Each figure is the worst over the four locked corners (tt: 3.3 V, 27 C; slow_hot: ss, 1.6 V, 125 C; slow_cold: ss, 1.6 V, -40 C; fast_cold: ff, 3.6 V, -40 C), the project's own fast_hot corner (ff, 1.6 V, 125 C) and both settings, unless the row names fewer. Where a schematic figure is given beside it, it comes from `signoff sim signoff/ldo.toml BENCH --schematic` at that corner on the same design. Rows that are not met stand in `signoff/pending` with their best figures. The model rows are figures of the Verilog-A model (Behavioural model), whose parameters the model bench takes from block runs at the corner.
+The figures below come from one `signoff run signoff/ldo.toml` on this design (the run that `make test` makes; the clean-clone CI run of this design reproduced every figure of the table and gave the two rows on the no-load release and on EN after regulation), on the extracted core, except the untrimmed error at slow_cold, the phase margin at fast_cold and 20 mA and the model's agreement, which come from `signoff sim` runs of those benches after the error bench's reading moved to 50 us, the stability bench gained a starting guess for V2 and the model's pull-down ramps were lengthened: bias, stage1, stage2, hold, pulldown, release, standing, Cm, Ct and Cb come from Magic's extraction of the drawn core (wiring capacitance, no wire resistance), while the output block, the divider and the control block are schematic netlists with their estimated wire loads. signoff's own tables call such runs "on the schematic" because some cells are not drawn. Each figure is the worst over the four locked corners (tt: 3.3 V, 27 C; slow_hot: ss, 1.6 V, 125 C; slow_cold: ss, 1.6 V, -40 C; fast_cold: ff, 3.6 V, -40 C), the project's own fast_hot corner (ff, 1.6 V, 125 C) and both settings, unless the row names fewer. Where a schematic figure is given beside it, it comes from `signoff sim signoff/ldo.toml BENCH --schematic` at that corner on the same design. Rows that are not met stand in `signoff/pending` with their best figures. The model rows are figures of the Verilog-A model (Behavioural model), whose parameters the model bench takes from block runs at the corner.
 
 | row | limit | worst figure | where | status |
 |---|---|---|---|---|
@@ -82,6 +82,8 @@ The figures below come from one `signoff run signoff/ldo.toml` on this design (t
 | recovery from dropout, VIN from the corner's supply to 1.2 V and back in 10 us ramps (project row) | at most 60 mV above the setting | 272 mV (at most 57 mV at 1.2 V except slow_cold and slow_hot at light and full load) | slow_cold, no load, 1.0 V | not met |
 | gate stress (gate-source, gate-drain, or gate-bulk where no channel is formed) over a ramp, EN, RANGE, a load step and a disabled 0 to 20 mA load (project row) | at most 3.3 V | 3.18 V | fast_cold | met |
 | the same at tt, 3.6 V, 27 and 125 C (project row) | at most 3.3 V | 3.22 V | tt, 3.6 V, 125 C | met |
+| VOUT from 20 us after a 20 to 0 mA release into no load, 0 and 10 pF (project row) | within 15 mV | 320 mV (206 to 237 mV at slow_hot; fast_cold at 1.0 V and 10 pF gave no operating point in this run, 1.5 mV in a later `signoff sim` run with a V2 guess) | tt, 1.0 V, 10 pF | not met |
+| VOUT from 20 us after EN falls once regulating, 1 mA and 100 pF or no load and 0 pF (project row) | at most 100 mV | 1201 mV (1182 mV at slow_hot; at most 11.8 mV at tt, fast_cold and fast_hot) | slow_cold, 1.2 V | not met |
 | VIN current with EN low and the bias present (project row) | at most 100 uA | 123.6 uA (43.5 to 62.5 uA at the other corners) | fast_cold | not met |
 | VOUT at the AC benches' operating points (project rows) | within 15 mV | -1.93 mV | tt, 1.2 V | met |
 
@@ -93,7 +95,8 @@ The drawn core (`signoff run signoff/ldo_core.toml`) passes DRC, LVS and extract
 
 - the overshoot row is the project's own. It names the records of three attempts as out of reach (doc/attempts), so the release accepts it as unmet and prints it.
 - the undershoot row belongs to the specification's locked limits, which the project's configuration cannot mark out of reach, so the release fails on it.
-- dropout_recovery and disabled_current are new project rows, not yet met and with no attempts recorded, and the one-time trim is not built yet.
+- dropout_recovery and disabled_current are project rows, not yet met and with no attempts recorded, and the one-time trim is not built yet.
+- no_load_release and disable_after_regulation are project rows that show two faults of the design: a limit cycle after a load release into no load at slow_hot, and EN low that does not turn the regulator off after regulation at 1.6 V at the slow corners. The attempts at each are recorded in the design failures document; neither is fixed.
 
 Each unmet row stands in `signoff/pending` with its best figure.
 
@@ -106,7 +109,7 @@ The project needs the `signoff` command of this machine, ngspice 45, OpenVAF, xs
 | command | what it does |
 |---|---|
 | `make` | netlists the schematics into build/netlist, compiles the model, draws the core, then runs every bench once at the typical corner in one parallel `signoff sim` (JOBS cores, 8 unless set) and prints their rows as one table (build/typical.md); it fails only where a bench cannot run, and missed rows show in the table |
-| `make test` | netlists, draws the core, measures its latch-up tie distance and wide-line spacing (`make rules`), runs `signoff run` on every configuration in signoff/, then the project's own tests (`tclsh tests/run.tcl`); the sign-off of signoff/ldo.toml took 53 to 60 minutes on eight cores, and the whole of .ci/run on a clean clone 76 minutes, above the 30 minutes that CI aims at |
+| `make test` | netlists, draws the core, measures its latch-up tie distance and wide-line spacing (`make rules`), runs `signoff run` on every configuration in signoff/, then the project's own tests (`tclsh tests/run.tcl`); the spec check of signoff/ldo.toml took 67 minutes on eight cores, and the whole of .ci/run on a clean clone 88 minutes, above the 30 minutes that CI aims at |
 | `make sim BENCH=loadstep CORNER=slow_hot` | one bench at one corner through `signoff sim` |
 | `make netlist` | only the netlists |
 | `make model` | compiles the Verilog-A model (model/ldo.va) with OpenVAF into build/model/ldo.osdi, which signoff/ldo.toml loads; `make`, `make sim` and `make test` build it first |
