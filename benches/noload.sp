@@ -35,7 +35,7 @@ meas tran highest max v(vout) from=26.1u to=29u
 meas tran lowest min v(vout) from=26.1u to=29u
 let above = (highest - vset) * 1000
 let below = (vset - lowest) * 1000
-let worst = (above ge below) * above + (below gt above) * below
+let worst = (above + below + abs(above - below)) / 2
 echo release_error_mv = $&worst
 .endc
 .end

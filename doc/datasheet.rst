@@ -229,7 +229,7 @@ The rows below are not met on the extracted core. Each stands in the pending lis
    * - row
      - what limits it
    * - undershoot
-     - 140 mV at slow_hot and 107 mV at tt on the schematic, 154 to 158 mV at the hot corners on the extracted core; not met at ff, 3.6 V, 125 C either, where it is larger. The wiring on the pull-down's small nodes and on drive A's gate slows the first 10 ns of the path.
+     - 140 mV at slow_hot and 107 mV at tt on the schematic, 154 to 157 mV at the hot corners on the extracted core; not met at ff, 3.6 V, 125 C either, where it is larger. The wiring on the pull-down's small nodes and on drive A's gate slows the first 10 ns of the path.
    * - overshoot
      - The release pull-up's threshold must hold over 5 sigma of mismatch at -40 C and must not fire on the ringing inside the rising step, so at the hot corners it acts too late.
    * - dropout_recovery
@@ -237,7 +237,7 @@ The rows below are not met on the extracted core. Each stands in the pending lis
    * - disabled_current
      - At 3.6 V and -40 C the pass gate, clamped about 3.1 V above a grounded VOUT, leaves the pass device 55 uA of leakage.
    * - no_load_release
-     - After a 20 to 0 mA release into no load and 0 or 10 pF at slow_hot, the release pull-up and the V2 pull-down fire each other and VOUT cycles without end.
+     - After a 20 to 0 mA release into no load, with 0 or 10 pF at slow_hot and with 10 pF at tt and 1.0 V, the release pull-up and the V2 pull-down fire each other and VOUT cycles without end.
    * - disable_after_regulation
      - When EN falls after regulation at 1.6 V of VIN at the slow corners, the pull-up on the pass gate stays off and stage 2 keeps regulating.
    * - psr, sre_benefit (stretch)
