@@ -77,7 +77,7 @@ Pins
      - 1.2 or 1.0 V
      - 0 to 20 mA, 0 to 100 pF
 
-While EN is low the bias stays on, and boosters A, B and C are held off. A 1 mm pull-up holds the pass gate at VIN until VIN passes a threshold, near 2 V of VIN at 27 C and below 1.6 V at 125 C; above it the pass gate is held by a weak pull-up and clamped about 3.1 V above VOUT. From power-up with EN low the pass device stays off at every corner. When EN falls after the regulator has run, the weak pull-up cannot overcome stage 2 at 1.6 V of VIN at the slow corners, so VOUT stays near its setting, and at tt with VIN at 1.6 V it falls only part of the way (disable_after_regulation, not met); at 3.3 and 3.6 V it turns off. A pull-down holds VOUT near ground, so a load of 0 to 20 mA drawn while the regulator is disabled puts no more than 3.3 V on any gate oxide. The supply current while disabled is given under Electrical characteristics.
+While EN is low the bias stays on, and boosters A, B and C are held off: GB is lifted to VIN, and a switch opens drive A's supply, so that drive A stops feeding booster A, GA is held at ground, and stage 2 can no longer pull V2 down. A 1 mm pull-up holds the pass gate at VIN until VIN passes a threshold, near 2 V of VIN at 27 C and below 1.6 V at 125 C; above it the pass gate is held by weak pull-ups and clamped about 3.1 V above VOUT. With drive A held off, those weak pull-ups turn the pass device off at 1.6 V even where the 1 mm pull-up stays off, so EN low turns the pass device off over VIN of 1.6 to 3.6 V, whether it falls after the regulator has run or is low from power-up. A pull-down holds VOUT near ground, so a load of 0 to 20 mA drawn while the regulator is disabled puts no more than 3.3 V on any gate oxide. The supply current while disabled is given under Electrical characteristics.
 
 Corners
 =======
@@ -238,8 +238,6 @@ The rows below are not met on the extracted core. Each stands in the pending lis
      - At 3.6 V and -40 C the pass gate, clamped about 3.1 V above a grounded VOUT, leaves the pass device 55 uA of leakage.
    * - no_load_release
      - After a 20 to 0 mA release into no load, with 0 or 10 pF at slow_hot and with 10 pF at tt and 1.0 V, the release pull-up and the V2 pull-down fire each other and VOUT cycles without end.
-   * - disable_after_regulation
-     - When EN falls after regulation at 1.6 V of VIN at the slow corners, the pull-up on the pass gate stays off and stage 2 keeps regulating.
    * - psr, sre_benefit (stretch)
      - Missed at slow_hot (PSR) and at tt (the boosters' share of the undershoot). Stretch rows gate nothing and are not pending.
 

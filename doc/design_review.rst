@@ -355,8 +355,8 @@ Three faults were found in the signed-off design and its documents by probing ca
    * - D2
      - EN falling after regulation at 1.6 V, slow corners: VOUT stays at 1.2 V, since the pull-up's threshold lay below 1.6 V.
      - serious
-     - Not fixed: three attempts broke gate stress or the bias-absent start; the row stands in pending.
-     - disable_after_regulation
+     - A PDN-driven switch opens drive A's supply while disabled, so stage 2 can no longer hold V2 down and the weak pull-ups turn the pass device off.
+     - disable_after_regulation, disable_after_regulation_typical
    * - D3
      - The datasheet's characteristics were an earlier design's; three rows claimed more than was measured.
      - minor

@@ -735,10 +735,10 @@ row 1 1 sg13_hv_pmos VIN {
     {V2 X2 VIN 40 2 10} {V2 LP VIN 64 0.5 8} {LP LP VIN 8 0.5} {VFF LP VIN 32 0.5 4} {VIN VIN VIN 2 0.5}
 }
 row 1 2 sg13_hv_pmos VIN {
-    {VIN VIN VIN 4 0.5} {PGA PGA VIN 4 0.5} {GA PGA VIN 160 0.5 16}
+    {VIN VIN VIN 4 0.5} {PGA PGA VIN 4 0.5} {GA PGA DS 160 0.5 16}
     {SB PB VIN 6 4} {NGB PB VIN 0.6 4} {GB GB RB 20 0.5 2} {VR PB VIN 4 4} {NV PB VIN 0.6 4}
     {VIN VIN VIN 4 2} {ZM ZM VIN 4 2} {PGA ZM VIN 4 2} {VIN VIN VIN 4 2}
-    {UD UD VIN 1 0.5} {UG UD UOS 6 0.5} {UOS PB VIN 10 1} {UD PB VIN 3 1}
+    {UD UD VIN 1 0.5} {UG UD UOS 6 0.5} {UOS PB VIN 10 1} {UD PB VIN 3 1} {DS PDN VIN 320 0.5 32}
 }
 
 # stage2's input pair and booster B's drive, with the release's LD beside LS
@@ -788,7 +788,7 @@ set platenets {VOUT}
 
 # layout, written to the working folder
 set cell ldo_core
-set portnets {VIN VSS VREF IBIAS FB VOUT V2 VFF BVI GA GB VL}
+set portnets {VIN VSS VREF IBIAS FB VOUT V2 VFF BVI GA GB VL PDN}
 units microns
 load $cell
 drc off

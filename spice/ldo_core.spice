@@ -1,9 +1,9 @@
 * elevon-rail core: bias, error amplifier, second stage with boosters, compensation
 
-.subckt ldo_core VIN VSS VREF IBIAS FB VOUT V2 VFF BVI GA GB VL
+.subckt ldo_core VIN VSS VREF IBIAS FB VOUT V2 VFF BVI GA GB VL PDN
 xbias VIN VSS IBIAS NSD NCAS PB BVI bias
 xstage1 VIN VSS VREF FB V1 PB NCAS NSD stage1
-xstage2 VIN VSS V1 V2 VFF SA SB GA GB PB IBIAS VOUT stage2
+xstage2 VIN VSS V1 V2 VFF SA SB GA GB PB IBIAS VOUT PDN stage2
 xhold VIN VSS V1 V2 VOUT PB IBIAS VL NCAS hold
 xpulldown VIN VSS VOUT V2 PB IBIAS pulldown
 xrelease VIN VSS VOUT V2 VFF PB IBIAS V1 NCAS VL release

@@ -17,6 +17,7 @@ C {iopin.sym} -400 -80 0 0 {name=p9 lab=GB}
 C {ipin.sym} -400 -50 0 0 {name=p10 lab=PB}
 C {ipin.sym} -400 -20 0 0 {name=p11 lab=NB}
 C {ipin.sym} -400 10 0 0 {name=p12 lab=VOUT}
+C {ipin.sym} -400 40 0 0 {name=p13 lab=PDN}
 T {gain path} 0 -420 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 -240 0 0 {name=P2D l=2u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -270 0 1 {name=l1 lab=VIN}
@@ -83,7 +84,7 @@ C {lab_pin.sym} 1060 -210 0 1 {name=l37 lab=PGA}
 C {lab_pin.sym} 1060 -240 0 1 {name=l38 lab=VIN}
 T {small diode, 0.3 uA: little gate on pga} 980 -190 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1300 -240 0 0 {name=DAP l=0.5u w=160u ng=16 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1320 -270 0 1 {name=l39 lab=VIN}
+C {lab_pin.sym} 1320 -270 0 1 {name=l39 lab=DS}
 C {lab_pin.sym} 1280 -240 0 0 {name=l40 lab=PGA}
 C {lab_pin.sym} 1320 -210 0 1 {name=l41 lab=GA}
 C {lab_pin.sym} 1320 -240 0 1 {name=l42 lab=VIN}
@@ -92,6 +93,12 @@ C {sg13g2_pr/cap_cmim.sym} 1040 0 0 0 {name=CA model=cap_cmim w=51.6e-6 l=51.6e-
 C {lab_pin.sym} 1040 -30 0 0 {name=l43 lab=V1}
 C {lab_pin.sym} 1040 30 0 0 {name=l44 lab=PGA}
 T {4 pF, large against the 0.4 pF of the drive gates} 1060 0 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1300 0 0 0 {name=DAW l=0.5u w=320u ng=32 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1320 -30 0 1 {name=lDAWs lab=VIN}
+C {lab_pin.sym} 1280 0 0 0 {name=lDAWg lab=PDN}
+C {lab_pin.sym} 1320 30 0 1 {name=lDAWd lab=DS}
+C {lab_pin.sym} 1320 0 0 1 {name=lDAWb lab=VIN}
+T {drive a's supply switch: pdn high opens it while disabled, so dap stops feeding ga, pk holds ga at ground and stage 2 cannot pull v2 down; pga keeps its level, so dap's gate stays within vin - 0.6 V of a grounded ga. 320 um: about 50 ohm at 1.6 V and ss, which adds 2 mV to the undershoot at slow_hot against 7 mV at 80 um} 1240 50 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1040 240 0 0 {name=DAS l=8u w=0.6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1060 210 0 1 {name=l45 lab=PGA}
 C {lab_pin.sym} 1020 240 0 0 {name=l46 lab=NB}

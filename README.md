@@ -29,12 +29,12 @@ The architecture follows "An Output-Capacitorless Low-Dropout Regulator with Sle
 |---|---|---|
 | bias | xschem | IBIAS pin diode (the NMOS bias line), PMOS line, NMOS cascode line, replica for the degenerated sinks, bias-valid current |
 | stage1 | xschem | PMOS pair of four 10u/2u units a side with its n-well on the common source, degenerated folding sinks with NMOS cascodes, degenerated PMOS mirror load, and CL through CK, which takes out of V1 what drive A's coupling feeds in while VIN ramps |
-| stage2 | xschem | NMOS pair against a replica level, x10 mirror into V2, drive A (x40, 11.5 uA) and drive B, boosters A, B and C with their source biases, and drive A's ramp sensor, which feeds its gate the current a VIN ramp needs in either direction |
+| stage2 | xschem | NMOS pair against a replica level, x10 mirror into V2, drive A (x40, 11.5 uA) and drive B, boosters A, B and C with their source biases, drive A's ramp sensor, which feeds its gate the current a VIN ramp needs in either direction, and drive A's supply switch, which PDN opens while disabled |
 | pulldown | xschem | V2 pull-down: a common-gate sensor on 4 pF from VOUT against a dead zone, bounded at about 0.4 mA |
 | release | xschem | V2 and VFF pull-up: a level detector on 6 pF from VOUT that settles back to its replica in about a microsecond, against a dead zone of 1.6 times its rest current, bounded at about 0.3 mA and held off while stage 1 is wound down |
 | standing | xschem | a standing current on VOUT from an NMOS whose gate sits on VREF through 100 kOhm and 1 pF: 11 uA at 27 C, 31 uA at slow_hot, capped near 60 uA |
 | hold | xschem | V1 hold for recovery from dropout, switched on by a V2-floor detector and a pass-device VSD sense |
-| output | xschem | 3.5 mm pass PMOS, feed-forward NMOS, V2 pull-ups, V2 floor clamp, CP (8.2 pF V2 to VOUT, two units), CF and CU, and the disabled state: GB lifted and GA grounded, V2 clamped about 3.1 V above VOUT, VOUT pulled toward ground |
+| output | xschem | 3.5 mm pass PMOS, feed-forward NMOS, V2 pull-ups, V2 floor clamp, CP (8.2 pF V2 to VOUT, two units), CF and CU, and the disabled state: GB lifted and GA pulled to ground, V2 clamped about 3.1 V above VOUT, VOUT pulled toward ground |
 | divider | xschem | twelve matched rppd units of 2 x 154 um, NMOS tap switches (L = 0.6 um) into FB |
 | control | xschem | floor rail VL, VF, EN and RANGE entry, bias-valid detector, pull-up gate PUB |
 | ldo_core | SPICE (spice/ldo_core.spice), drawn in Magic (layout/ldo_core.tcl) | bias, stage1, stage2, hold, pulldown, release, standing, Cm, Ct, Cb, each capacitor two MIM units |
@@ -48,11 +48,11 @@ The architecture follows "An Output-Capacitorless Low-Dropout Regulator with Sle
 | VSS | supply | 0 V | ground and substrate |
 | VREF | input | 0.5 V | reference, through the source's own 10 kOhm |
 | IBIAS | input | 2 uA into the pin | bias current |
-| EN | input | 0 or VIN | high enables; low turns the pass device off and holds VOUT near ground, except after regulation at VIN of 1.6 V (see below). Above about 3.1 V of VIN the pass gate is held no more than about 3.1 V above VOUT, so a load of 0 to 20 mA drawn while disabled never puts more than 3.3 V on any gate oxide |
+| EN | input | 0 or VIN | high enables; low turns the pass device off and holds VOUT near ground, from regulation or from power-up, over VIN of 1.6 to 3.6 V. Above about 3.1 V of VIN the pass gate is held no more than about 3.1 V above VOUT, so a load of 0 to 20 mA drawn while disabled never puts more than 3.3 V on any gate oxide |
 | RANGE | input | 0 or VIN | high selects 1.2 V, low selects 1.0 V |
 | VOUT | output | 1.2 or 1.0 V | 0 to 20 mA, 0 to 100 pF |
 
-While EN is low the bias stays on, and boosters A, B and C are held off. A 1 mm pull-up holds the pass gate at VIN until VIN passes a threshold, near 2 V of VIN at 27 C and below 1.6 V at 125 C; above it the pass gate is held by a weak pull-up and clamped about 3.1 V above VOUT. From power-up with EN low the pass device stays off at every corner. When EN falls after the regulator has run, the weak pull-up cannot overcome stage 2 at 1.6 V of VIN at the slow corners, so VOUT stays near its setting, and at tt with VIN at 1.6 V it falls only part of the way (disable_after_regulation, not met); at 3.3 and 3.6 V it turns off. A pull-down holds VOUT near ground. The disabled supply current is in the results table.
+While EN is low the bias stays on, and boosters A, B and C are held off: GB is lifted to VIN, and a switch opens drive A's supply, so that drive A stops feeding booster A, GA is held at ground, and stage 2 can no longer pull V2 down. A 1 mm pull-up holds the pass gate at VIN until VIN passes a threshold, near 2 V of VIN at 27 C and below 1.6 V at 125 C; above it the pass gate is held by weak pull-ups and clamped about 3.1 V above VOUT. With drive A held off, those weak pull-ups turn the pass device off at 1.6 V even where the 1 mm pull-up stays off, whether EN falls after the regulator has run or is low from power-up. A pull-down holds VOUT near ground. The disabled supply current is in the results table.
 
 ## Results
 
@@ -96,7 +96,7 @@ The drawn core (`signoff run signoff/ldo_core.toml`) passes DRC, LVS and extract
 - the overshoot row is the project's own. It names the records of three attempts as out of reach (doc/attempts), so the release accepts it as unmet and prints it.
 - the undershoot row belongs to the specification's locked limits, which the project's configuration cannot mark out of reach, so the release fails on it.
 - dropout_recovery and disabled_current are project rows, not yet met and with no attempts recorded, and the one-time trim is not built yet.
-- no_load_release and disable_after_regulation are project rows that show two faults of the design: a limit cycle after a load release into no load at slow_hot, and EN low that does not turn the regulator off after regulation at 1.6 V at the slow corners. The attempts at each are recorded in the design failures document; neither is fixed.
+- no_load_release is a project row that shows a fault of the design: a limit cycle after a load release into no load at slow_hot. The attempts at it are recorded in the design failures document; it is not fixed.
 
 Each unmet row stands in `signoff/pending` with its best figure.
 
