@@ -31,7 +31,7 @@ rbiasheld biasheld 0 20meg
 cbiasheld biasheld 0 1p
 renheld ensource enheld 1k
 rrangeheld rangesource rangeheld 1k
-xcore inheld 0 refheld biasheld feedback outheld v2 vff bvi gatea gateb vl ldo_core
+xcore inheld 0 refheld biasheld feedback outheld v2 vff bvi gatea gateb vl pdn ldo_core
 xoutput inheld 0 v2 vff outheld pub vl vf pdn gateb gatea output
 xdivider outheld 0 feedback sel12 sel10 divider
 xcontrol inheld 0 enheld rangeheld bvi vl vf pdn pub sel12 sel10 control

@@ -19,7 +19,7 @@ vrange rangesource 0 {vrange}
 rrange rangesource range 1k
 
 * the blocks of ldo, with a probe in each of two feedback paths
-xcore vin 0 vref ibias feedback sense v2 vff bvi ga gb vl ldo_core
+xcore vin 0 vref ibias feedback sense v2 vff bvi ga gb vl pdn ldo_core
 xoutput vin 0 v2 vff vout pub vl vf pdn gb ga output
 xdivider sense 0 tap sel12 sel10 divider
 xcontrol vin 0 en range bvi vl vf pdn pub sel12 sel10 control

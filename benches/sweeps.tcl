@@ -101,7 +101,7 @@ proc regulator {view} {
         return "xdut vin 0 vref ibias en range vout ldo"
     }
     join {
-        "xcore vin 0 vref ibias fb vout v2 vff bvi ga gb vl ldo_core"
+        "xcore vin 0 vref ibias fb vout v2 vff bvi ga gb vl pdn ldo_core"
         "xoutput vin 0 v2 vff vout pub vl vf pdn gb ga output"
         "xdivider vout 0 fb sel12 sel10 divider"
         "xcontrol vin 0 en range bvi vl vf pdn pub sel12 sel10 control"

@@ -13,7 +13,7 @@ vrange rangesource 0 {vdd}
 rrange rangesource range 1k
 
 * core: the booster gates are held through 1 mOhm, or left free with 1 TOhm
-xcore vin 0 vref ibias fb voutc v2c vffc bvi ga gb vl ldo_core
+xcore vin 0 vref ibias fb voutc v2c vffc bvi ga gb vl pdn ldo_core
 vfb fb 0 dc @fb_q@ ac 0
 vv2c v2c 0 dc @v2_q@ ac 0
 vvffc vffc 0 dc @vff_q@

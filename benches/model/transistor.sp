@@ -10,7 +10,7 @@ ven ensource 0 {vdd}
 ren ensource en 1k
 vrange rangesource 0 {vdd}
 rrange rangesource range 1k
-xcore vin 0 vref ibias fb vout v2 vff bvi ga gb vl ldo_core
+xcore vin 0 vref ibias fb vout v2 vff bvi ga gb vl pdn ldo_core
 xoutput vin 0 v2 vff vout pub vl vf pdn gb ga output
 xdivider vout 0 fb sel12 sel10 divider
 xcontrol vin 0 en range bvi vl vf pdn pub sel12 sel10 control
