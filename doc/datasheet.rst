@@ -119,6 +119,8 @@ Every characteristic is taken at the corners below. The first four are the speci
      - 125
      - bcs
 
+The characteristics below come from the sign-off run of the design before drive A's supply switch, which opens while EN is low. With the switch, ``signoff sim`` runs on the extracted core read: the disable rows at most 11.8 mV at every corner and 0.03 mV at tt with VIN at 1.6 V (met); the disabled current 111.7 uA at fast_cold; gate stress 3.17 V at fast_cold and 3.26 V at tt, 3.6 V, 125 C (with the switch drawn beside DAP, before it moved to the end of its row); and the undershoot 157 mV at slow_hot, 148 mV at tt and 113 mV at slow_cold, with settling at most 2.87 us (the switch as drawn now). The other rows were not rerun with the switch.
+
 .. include:: characteristics.rst
 
 The 30-sample rows use the seed that ``make test`` takes. A run of 200 samples at tt and fast_hot, which reads a worst bound of -10.9 mV at fast_hot and 1.2 V, is recorded in the accuracy document (Accuracy, section Results).
@@ -213,7 +215,7 @@ Layout
 
 .. figure:: ldo_core_layout.png
 
-   The drawn core (bias, stage 1, stage 2, hold, pull-down, release, standing current, Cm, Ct and Cb), 78,378 um2, drawn by ``make picture`` from the GDS that ``make layout`` writes.
+   The drawn core (bias, stage 1, stage 2, hold, pull-down, release, standing current, Cm, Ct and Cb), 78,876 um2, drawn by ``make picture`` from the GDS that ``make layout`` writes.
 
 In the sign-off run that gave the characteristics above, ``signoff run signoff/ldo_core.toml`` passed DRC, LVS and extraction on the drawn core. The extraction carries wiring capacitance and no wire resistance.
 
