@@ -162,7 +162,7 @@ Three more changes were simulated and not kept (schematic core unless named):
 
 * LU at half its width (32u/0.5u) met the row on the schematic at every corner and on the extracted core at tt, slow_hot and slow_cold, and the overshoot at slow_hot fell from 230 to 204 mV on the schematic, but the cycle only decays: at tt, 1.2 V and 10 pF on the extracted core VOUT swung between 0.93 and 1.41 V for 12 us after the release and settled about 24 us after it (9.5 mV in the row's window), and at tt and 0 pF on the schematic it rang for 6.6 us. LU at 48u, and UN at a half or two thirds of its width, rang as long, and the narrower UN stretched the settling at slow_hot to 3.4 to 4.0 us.
 * A PMOS from VIN to LP with its gate on UD (2u/0.5u), which holds the release off while the pull-down fires, ended the cycle at tt and 1.2 V within 0.2 us and left the load step as it was (107.8 mV and 0.65 us at tt), but at tt and at slow_cold with the 1.0 V setting VOUT still cycled (280 and 203 mV). The cycle then runs through the release's VFF lift: each release drops VOUT about 0.2 V in 15 ns through the feed-forward NMOS, and the pull-down answers that drop as a load step. With LU at half width as well the row was met, but VOUT rang for 4 to 7 us. Holding US up from LE while the release fires, and taking the VFF lift (LV) away, did not end the cycle either.
-* UV, a 4u/0.5u PMOS on the release's gate LP feeding a 1/8 copy of LV's current into the pull-down's sensor node US while the release acts, keeps the pull-down from answering the drops that the release itself makes. It ended the cycle everywhere: the row read at most 1.92 mV at every corner, both settings and 0 and 10 pF, and VOUT came within 12 mV within 0.5 us of the release's edge (extracted core). But on the extracted core the same suppression takes away the pull-down's later kicks inside the load step's ringing, which in the present design bring VOUT back: VOUT was left about 50 mV lower 0.2 us after the step and the slow recovery overshot the final value by 16.5 mV, against 11.4 mV before (tt, 1.2 V, in a run that also held the fix of the next section), and the settling read 3.3 to 3.5 us at tt and slow_hot against 1.2 to 2.5 us before (limit 3 us). At 2u/0.5u the settling at tt read 3.3 to 3.4 us as well. On the schematic the load step was unchanged (107.1 mV and 0.74 us at tt), so only the extracted runs showed it.
+* UV, a 4u/0.5u PMOS on the release's gate LP feeding a 1/8 copy of LV's current into the pull-down's sensor node US while the release acts, keeps the pull-down from answering the drops that the release itself makes. It ended the cycle everywhere: the row read at most 1.92 mV at every corner, both settings and 0 and 10 pF, and in the two cases probed (tt, 1.0 V, 10 pF and slow_hot, 1.0 V, 0 pF) VOUT came within 12 mV within 0.5 us of the release's edge (extracted core). But on the extracted core the same suppression takes away the pull-down's later kicks inside the load step's ringing, which in the present design bring VOUT back: VOUT was left about 50 mV lower 0.2 us after the step and the slow recovery overshot the final value by 16.5 mV, against 11.4 mV before (tt, 1.2 V, in a run that also held the fix of the next section), and the settling read 3.3 to 3.5 us at tt and slow_hot against 1.2 to 2.5 us before (limit 3 us). At 2u/0.5u the settling at tt read 3.3 to 3.4 us as well. On the schematic the load step was unchanged (107.1 mV and 0.74 us at tt), so only the extracted runs showed it.
 
 The cycle and the load step's recovery use the same pull-down kicks; a cure must tell the release's drops from a load step's and still let the pull-down act inside the step.
 
