@@ -119,7 +119,7 @@ Every characteristic is taken at the corners below. The first four are the speci
      - 125
      - bcs
 
-The characteristics below come from the sign-off run of the design before drive A's supply switch, which opens while EN is low. With the switch, ``signoff sim`` runs on the extracted core read: the disable rows at most 11.8 mV at every corner and 0.03 mV at tt with VIN at 1.6 V (met); the disabled current 111.7 uA at fast_cold; gate stress 3.17 V at fast_cold and 3.26 V at tt, 3.6 V, 125 C (with the switch drawn beside DAP, before it moved to the end of its row); and the undershoot 157 mV at slow_hot, 148 mV at tt and 113 mV at slow_cold, with settling at most 2.87 us (the switch as drawn now). The other rows were not rerun with the switch.
+The characteristics below come from the sign-off run of the design before drive A's supply switch, which opens while EN is low. With the switch, ``signoff sim`` runs on the extracted core read: the disable rows at most 11.8 mV at every corner and 0.03 mV at tt with VIN at 1.6 V (met); the disabled current 111.6 uA at fast_cold; gate stress 3.19 V at fast_cold and 3.26 V at tt, 3.6 V, 125 C; and the undershoot 157 mV at slow_hot, 148 mV at tt and 113 mV at slow_cold, with settling at most 2.87 us. The other rows were not rerun with the switch.
 
 .. include:: characteristics.rst
 

@@ -177,4 +177,4 @@ At slow_hot and slow_cold with VIN at 1.6 V, EN falling after VOUT had settled l
 
 A reference taken from the control block's bias-valid clamp starved at 1.6 V and 125 C (0.4 V on its gate) and was dropped before these. PK at four times its width (40u/1u) held GA low enough at slow_hot, but not at slow_cold, where dref's 0.75 V barely turns it on and GA stayed at 0.68 V against drive A's 12 uA (schematic core).
 
-The fix takes drive A's current away instead of out-pulling it: DAW, a 320u/0.5u PMOS in series with DAP's source and with its gate on PDN, opens while disabled. Drive A then stops feeding GA, PK holds GA at ground, booster A no longer carries SA's sink current out of V2, and the weak pull-ups lift V2 to VIN even where the 1 mm pull-up stays off. A first version lifted drive A's gate PGA to VIN from PUB (a 1u/0.5u PMOS, as PG lifts GB) instead. It fixed the row at every corner, but at 3.6 V it put VIN from DAP's gate to its grounded drain GA (3.64 V, gate_stress and gate_stress_typical, extracted core), and at enable PGA fell back through DAS's 0.3 uA into CA's 4 pF, which stretched the start-up from EN at slow_cold from 23.9 to 36.1 us. The switch leaves PGA at its level. At 80 um it added 7 mV to the undershoot at slow_hot through its resistance at 1.6 V (schematic core); at 320 um it adds about 2 mV. Drawn beside DAP, its 32 fingers shifted the pull-down's devices along their row, and the undershoot on the extracted core rose by 15 to 18 mV at tt, fast_hot and slow_hot and the settling passed 3 us; at the end of the row the devices on the small nodes keep their places. With DAW drawn beside DAP, the disable row read at most 11.8 mV at every corner and at most 0.03 mV at tt with VIN at 1.6 V, the gate stress 3.17 V at fast_cold and 3.26 V at tt, 3.6 V, 125 C, and the disabled current at fast_cold 111.7 uA against 123.6 uA, since drive A no longer feeds the grounded GA (extracted core, ``signoff sim``). At the end of the row the load step reads 144 and 148 mV at tt, 157 mV at slow_hot and 112 and 113 mV at slow_cold, against 146 and 149, 154 and 110 and 111 mV before, and the settling at most 2.87 us at slow_cold (extracted core, ``signoff sim`` of the load-step bench).
+The fix takes drive A's current away instead of out-pulling it: DAW, a 320u/0.5u PMOS in series with DAP's source and with its gate on PDN, opens while disabled. Drive A then stops feeding GA, PK holds GA at ground, booster A no longer carries SA's sink current out of V2, and the weak pull-ups lift V2 to VIN even where the 1 mm pull-up stays off. A first version lifted drive A's gate PGA to VIN from PUB (a 1u/0.5u PMOS, as PG lifts GB) instead. It fixed the row at every corner, but at 3.6 V it put VIN from DAP's gate to its grounded drain GA (3.64 V, gate_stress and gate_stress_typical, extracted core), and at enable PGA fell back through DAS's 0.3 uA into CA's 4 pF, which stretched the start-up from EN at slow_cold from 23.9 to 36.1 us. The switch leaves PGA at its level. At 80 um it added 7 mV to the undershoot at slow_hot through its resistance at 1.6 V (schematic core); at 320 um it adds about 2 mV. Drawn beside DAP, its 32 fingers shifted the pull-down's devices along their row, and the undershoot on the extracted core rose by 15 to 18 mV at tt, fast_hot and slow_hot and the settling passed 3 us; at the end of the row the devices on the small nodes keep their places. As drawn now, the disable row reads at most 11.8 mV at every corner and at most 0.03 mV at tt with VIN at 1.6 V, the gate stress 3.19 V at fast_cold and 3.26 V at tt, 3.6 V, 125 C, and the disabled current at fast_cold 111.6 uA against 123.6 uA, since drive A no longer feeds the grounded GA (extracted core, ``signoff sim`` of the disabling, stress and disabled benches). At the end of the row the load step reads 144 and 148 mV at tt, 157 mV at slow_hot and 112 and 113 mV at slow_cold, against 146 and 149, 154 and 110 and 111 mV before, and the settling at most 2.87 us at slow_cold (extracted core, ``signoff sim`` of the load-step bench).

@@ -58,7 +58,7 @@ While EN is low the bias stays on, and boosters A, B and C are held off: GB is l
 
 The figures below come from one `signoff run signoff/ldo.toml` on the design before drive A's supply switch (the run that `make test` makes, from the clean-clone CI run of that design), on the extracted core, except the untrimmed error at slow_cold, the phase margin at fast_cold and 20 mA and the model's agreement, which come from `signoff sim` runs of those benches after the error bench's reading moved to 50 us, the stability bench gained a starting guess for V2 and the model's pull-down ramps were lengthened: bias, stage1, stage2, hold, pulldown, release, standing, Cm, Ct and Cb come from Magic's extraction of the drawn core (wiring capacitance, no wire resistance), while the output block, the divider and the control block are schematic netlists with their estimated wire loads. signoff's own tables call such runs "on the schematic" because some cells are not drawn. Each figure is the worst over the four locked corners (tt: 3.3 V, 27 C; slow_hot: ss, 1.6 V, 125 C; slow_cold: ss, 1.6 V, -40 C; fast_cold: ff, 3.6 V, -40 C), the project's own fast_hot corner (ff, 1.6 V, 125 C) and both settings, unless the row names fewer. Where a schematic figure is given beside it, it comes from `signoff sim signoff/ldo.toml BENCH --schematic` at that corner on the same design. Rows that are not met stand in `signoff/pending` with their best figures. The model rows are figures of the Verilog-A model (Behavioural model), whose parameters the model bench takes from block runs at the corner.
 
-Rows that drive A's supply switch may change also give figures of `signoff sim` runs on this design's extracted core. Run B is the load-step bench at tt, slow_hot and slow_cold, with the switch drawn as it is now. Run C is the disabling, stress and disabled benches at their rows' corners, with the switch drawn beside DAP before it moved to the end of its row, so its layout is not the drawn core as it stands. The other rows were not rerun with the switch.
+Rows that drive A's supply switch may change also give figures of `signoff sim` runs on this design's extracted core. Run B is the load-step bench at tt, slow_hot and slow_cold, with the switch drawn as it is now. Run C is the disabling, stress and disabled benches at their rows' corners, with the switch as drawn now. The other rows were not rerun with the switch.
 
 | row | limit | worst figure | where | status |
 |---|---|---|---|---|
@@ -82,12 +82,12 @@ Rows that drive A's supply switch may change also give figures of `signoff sim` 
 | ringing after a 1 to 2 mA step, to within 2 mV (project row) | at most 1 us | 0.81 us | slow_hot, 1.0 V | met |
 | VOUT with IBIAS absent or 20 us late, no load current, 100 pF; not met with 0 pF (project row) | at most 100 mV | 88.7 mV | fast_cold, 1.0 V | met |
 | recovery from dropout, VIN from the corner's supply to 1.2 V and back in 10 us ramps (project row) | at most 60 mV above the setting | 272 mV (at most 57 mV at 1.2 V except slow_cold and slow_hot at light and full load) | slow_cold, no load, 1.0 V | not met |
-| gate stress (gate-source, gate-drain, or gate-bulk where no channel is formed) over a ramp, EN, RANGE, a load step and a disabled 0 to 20 mA load (project row) | at most 3.3 V | 3.18 V; with drive A's supply switch 3.17 V (run C) | fast_cold | met |
+| gate stress (gate-source, gate-drain, or gate-bulk where no channel is formed) over a ramp, EN, RANGE, a load step and a disabled 0 to 20 mA load (project row) | at most 3.3 V | 3.18 V; with drive A's supply switch 3.19 V (run C) | fast_cold | met |
 | the same at tt, 3.6 V, 27 and 125 C (project row) | at most 3.3 V | 3.22 V; with drive A's supply switch 3.26 V (run C) | tt, 3.6 V, 125 C | met |
 | VOUT from 20 us after a 20 to 0 mA release into no load, 0 and 10 pF (project row) | within 15 mV | 320 mV (206 to 237 mV at slow_hot; fast_cold at 1.0 V and 10 pF gave no operating point in this run, 1.5 mV in a later `signoff sim` run with a V2 guess) | tt, 1.0 V, 10 pF | not met |
 | VOUT from 20 us after EN falls once regulating, 1 mA and 100 pF or no load and 0 pF (project row) | at most 100 mV | 11.8 mV, at most 0.19 mV at the 1.6 V corners (run C; 1201 mV at slow_cold before drive A's supply switch) | fast_cold, 1.2 V, no load | met |
 | the same at tt with VIN at 1.6 V (project row) | at most 100 mV | 0.03 mV (run C) | tt, 1.6 V, 1.2 V, no load | met |
-| VIN current with EN low and the bias present (project row) | at most 100 uA | 111.7 uA, 30.3 to 50.1 uA at the other corners (run C; 123.6 uA before drive A's supply switch) | fast_cold | not met |
+| VIN current with EN low and the bias present (project row) | at most 100 uA | 111.6 uA, 30.3 to 50.1 uA at the other corners (run C; 123.6 uA before drive A's supply switch) | fast_cold | not met |
 | VOUT at the AC benches' operating points (project rows) | within 15 mV | -1.93 mV | tt, 1.2 V | met |
 
 The drawn core (`signoff run signoff/ldo_core.toml`) passes DRC, LVS and extraction, its own error row (within 15 mV, 30 samples at tt) and its layout fault, and ends SIGNOFF PASS. It measures 78,876 um2 (ldo_core.area_um2 of `signoff run signoff/ldo_core.toml --only drc,lvs` on this design), as two columns of device rows under the MIM array (0.239 mm2 before). The quiescent budget by block is in the Quiescent budget document. Three attempts at the PSR stretch row, made by hand on a copy of the schematic netlist of the psr bench at slow_hot (CF removed, stage 2's mirror and stage 1's load at twice their length), each moved it by less than 0.1 dB: at 1.6 V and 20 mA the pass device works close to triode and the loop's unity crossing falls to about 100 kHz, which leaves little loop gain at 1 kHz. The stretch row on the boosters' share of the undershoot reads -151 % at tt, where the circuit with its booster gates held undershoots less than the free one; the cause has not been traced, and the row gates nothing.
