@@ -98,7 +98,7 @@ C {lab_pin.sym} 1320 -30 0 1 {name=lDAWs lab=VIN}
 C {lab_pin.sym} 1280 0 0 0 {name=lDAWg lab=PDN}
 C {lab_pin.sym} 1320 30 0 1 {name=lDAWd lab=DS}
 C {lab_pin.sym} 1320 0 0 1 {name=lDAWb lab=VIN}
-T {drive a's supply switch: pdn high opens it while disabled, so dap stops feeding ga, pk holds ga at ground and stage 2 cannot pull v2 down; pga keeps its level, so dap's gate stays within vin - 0.6 V of a grounded ga. 320 um: about 50 ohm at 1.6 V and ss, which adds 2 mV to the undershoot at slow_hot against 7 mV at 80 um} 1240 50 0 0 0.15 0.15 {}
+T {drive a's supply switch: pdn high opens it while disabled, so dap stops feeding ga, pk holds ga at ground and stage 2 cannot pull v2 down; pga keeps its level, so dap's gate stays within vin - 0.6 V of a grounded ga. 320 um: about 50 ohm at 1.6 V and ss, which adds about 2 mV to the undershoot at slow_hot on the schematic (3 mV on the extracted core) against 7 mV at 80 um} 1240 50 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1040 240 0 0 {name=DAS l=8u w=0.6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1060 210 0 1 {name=l45 lab=PGA}
 C {lab_pin.sym} 1020 240 0 0 {name=l46 lab=NB}
