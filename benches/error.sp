@@ -31,7 +31,10 @@ cload vout 0 100p
 .control
 set num_threads=1
 save v(vout) v(setpoint)
-tran 20n 50u
+* a 50 ns step: the 240 mismatch runs at the four locked corners read the same errors as with a
+* 20 ns step (within 10 nV) in less than half the time; at 100 ns 14 of 300 runs, fast_hot with
+* them, stopped on a too small timestep during the ramp
+tran 50n 50u
 let deviation = v(vout) - v(setpoint)
 meas tran early avg deviation from=44u to=45u
 meas tran settled avg deviation from=49u to=50u

@@ -129,7 +129,7 @@ The project needs the `signoff` command of this machine, ngspice 45, OpenVAF, xs
 | `make sweep-load` | the behavioural model's load-step sweep (0 to 1, 5, 10 and 20 mA, 10 ns to 1 us edges, 0 to 100 pF, both settings) at the five corners, each with the parameters of its own model bench run, and four extracted-core transistor points at tt (about 8 minutes on three cores after the model bench, which takes about 3 minutes once, not part of CI); tables in the Sweeps of the behavioural model document, figures in build/sweeps/load.csv |
 | `make sweep-line` | the model's line-step sweep (VIN steps inside 1.6 to 3.6 V with 10 us to 100 ns ramps, 0 and 20 mA) at the same corners, and three transistor points at tt (about 4 minutes, not part of CI); tables in the Sweeps of the behavioural model document, figures in build/sweeps/line.csv |
 
-`make` and `make test` do everything on a fresh machine; `.ci/run` installs what they need and calls `make`, then `make test`. The plots of `make datasheet` need matplotlib in the `python3` on the path (`python3 -m pip install matplotlib`), which CI does not install; `PLOT_PYTHON` names another Python.
+`make` and `make test` do everything on a fresh machine; `.ci/run` installs what they need and calls `make test`. It does not print the typical-corner table of a bare `make`, whose runs repeat the typical-corner runs of the sign-off and took 27 minutes in a clean-clone run. The plots of `make datasheet` need matplotlib in the `python3` on the path (`python3 -m pip install matplotlib`), which CI does not install; `PLOT_PYTHON` names another Python.
 
 ## Files
 
