@@ -119,7 +119,7 @@ Every characteristic is taken at the corners below. The first four are the speci
      - 125
      - bcs
 
-The characteristics below come from the sign-off run of the design before drive A's supply switch, which opens while EN is low. With the switch, ``signoff sim`` runs on the extracted core read: the disable rows at most 11.8 mV at every corner and 0.03 mV at tt with VIN at 1.6 V (met); the disabled current 111.6 uA at fast_cold; gate stress 3.19 V at fast_cold and 3.26 V at tt, 3.6 V, 125 C; and the undershoot 157 mV at slow_hot, 148 mV at tt and 113 mV at slow_cold, with settling at most 2.87 us. The other rows were not rerun with the switch.
+The characteristics below come from the sign-off run (``signoff run signoff/ldo.toml``) of the clean-clone CI run of the commit that moved the error bench to a 50 ns step, on the extracted core.
 
 .. include:: characteristics.rst
 
@@ -196,7 +196,7 @@ Dropout rises linearly with load, which corresponds to about 5.9 Ohm through the
 Model sweeps
 ============
 
-The Verilog-A model is described in the behavioural model document (Behavioural model). Its parameters come from block runs at each corner, and on the undershoot step it differs from the extracted core by 29.2 % at tt, which does not meet the model_agreement row (limit 20 %; ``signoff sim signoff/ldo.toml model --corner tt,slow_hot,slow_cold,fast_cold,fast_hot --out build/sweeps/model -j 1``, model against the extracted core). The model carries the sweeps that are too long for transistors. Their full tables, their failures (none in the recorded runs) and their comparison with the extracted core are in the document Sweeps of the behavioural model.
+The Verilog-A model is described in the behavioural model document (Behavioural model). Its parameters come from block runs at each corner, and on the undershoot step it differs from the extracted core by 27.9 % at tt, which does not meet the model_agreement row (limit 20 %; the sign-off run of the characteristics above, model against the extracted core). The model carries the sweeps that are too long for transistors. Their full tables, their failures (none in the recorded runs) and their comparison with the extracted core are in the document Sweeps of the behavioural model.
 
 .. figure:: plots/sweep_load.png
 

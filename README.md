@@ -56,41 +56,39 @@ While EN is low the bias stays on, and boosters A, B and C are held off: GB is l
 
 ## Results
 
-The figures below come from one `signoff run signoff/ldo.toml` on the design before drive A's supply switch (the run that `make test` makes, from the clean-clone CI run of that design), on the extracted core, except the untrimmed error at slow_cold, the phase margin at fast_cold and 20 mA and the model's agreement, which come from `signoff sim` runs of those benches after the error bench's reading moved to 50 us, the stability bench gained a starting guess for V2 and the model's pull-down ramps were lengthened: bias, stage1, stage2, hold, pulldown, release, standing, Cm, Ct and Cb come from Magic's extraction of the drawn core (wiring capacitance, no wire resistance), while the output block, the divider and the control block are schematic netlists with their estimated wire loads. signoff's own tables call such runs "on the schematic" because some cells are not drawn. Each figure is the worst over the four locked corners (tt: 3.3 V, 27 C; slow_hot: ss, 1.6 V, 125 C; slow_cold: ss, 1.6 V, -40 C; fast_cold: ff, 3.6 V, -40 C), the project's own fast_hot corner (ff, 1.6 V, 125 C) and both settings, unless the row names fewer. Where a schematic figure is given beside it, it comes from `signoff sim signoff/ldo.toml BENCH --schematic` at that corner on the same design. Rows that are not met stand in `signoff/pending` with their best figures. The model rows are figures of the Verilog-A model (Behavioural model), whose parameters the model bench takes from block runs at the corner.
-
-Rows that drive A's supply switch may change also give figures of `signoff sim` runs on this design's extracted core. Run B is the load-step bench at tt, slow_hot and slow_cold, with the switch drawn as it is now. Run C is the disabling, stress and disabled benches at their rows' corners, with the switch as drawn now. The other rows were not rerun with the switch.
+The figures below come from one `signoff run signoff/ldo.toml` (the run that `make test` makes), in the clean-clone .ci/run of the commit that moved the error bench to a 50 ns step, on the extracted core: bias, stage1, stage2, hold, pulldown, release, standing, Cm, Ct and Cb come from Magic's extraction of the drawn core (wiring capacitance, no wire resistance), while the output block, the divider and the control block are schematic netlists with their estimated wire loads. signoff's own tables call such runs "on the schematic" because some cells are not drawn. Each figure is the worst over the four locked corners (tt: 3.3 V, 27 C; slow_hot: ss, 1.6 V, 125 C; slow_cold: ss, 1.6 V, -40 C; fast_cold: ff, 3.6 V, -40 C), the project's own fast_hot corner (ff, 1.6 V, 125 C) and both settings, unless the row names fewer. Rows that are not met stand in `signoff/pending` with their best figures. The model rows are figures of the Verilog-A model (Behavioural model), whose parameters the model bench takes from block runs at the corner.
 
 | row | limit | worst figure | where | status |
 |---|---|---|---|---|
-| regulation at the typical corner | at most 15 mV | 1.92 mV | tt, 1.2 V | met |
-| regulation, 0, 1 and 20 mA | at most 15 mV | 3.19 mV | every corner | met |
-| untrimmed error at 1 mA, mean and 3 sigma of 30 samples | within 15 mV | -10.6 mV (slow_cold, read at 50 us on the schematic: -7.7 to 5.4 mV, sigma 3.0 mV) | tt, 1.2 V | met |
-| the same at fast_hot (project row) | within 15 mV | -11.2 mV | fast_hot, 1.2 V | met |
+| regulation at the typical corner | at most 15 mV | 1.93 mV | tt, 1.2 V | met |
+| regulation, 0, 1 and 20 mA | at most 15 mV | 7.38 mV at no load, read 18 to 20 us after the ramp while VOUT still settles from its start-up (0.96 mV at 58 to 60 us in an ngspice run of a copy of that deck that keeps no load to 90 us); 0.97 mV at 1 mA and 1.03 mV at 20 mA | slow_cold, 1.2 V | met |
+| untrimmed error at 1 mA, mean and 3 sigma of 30 samples | within 15 mV | -12.2 mV (mean -1.8 mV, sigma 3.5 mV) | tt, 1.2 V | met |
+| the same at fast_hot (project row) | within 15 mV | -12.4 mV | fast_hot, 1.2 V | met |
 | phase margin, 0 to 20 mA, 0 to 100 pF, worst of two probes | at least 45 deg | 52.0 deg | slow_cold, no load, 100 pF, 1.0 V | met |
-| start-up from a 10 us VIN ramp | at most 50 us | 17.3 us | slow_cold, 1.2 V | met |
-| start-up from EN | at most 50 us | 23.9 us | slow_cold, 1.2 V | met |
-| undershoot, 0 to 20 mA in 100 ns, 100 pF | at most 150 mV | 157 mV (154 mV at slow_hot, 146 mV at tt; schematic 140 mV at slow_hot, 107 mV at tt); not met at ff, 3.6 V, 125 C either, where it is larger. With drive A's supply switch: 157 mV at slow_hot, 148 mV at tt, 113 mV at slow_cold (run B); fast_hot not rerun | fast_hot, 1.0 V | not met |
-| settling to 12 mV after each edge | at most 3 us | 2.78 us; with drive A's supply switch 2.87 us (run B) | slow_cold, 1.2 V | met |
+| start-up from a 10 us VIN ramp | at most 50 us | 18.3 us | slow_cold, 1.2 V | met |
+| start-up from EN | at most 50 us | 24.1 us | slow_cold, 1.2 V | met |
+| undershoot, 0 to 20 mA in 100 ns, 100 pF | at most 150 mV | 157 mV (157 mV at fast_hot, 148 mV at tt, 113 mV at slow_cold, 100 mV at fast_cold); not met at ff, 3.6 V, 125 C either, where it is larger | slow_hot, 1.0 V | not met |
+| settling to 12 mV after each edge | at most 3 us | 2.87 us | slow_cold, 1.2 V | met |
 | dropout at 20 mA, slow_hot | at most 250 mV | 172 mV | slow_hot, 1.2 V | met |
-| quiescent current at no load, tt | at most 100 uA | 90.4 uA | tt, 1.2 V | met |
-| quiescent current at every corner (project row) | at most 150 uA | 124.3 uA (66.6 at slow_cold, 88.4 at fast_cold, 101.7 at slow_hot) | fast_hot, 1.2 V | met |
+| quiescent current at no load, tt | at most 100 uA | 90.3 uA | tt, 1.2 V | met |
+| quiescent current at every corner (project row) | at most 150 uA | 124.1 uA (64.9 at slow_cold, 88.3 at fast_cold, 101.5 at slow_hot) | fast_hot, 1.2 V | met |
 | PSR at 1 kHz and 20 mA (stretch) | at least 45 dB | 44.4 dB (60.1 dB at tt) | slow_hot, 1.2 V | not met |
-| undershoot reduction by the boosters (stretch) | at least 30 % | -151 % (27.6 to 38.0 % at the other corners) | tt, 1.2 V | not met |
-| model against transistors, undershoot at tt | at most 20 % | 29.2 % (103.3 mV against 145.8 mV; 7.3 % against the schematic core, 98.2 against 106.0 mV) | tt, 1.2 V | not met |
-| overshoot after the 20 to 0 mA release (project row) | at most 150 mV | 240 mV (144 mV at slow_cold, 202 mV at tt) | fast_hot, 1.0 V | not met |
+| undershoot reduction by the boosters (stretch) | at least 30 % | 19.5 % (27.8 to 36.8 % at the other corners) | tt, 1.2 V | not met |
+| model against transistors, undershoot at tt | at most 20 % | 27.9 % (model 104.1 mV against 144.3 mV) | tt, 1.2 V | not met |
+| overshoot after the 20 to 0 mA release (project row) | at most 150 mV | 240 mV (144 mV at slow_cold, 203 mV at tt) | fast_hot, 1.0 V | not met |
 | VOUT during a 10 us VIN ramp to the other end of the range and back (project row) | within 60 mV | 47.6 mV | slow_hot, no load, 1.2 V | met |
-| ringing after a 1 to 2 mA step, to within 2 mV (project row) | at most 1 us | 0.81 us | slow_hot, 1.0 V | met |
-| VOUT with IBIAS absent or 20 us late, no load current, 100 pF; not met with 0 pF (project row) | at most 100 mV | 88.7 mV | fast_cold, 1.0 V | met |
-| recovery from dropout, VIN from the corner's supply to 1.2 V and back in 10 us ramps (project row) | at most 60 mV above the setting | 272 mV (at most 57 mV at 1.2 V except slow_cold and slow_hot at light and full load) | slow_cold, no load, 1.0 V | not met |
-| gate stress (gate-source, gate-drain, or gate-bulk where no channel is formed) over a ramp, EN, RANGE, a load step and a disabled 0 to 20 mA load (project row) | at most 3.3 V | 3.18 V; with drive A's supply switch 3.19 V (run C) | fast_cold | met |
-| the same at tt, 3.6 V, 27 and 125 C (project row) | at most 3.3 V | 3.22 V; with drive A's supply switch 3.26 V (run C) | tt, 3.6 V, 125 C | met |
-| VOUT from 20 us after a 20 to 0 mA release into no load, 0 and 10 pF (project row) | within 15 mV | 320 mV (206 to 237 mV at slow_hot; fast_cold at 1.0 V and 10 pF gave no operating point in this run, 1.5 mV in a later `signoff sim` run with a V2 guess) | tt, 1.0 V, 10 pF | not met |
-| VOUT from 20 us after EN falls once regulating, 1 mA and 100 pF or no load and 0 pF (project row) | at most 100 mV | 11.8 mV, at most 0.19 mV at the 1.6 V corners (run C; 1201 mV at slow_cold before drive A's supply switch) | fast_cold, 1.2 V, no load | met |
-| the same at tt with VIN at 1.6 V (project row) | at most 100 mV | 0.03 mV (run C) | tt, 1.6 V, 1.2 V, no load | met |
-| VIN current with EN low and the bias present (project row) | at most 100 uA | 111.6 uA, 30.3 to 50.1 uA at the other corners (run C; 123.6 uA before drive A's supply switch) | fast_cold | not met |
+| ringing after a 1 to 2 mA step, to within 2 mV (project row) | at most 1 us | 0.88 us | slow_hot, 1.2 V | met |
+| VOUT with IBIAS absent or 20 us late, no load current, 100 pF; not met with 0 pF (project row) | at most 100 mV | 89.0 mV | fast_cold, 1.0 V | met |
+| recovery from dropout, VIN from the corner's supply to 1.2 V and back in 10 us ramps (project row) | at most 60 mV above the setting | 271 mV; 11 of 30 points above 60 mV | slow_cold, no load, 1.0 V | not met |
+| gate stress (gate-source, gate-drain, or gate-bulk where no channel is formed) over a ramp, EN, RANGE, a load step and a disabled 0 to 20 mA load (project row) | at most 3.3 V | 3.19 V | fast_cold | met |
+| the same at tt, 3.6 V, 27 and 125 C (project row) | at most 3.3 V | 3.26 V | tt, 3.6 V, 125 C | met |
+| VOUT from 20 us after a 20 to 0 mA release into no load, 0 and 10 pF (project row) | within 15 mV | 319 mV (204 to 245 mV at slow_hot; at most 1.92 mV at the other corners) | tt, 1.0 V, 10 pF | not met |
+| VOUT from 20 us after EN falls once regulating, 1 mA and 100 pF or no load and 0 pF (project row) | at most 100 mV | 11.8 mV, at most 0.19 mV at the 1.6 V corners | fast_cold, no load | met |
+| the same at tt with VIN at 1.6 V (project row) | at most 100 mV | 0.03 mV | tt, 1.6 V, 1.2 V, no load | met |
+| VIN current with EN low and the bias present (project row) | at most 100 uA | 111.6 uA (30.3 to 50.1 uA at the other corners) | fast_cold | not met |
 | VOUT at the AC benches' operating points (project rows) | within 15 mV | -1.93 mV | tt, 1.2 V | met |
 
-The drawn core (`signoff run signoff/ldo_core.toml`) passes DRC, LVS and extraction, its own error row (within 15 mV, 30 samples at tt) and its layout fault, and ends SIGNOFF PASS. It measures 78,876 um2 (ldo_core.area_um2 of `signoff run signoff/ldo_core.toml --only drc,lvs` on this design), as two columns of device rows under the MIM array (0.239 mm2 before). The quiescent budget by block is in the Quiescent budget document. Three attempts at the PSR stretch row, made by hand on a copy of the schematic netlist of the psr bench at slow_hot (CF removed, stage 2's mirror and stage 1's load at twice their length), each moved it by less than 0.1 dB: at 1.6 V and 20 mA the pass device works close to triode and the loop's unity crossing falls to about 100 kHz, which leaves little loop gain at 1 kHz. The stretch row on the boosters' share of the undershoot reads -151 % at tt, where the circuit with its booster gates held undershoots less than the free one; the cause has not been traced, and the row gates nothing.
+The drawn core (`signoff run signoff/ldo_core.toml`) passes DRC, LVS and extraction, its own error row (within 15 mV, 30 samples at tt) and its layout fault, and ends SIGNOFF PASS. It measures 78,876 um2 (ldo_core.area_um2 of `signoff run signoff/ldo_core.toml --only drc,lvs` on this design), as two columns of device rows under the MIM array (0.239 mm2 before). The quiescent budget by block is in the Quiescent budget document. Three attempts at the PSR stretch row, made by hand on a copy of the schematic netlist of the psr bench at slow_hot (CF removed, stage 2's mirror and stage 1's load at twice their length), each moved it by less than 0.1 dB: at 1.6 V and 20 mA the pass device works close to triode and the loop's unity crossing falls to about 100 kHz, which leaves little loop gain at 1 kHz. The stretch row on the boosters' share of the undershoot reads 19.5 % at tt and 27.8 to 36.8 % at the other corners; it gates nothing.
 
 ## Release status
 
@@ -112,7 +110,7 @@ The project needs the `signoff` command of this machine, ngspice 45, OpenVAF, xs
 | command | what it does |
 |---|---|
 | `make` | netlists the schematics into build/netlist, compiles the model, draws the core, then runs every bench once at the typical corner in one parallel `signoff sim` (JOBS cores, 8 unless set) and prints their rows as one table (build/typical.md); it fails only where a bench cannot run, and missed rows show in the table |
-| `make test` | netlists, draws the core, measures its latch-up tie distance and wide-line spacing (`make rules`), runs `signoff run` on every configuration in signoff/, then the project's own tests (`tclsh tests/run.tcl`); the spec check of signoff/ldo.toml took 67 minutes on eight cores, and the whole of .ci/run on a clean clone 88 minutes, above the 30 minutes that CI aims at |
+| `make test` | netlists, draws the core, measures its latch-up tie distance and wide-line spacing (`make rules`), runs `signoff run` on every configuration in signoff/, then the project's own tests (`tclsh tests/run.tcl`); in the clean-clone .ci/run of the commit that moved the error bench to a 50 ns step, the spec check of signoff/ldo.toml took 62 minutes on eight cores and the whole run 65 minutes, above the 30 minutes that CI aims at |
 | `make sim BENCH=loadstep CORNER=slow_hot` | one bench at one corner through `signoff sim` |
 | `make netlist` | only the netlists |
 | `make model` | compiles the Verilog-A model (model/ldo.va) with OpenVAF into build/model/ldo.osdi, which signoff/ldo.toml loads; `make`, `make sim` and `make test` build it first |
