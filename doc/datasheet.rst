@@ -137,7 +137,7 @@ Load step
 
    VOUT on the 0 to 20 mA load step and its release, 100 ns edges, 100 pF, 1.2 V, at tt and slow_hot. From ``signoff run signoff/ldo.toml``, bench loadstep, extracted core.
 
-The undershoot row has its worst figures at the hot corners and the overshoot row at fast_hot; neither is met (see Unmet rows). Inside the rising step VOUT rings up to about 105 mV above its setting on the schematic at slow_hot, as the pull-down on V2 overshoots.
+The undershoot row has its worst figures at the hot corners and the overshoot row at fast_hot; neither is met (see Unmet rows). Inside the rising step VOUT rings up to 162 mV above its level before the step (tt, 1.0 V; 144 to 152 mV at slow_hot, extracted core, same run), as the pull-down on V2 overshoots.
 
 Loop gain
 ---------
@@ -146,7 +146,7 @@ Loop gain
 
    Loop gain at 0 and 20 mA into 100 pF, tt, 1.2 V, broken at the feedback tap (solid) and at the output (dashed). The margins in the legend are measured on each curve by ``scripts/loopgain.tcl``. From ``signoff run signoff/ldo.toml``, bench stability, extracted core.
 
-The phase_margin row takes the worse of the two probes. At tt the output probe sets it, with its unity crossing near 1.6 MHz at no load and near 15 MHz at 20 mA.
+The phase_margin row takes the worse of the two probes. At tt the output probe sets it, with its unity crossing near 1.9 MHz at no load and near 17 MHz at 20 mA.
 
 Supply rejection
 ----------------
@@ -182,7 +182,7 @@ Start-up
 
    VOUT at tt with a 1 mA resistive load and 100 pF, at both settings. Left, VIN ramps from 0 to 3.3 V in 10 us with EN tied to VIN. Right, VIN is held at 3.3 V and EN rises at 5 us. From ``signoff run signoff/ldo.toml``, bench startup, extracted core.
 
-Before EN rises, VOUT rests near ground on the disabled pull-down. The larger start-up overshoot of the two, which the bench prints as overshoot_mv, is 155 mV at tt and 1.2 V (58 to 111 mV elsewhere, extracted core, ``signoff run signoff/ldo.toml``). At slow_cold the overshoot takes up to about 30 us to settle, because stage 1 winds down during the ramp and the release pull-up is held off while it does. The specification sets no limit on it.
+Before EN rises, VOUT rests near ground on the disabled pull-down. The larger start-up overshoot of the two, which the bench prints as overshoot_mv, is 175 mV at tt and 1.2 V (57 to 133 mV elsewhere, extracted core, ``signoff run signoff/ldo.toml``). At slow_cold the overshoot takes up to about 30 us to settle, because stage 1 winds down during the ramp and the release pull-up is held off while it does. The specification sets no limit on it.
 
 Dropout
 -------
@@ -191,7 +191,7 @@ Dropout
 
    VIN - VOUT where VOUT has fallen 2% below its value at VIN = 1.6 V, against load, 1.2 V, at tt and slow_hot. VIN ramps down at 2.5 mV/us, the slope of the sign-off dropout bench. From ``signoff sim benches/datasheet.toml dropout_load --corner tt,slow_hot --at vset=1.2 --at iload=0.001,0.005,0.01,0.015,0.02 -j 2 --out build/datasheet/dropout``, with ``scripts/dropout.tcl`` after each run, extracted core.
 
-Dropout rises linearly with load, which corresponds to about 5.9 Ohm through the pass device at tt and 7.6 Ohm at slow_hot. The 20 mA point at slow_hot is the sign-off dropout row's figure.
+At 1 and 5 mA dropout reads 48 mV at tt and 68 mV at slow_hot; from 10 to 20 mA it rises about linearly with load, by about 6.2 Ohm through the pass device at tt and 8.1 Ohm at slow_hot. The 20 mA point at slow_hot is the sign-off dropout row's figure.
 
 Model sweeps
 ============
