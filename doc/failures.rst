@@ -164,7 +164,7 @@ Three more changes were simulated and not kept (schematic core unless named):
 * A PMOS from VIN to LP with its gate on UD (2u/0.5u), which holds the release off while the pull-down fires, ended the cycle at tt and 1.2 V within 0.2 us and left the load step as it was (107.8 mV and 0.65 us at tt), but at tt and at slow_cold with the 1.0 V setting VOUT still cycled (280 and 203 mV). The cycle then runs through the release's VFF lift: each release drops VOUT about 0.2 V in 15 ns through the feed-forward NMOS, and the pull-down answers that drop as a load step. With LU at half width as well the row was met, but VOUT rang for 4 to 7 us. Holding US up from LE while the release fires, and taking the VFF lift (LV) away, did not end the cycle either.
 * UV, a 4u/0.5u PMOS on the release's gate LP feeding a 1/8 copy of LV's current into the pull-down's sensor node US while the release acts, keeps the pull-down from answering the drops that the release itself makes. It ended the cycle everywhere: the row read at most 1.92 mV at every corner, both settings and 0 and 10 pF, and in the two cases probed (tt, 1.0 V, 10 pF and slow_hot, 1.0 V, 0 pF) VOUT came within 12 mV within 0.5 us of the release's edge (extracted core). But on the extracted core the same suppression takes away the pull-down's later kicks inside the load step's ringing, which in the present design bring VOUT back: VOUT was left about 50 mV lower 0.2 us after the step and the slow recovery overshot the final value by 16.5 mV, against 11.4 mV before (tt, 1.2 V, in a run that also held the fix of the next section), and the settling read 3.3 to 3.5 us at tt and slow_hot against 1.2 to 2.5 us before (limit 3 us). At 2u/0.5u the settling at tt read 3.3 to 3.4 us as well. On the schematic the load step was unchanged (107.1 mV and 0.74 us at tt), so only the extracted runs showed it.
 
-A seventh attempt held the release off after the pull-down fires, instead of holding the pull-down off: an 8u/0.5u PMOS gated by UD, off at rest where UD sits within 0.1 V of VIN, charged a node OQ while UD was low, through a cascode on VL; two NMOS diodes held OQ below about 2.2 V, a 1u/8u sink on the bias line and about 0.3 pF set how long it stayed up, and a 2u/0.5u NMOS on OQ took LN's gate LG down, so that the release could not fire again while the pull-down's kick lifted VOUT. Added to the extracted core's netlist with an ideal 300 fF capacitor, it ended the cycle in all 20 cases of the row (at most 1.92 mV; with 150 fF in the four cases run as well). On the load step the undershoot fell from 147.5 to 121.1 mV at tt and from 157.1 to 149.4 mV at fast_hot and rose from 157.2 to 158.5 mV at slow_hot, the overshoot at fast_cold rose from 183 to 190 mV, and the settling stayed within 3 us but reached 2.99 us at slow_cold and 1.2 V, with 300 and with 150 fF. Drawn, with a 10u/8u gate capacitor, it ended the cycle at tt and slow_hot (1.0 V: 1.59 and 0.36 mV), but the settling at slow_cold and 1.2 V read 3.06 us against 2.87 us (limit 3 us). In the runs with added devices the slow return from the dip after the release peaked 12.97 mV above the final value against 12.58 mV, just over the 12 mV band, and it was that hump's later end that set the settling. At tt, 3.6 V and 125 C, LG held at ground while the release's output LP sits near VIN put 3.35 V from LN's gate to LP (gate_stress_typical), with LG tied to ground or to LN's source LW alike, and with the tie to LW the fast_cold stress run stopped on a too small timestep. The attempt was not kept; the figures are from `signoff sim` runs of the load-step, no-load and stress benches on the drawn variant and from ngspice runs of copies of the sign-off run's decks for the added devices.
+A seventh attempt held the release off after the pull-down fires, instead of holding the pull-down off: an 8u/0.5u PMOS gated by UD, off at rest where UD sits within 0.1 V of VIN, charged a node OQ while UD was low, through a cascode on VL; two NMOS diodes held OQ below about 2.2 V, a 1u/8u sink on the bias line and about 0.3 pF set how long it stayed up, and a 2u/0.5u NMOS on OQ took LN's gate LG down, so that the release could not fire again while the pull-down's kick lifted VOUT. Added to the extracted core's netlist with an ideal 300 fF capacitor, it ended the cycle in all 20 cases of the row (at most 1.92 mV; with 150 fF in the four cases run as well). On the load step the undershoot fell from 147.5 to 121.1 mV at tt and from 157.1 to 149.4 mV at fast_hot and rose from 157.2 to 158.5 mV at slow_hot, the overshoot at fast_cold rose from 183 to 190 mV, and the settling stayed within 3 us but reached 2.99 us at slow_cold and 1.2 V, with 300 and with 150 fF. Drawn, with a 10u/8u gate capacitor, it ended the cycle at tt and slow_hot (1.0 V: 1.59 and 0.36 mV), but the settling at slow_cold and 1.2 V read 3.06 us against 2.87 us (limit 3 us). In the runs with added devices the slow return from the dip after the release peaked 12.97 mV above the final value against 12.58 mV, just over the 12 mV band, and it was that hump's later end that set the settling. At tt, 3.6 V and 125 C, LG held at ground while the release's output LP sits near VIN put 3.35 V from LN's gate to LP (gate_stress_typical), with LG tied to ground or to LN's source LW alike, and with the tie to LW the fast_cold stress run stopped on a too small timestep. The attempt was not kept; the figures are from `signoff sim` runs of the load-step, no-load and stress benches on the drawn variant (the load-step bench at slow_cold only, the no-load bench at tt and slow_hot with the 1.0 V setting only) and from ngspice runs of copies of the sign-off run's decks for the added devices; no other bench was run on it.
 
 The cycle and the load step's recovery use the same pull-down kicks; a cure must tell the release's drops from a load step's and still let the pull-down act inside the step. Holding the release off for a time after each kick did so, and the load step's settling at slow_cold and the release's gate node LG are what remain to be solved in that direction.
 
