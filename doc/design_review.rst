@@ -350,7 +350,7 @@ Three faults were found in the signed-off design and its documents by probing ca
    * - D1
      - Release into no load and 0 pF at slow_hot: the release and the V2 pull-down fire each other and VOUT cycles without end.
      - serious
-     - Not fixed: seven attempts broke the settling or the gate stress, or left ringing or a cycle; the row stands in pending.
+     - Not fixed: eight attempts broke the settling, the gate stress or the small-step ringing, or left ringing or a cycle; the row stands in pending.
      - no_load_release
    * - D2
      - EN falling after regulation at 1.6 V, slow corners: VOUT stays at 1.2 V, since the pull-up's threshold lay below 1.6 V.
