@@ -166,9 +166,9 @@ Three more changes were simulated and not kept (schematic core unless named):
 
 A seventh attempt held the release off after the pull-down fires, instead of holding the pull-down off: an 8u/0.5u PMOS gated by UD, off at rest where UD sits within 0.1 V of VIN, charged a node OQ while UD was low, through a cascode on VL; two NMOS diodes held OQ below about 2.2 V, a 1u/8u sink on the bias line and about 0.3 pF set how long it stayed up, and a 2u/0.5u NMOS on OQ took LN's gate LG down, so that the release could not fire again while the pull-down's kick lifted VOUT. Added to the extracted core's netlist with an ideal 300 fF capacitor, it ended the cycle in all 20 cases of the row (at most 1.92 mV; with 150 fF in the four cases run as well). On the load step the undershoot fell from 147.5 to 121.1 mV at tt and from 157.1 to 149.4 mV at fast_hot and rose from 157.2 to 158.5 mV at slow_hot, the overshoot at fast_cold rose from 183 to 190 mV, and the settling stayed within 3 us but reached 2.99 us at slow_cold and 1.2 V, with 300 and with 150 fF. Drawn, with a 10u/8u gate capacitor, it ended the cycle at tt and slow_hot (1.0 V: 1.59 and 0.36 mV), but the settling at slow_cold and 1.2 V read 3.06 us against 2.87 us (limit 3 us). In the runs with added devices the slow return from the dip after the release peaked 12.97 mV above the final value against 12.58 mV, just over the 12 mV band, and it was that hump's later end that set the settling. At tt, 3.6 V and 125 C, LG held at ground while the release's output LP sits near VIN put 3.35 V from LN's gate to LP (gate_stress_typical), with LG tied to ground or to LN's source LW alike, and with the tie to LW the fast_cold stress run stopped on a too small timestep. The attempt was not kept; the figures are from `signoff sim` runs of the load-step, no-load and stress benches on the drawn variant (the load-step bench at slow_cold only, the no-load bench at tt and slow_hot with the 1.0 V setting only) and from ngspice runs of copies of the sign-off run's decks for the added devices; no other bench was run on it.
 
-An eighth attempt kept the seventh's hold-off, with its PMOS pair on UD at 2u/0.5u, and mended what that left. An NMOS cascode on NCAS (LNC, 8u/0.5u) between LN and LP held LN's drain below NCAS (about 1.1 V), so that LG, taken to LW, stayed within 3.3 V of LN's drain: gate_stress_typical read 3.263 V at tt, 3.6 V and 125 C, with the worst device in another block. For the settling at slow_cold, taking the hold-off's devices or the cascode out of a copy of the extracted netlist, or setting the couplings that the redrawn wiring moved (VOUT to NCAS and UD, VL to PB, PB to V1) back to their former values, left it at 3.03 to 3.05 us (2.87 us before the hold-off, where the hump after the release's dip already stood 12.64 mV above the final value against the 12 mV band). The probe showed LG standing near 0.55 V for microseconds after the release fired, with LO already off, so LN held the pull-up weakly on while VOUT came back. A 1u/8u sink on the bias line (LX, about 0.5 uA) ended that decay. In the sign-off run of a clean-clone .ci/run of that design (extracted core) no_load_release read at most 1.92 mV at every corner, the settling at most 2.81 us, the undershoot 127.4 mV at tt (from 144.3 mV) and 158.1 mV at slow_hot, the overshoot at most 227 mV, model_agreement 19.7 %, and gate_stress 3.19 V. But small_step_ringing read 2.04 us at fast_hot and 1.0 V (limit 1 us), and .ci/run failed on it. Without LX, in an ngspice run of a copy of that run folder, it read 0.63 us: at fast_hot LO's leakage keeps LG near 0.30 V at rest, which leaves LU and LV a small standing current onto V2 and VFF, and LX took that away. The attempt was not kept; it stands on the local branch hold-off-8.
+An eighth attempt kept the seventh's hold-off, with its PMOS pair on UD at 2u/0.5u, and mended what that left. An NMOS cascode on NCAS (LNC, 8u/0.5u) between LN and LP held LN's drain below NCAS (about 1.1 V), so that LG, taken to LW, stayed within 3.3 V of LN's drain: gate_stress_typical read 3.263 V at tt, 3.6 V and 125 C, with the worst device in another block. For the settling at slow_cold, taking the hold-off's devices or the cascode out of a copy of the extracted netlist, or setting the couplings that the redrawn wiring moved (VOUT to NCAS and UD, VL to PB, PB to V1) back to their former values, left it at 3.03 to 3.05 us (2.87 us before the hold-off, where the hump after the release's dip already stood 12.64 mV above the final value against the 12 mV band). The probe showed LG standing near 0.55 V for microseconds after the release fired, with LO already off, so LN held the pull-up weakly on while VOUT came back. A 1u/8u sink on the bias line (LX, about 0.5 uA) ended that decay. In the sign-off run of a clean-clone .ci/run of that design (extracted core) no_load_release read at most 1.92 mV at every corner, the settling at most 2.81 us, the undershoot 127.4 mV at tt (from 144.3 mV) and 158.1 mV at slow_hot, the overshoot at most 227 mV, model_agreement 19.7 %, and gate_stress 3.19 V. But small_step_ringing read 2.04 us at fast_hot and 1.0 V (limit 1 us), and .ci/run failed on it. Without LX, in an ngspice run of a copy of that run folder, it read 0.63 us: at fast_hot LO's leakage keeps LG near 0.30 V at rest, which leaves LU and LV a small standing current onto V2 and VFF, and LX took that away; with LX at 0.3u/8u, 0.3u/20u or 0.3u/40u (down to about 30 nA) it read 2.04 to 2.06 us, so any sink on LG takes that rest level away. The attempt was not kept; it stands on the local branch hold-off-8.
 
-The cycle and the load step's recovery use the same pull-down kicks; a cure must tell the release's drops from a load step's and still let the pull-down act inside the step. Holding the release off for a time after each kick does so, with the cascode on LN. What remains is to end LG's slow decay after a firing without taking away its rest level at fast_hot, for example by a sink that acts only after a firing.
+The cycle and the load step's recovery use the same pull-down kicks; a cure must tell the release's drops from a load step's and still let the pull-down act inside the step. Holding the release off for a time after each kick does so, with the cascode on LN. What remains is to end LG's slow decay after a firing without taking away its rest level at fast_hot, for example by a sink that acts only after a firing, or to give LU and LV a designed standing current in place of the leakage that the small-step ringing at fast_hot now relies on.
 
 EN low with VIN at 1.6 V after regulation
 -----------------------------------------
