@@ -21,11 +21,13 @@ EN and RANGE each enter through a PMOS (MENPASS, MRGPASS) whose gate is on VL an
 Bias-valid detector
 ~~~~~~~~~~~~~~~~~~~
 
-The bias block sources about 1 uA into BVI when IBIAS is present, and nothing otherwise. MLEAK sinks BVI to VL and sets the threshold. Its gate (leak_gate) is held by MGATEP, MGATEP2 and MGATEN at one PMOS and one NMOS threshold above VL, so MLEAK saturates at every supply and BVI snaps up to the clamp once the bias current passes MLEAK's saturation current. The clamp (MCLAMP1 to MCLAMP3, three NMOS diodes to VSS) holds BVI below 2.9 V and keeps the bias current out of VL. MSENSE then pulls bias_bad down against MLOAD, a weak pull-up whose gate is on VL, and MOKP and MOKN give bias_ok. MOKP and MOKN are long to limit the crowbar current into VL while bias_bad moves slowly.
+The bias block sources about 1 uA into BVI when IBIAS is present, and nothing otherwise. MLEAK sinks BVI to VL and sets the threshold. Its gate (leak_gate) is held by MGATEP, MGATEP2 and MGATEN at one PMOS and one NMOS threshold above VL, so MLEAK saturates at every supply and BVI snaps up to the clamp once the bias current passes MLEAK's saturation current. The clamp (MCLAMP1 to MCLAMP4, four NMOS diodes to VSS) keeps the bias current out of VL; the bias block's PMOS output holds BVI below VIN. MSENSE then pulls bias_bad down against MLOAD, a weak pull-up whose gate is on VL, and MOKP and MOKN give bias_ok. MOKP and MOKN are long to limit the crowbar current into VL while bias_bad moves slowly.
 
 With the gate of MLEAK on VIN, MLEAK stayed in triode at 3.6 V, so BVI rose gradually and the detector passed slowly through its crowbar region, and the threshold rose about four times from 1.6 V to 3.6 V at the typical corner. With leak_gate capped the rise is 1.7 times, and most of the remaining spread comes from temperature and process.
 
 CBVI (38 fF) ties BVI to VL, so BVI follows VL when switching charge lifts VL. CBAD (38 fF) ties bias_bad to VIN, so bias_bad stays high while VIN ramps faster than MLOAD can charge it.
+
+The clamp has four diodes because of the charge that PDN's fall puts into VL. PDN drives the gate of drive A's 320/0.5 um supply switch, about 1 pF once its channel forms, and when the NAND pulls PDN from VIN to VL that charge lifts VL by 0.4 to 0.7 V for a few hundred nanoseconds at 3.6 V. With three diodes a valid BVI stood near 1.8 V at fast devices and 3.6 V, no higher than VL plus MSENSE's threshold, so the clamp pinned BVI at the trip point and the lift of VL turned MSENSE off: bias_ok fell, PDN went back to VIN, VL recovered and the cycle repeated every 0.2 to 0.5 us while the bias stayed near the threshold, which kept the regulator from starting after a late bias. With four diodes a valid BVI is free to rise above the trip point and to follow VL through CBVI. At 3.3 and 3.6 V PUB can still fall back once, for about 0.2 us, when PDN first falls, and then stays high (see Known limits).
 
 Select lines
 ~~~~~~~~~~~~
@@ -35,7 +37,7 @@ SEL12 and SEL10 drive the divider's NMOS tap switches, whose sources sit at FB. 
 Pull-up gate
 ~~~~~~~~~~~~
 
-A NAND of enh and bias_ok gives PDN, and an inverter after it gives PUB. PUB is at VIN only while the block is enabled and the bias is valid, and at VL (pull-up on) otherwise. PDN is its complement and drives the output block's pull-down, which takes VOUT to a follower near VL rather than to ground, so the pass device never holds more than about 3.3 V from gate to drain. CPUB (about 200 fF) ties PDN to VIN, so PUB follows VL during a supply ramp as soon as any device conducts. PDN is a capacitive divider of CPUB against the gate loads on it; at 38 fF, PUB was released only at VIN = 0.808 V at slow_cold_high and 3.6 V.
+A NAND of enh and bias_ok gives PDN, and an inverter after it gives PUB. PUB is at VIN only while the block is enabled and the bias is valid, and at VL (pull-up on) otherwise. PDN is its complement. It drives the output block's pull-down, which takes VOUT to a follower near VL rather than to ground, so the pass device never holds more than about 3.3 V from gate to drain, and the gate of DAW, drive A's 320/0.5 um supply switch in stage 2, which opens drive A's supply while disabled. CPUB (about 200 fF) ties PDN to VIN, so PUB follows VL during a supply ramp as soon as any device conducts. PDN is a capacitive divider of CPUB against the gate loads on it; at 38 fF, PUB was released only at VIN = 0.808 V at slow_cold_high and 3.6 V.
 
 Ports
 -----
@@ -86,13 +88,13 @@ The subcircuit's ports are in this order.
 Verification
 ------------
 
-The testbench ``benches/blocks/control_tb.sp`` drives three copies of the block. Each has the loads of its next stage (a 10/0.5 um PMOS gate with its source at VIN on PUB, a 10/0.5 um NMOS gate with its source at 0.5 V on SEL12 and on SEL10, and the output block's 20/0.6 um pull-down NMOS on PDN). The pins are driven through 1 kOhm with 100 ns edges. BVI is driven by a current source with 20 MOhm in parallel, both returned to VSS as the bench returns IBIAS.
+The testbench ``benches/blocks/control_tb.sp`` drives three copies of the block. Each has the loads of its next stage (a 10/0.5 um PMOS gate with its source at VIN on PUB, a 10/0.5 um NMOS gate with its source at 0.5 V on SEL12 and on SEL10, and on PDN the output block's 20/0.6 um pull-down NMOS and drive A's 320/0.5 um supply switch, a PMOS with its source at VIN). The pins are driven through 1 kOhm with 100 ns edges. BVI is driven by a copy of the bias block's 2/4 um PMOS output leg, which mirrors a current source returned to VSS as the bench returns IBIAS, with 20 MOhm from BVI to VSS; so BVI stops at VIN, as in the regulator.
 
 * The truth-table copy runs at a fixed supply through 15 states of 3 us, one input edge per state, which visits all eight input combinations and moves each input both ways, including EN with and without the bias.
 * The ramp copy sees VIN rise from 0 V in 10 us with EN tied to VIN and no bias current.
 * The sweep copy is enabled and sees the bias current rise from 0 to 0.8 uA in 22 us and fall back.
 
-``benches/blocks/control.tcl`` netlists the schematic into ``build/control``, checks that the testbench's stress list names every MOS of the netlist on the nets it has, runs the corners two at a time with one thread each and prints a table. It exits 1 when a figure misses its limit, when a figure is missing or unreadable, when ngspice reports an error, or when a run stops before 45 us. The six corners take about 30 s on two cores. The limits are these.
+``benches/blocks/control.tcl`` netlists the schematic into ``build/control``, checks that the testbench's stress list names every MOS of the netlist on the nets it has, runs the corners two at a time with one thread each and prints a table. It exits 1 when a figure misses its limit, when a figure is missing or unreadable, when ngspice reports an error, or when a run stops before 45 us. The six corners take about 50 s on two cores. The limits are these.
 
 .. list-table::
    :header-rows: 1
@@ -125,15 +127,18 @@ The testbench ``benches/blocks/control_tb.sp`` drives three copies of the block.
    * - bias_on_ua, bias_off_ua
      - net current into BVI where PUB crosses mid-swing on the sweep, rising and falling
      - 0.05 to 0.6, at least 0.01
+   * - sweep_pub_rises, sweep_pub_falls
+     - times that PUB rises past 75% of VIN - VL, and falls below 25% of it, on the sweep
+     - 1 to 2 each
 
 Results
 -------
 
-The figures below are from the schematic, made by ``tclsh benches/blocks/control.tcl``. Static current is the range over the 15 states, the lower end with the bias absent. Every corner passes, with level errors below 0.001% and pin currents below 0.3 nA, and the device with the largest gate stress is MSENSE at every corner.
+The figures below are from the schematic, made by ``tclsh benches/blocks/control.tcl`` on the present design. Static current is the range over the 15 states, the lower end with the bias absent. Every corner passes, with level errors below 5% (the largest, 4.8%, at 1.6 V) and pin currents below 0.5 nA. The device with the largest gate stress is MSENSE at 3.3 and 3.6 V and MNANDPB at 1.6 V. The last column counts PUB's rises on the sweep: 2 is the bounce that Known limits describes.
 
 .. list-table::
    :header-rows: 1
-   :widths: 14 13 9 9 14 8 13 10 10
+   :widths: 14 12 8 11 13 7 11 11 8 7
 
    * - corner
      - VL (V)
@@ -144,66 +149,73 @@ The figures below are from the schematic, made by ``tclsh benches/blocks/control
      - bias on, off (uA)
      - response pin, bias (us)
      - ramp release (V)
+     - PUB rises on the sweep
    * - tt, 27 C, 3.3 V
      - 0.74 to 0.86
      - 2.61
      - 0.88 to 0.90
      - 2.97 to 3.45
      - 2.63
-     - 0.33, 0.28
-     - 0.14, 0.20
-     - 0.65
+     - 0.30, 0.26
+     - 0.12, 0.34
+     - 0.62
+     - 1
    * - ss, 125 C, 1.6 V
-     - 0.09 to 0.17
-     - 1.53
-     - 0.57 to 0.59
+     - 0.09 to 0.20
+     - 1.52
+     - 0.56 to 0.59
      - 0.21 to 0.31
-     - 2.45
+     - 1.66
      - 0.09, 0.03
-     - 0.28, 0.88
-     - 0.51
+     - 0.30, 0.86
+     - 0.50
+     - 1
    * - ss, -40 C, 1.6 V
-     - 0.03 to 0.20
+     - 0.03 to 0.22
      - 1.57
      - 0.65 to 0.73
      - 0.06 to 0.17
-     - 2.65
-     - 0.35, 0.27
-     - 0.76, 0.58
-     - 0.75
+     - 1.73
+     - 0.34, 0.27
+     - 0.84, 0.52
+     - 0.71
+     - 1
    * - ff, -40 C, 3.6 V
      - 0.87 to 0.98
      - 2.75
      - 0.93 to 0.95
      - 5.00 to 5.85
      - 2.76
-     - 0.49, 0.44
-     - 0.12, 0.14
-     - 0.68
+     - 0.44, 0.46
+     - 0.12, 0.24
+     - 0.62
+     - 2
    * - ff, 125 C, 1.6 V
-     - 0.13 to 0.19
+     - 0.13 to 0.21
      - 1.49
-     - 0.53 to 0.54
+     - 0.52 to 0.54
      - 0.38 to 0.51
-     - 2.06
-     - 0.07, 0.02
-     - 0.20, 0.70
-     - 0.39
+     - 1.63
+     - 0.06, 0.02
+     - 0.20, 0.80
+     - 0.37
+     - 1
    * - ff, 125 C, 3.6 V
      - 0.80 to 0.89
      - 2.82
      - 0.83 to 0.85
      - 4.44 to 5.07
      - 2.86
-     - 0.28, 0.28
-     - 0.14, 0.18
-     - 0.45
+     - 0.12, 0.13
+     - 0.14, 0.38
+     - 0.42
+     - 2
 
-The crossings of process, supply, temperature and the passives were run once with ``tclsh benches/blocks/control.tcl crossings``, also on the schematic, and all passed. That run predates the select-line clamps and has not been repeated, so its static currents are about 0.7 uA low at 3.3 V and above. The res and cap columns name the sections used with the MOS corner.
+The crossings of process, supply, temperature and the passives were run with ``tclsh benches/blocks/control.tcl crossings``, also on the schematic of the present design, and all passed. The res and cap columns name the sections used with the MOS corner.
 
 .. list-table::
    :header-rows: 1
-   :widths: 24 14 12 16 10 14
+   :widths: 22 14 12 16 10 14 12
 
    * - corner
      - VL (V)
@@ -211,57 +223,65 @@ The crossings of process, supply, temperature and the passives were run once wit
      - static current (uA)
      - stress (V)
      - bias on, off (uA)
+     - PUB rises on the sweep
    * - ss, wcs, -40 C, 3.6 V
      - 0.86 to 1.01
      - 2.79
-     - 2.52 to 3.16
-     - 2.81
-     - 0.56, 0.50
+     - 3.39 to 4.00
+     - 2.80
+     - 0.53, 0.48
+     - 1
    * - ss, wcs, 125 C, 3.6 V
-     - 0.81 to 0.91
+     - 0.80 to 0.91
      - 2.84
-     - 2.48 to 3.01
-     - 2.88
-     - 0.19, 0.16
+     - 3.29 to 3.79
+     - 2.87
+     - 0.16, 0.17
+     - 2
    * - tt, typ, 27 C, 1.6 V
-     - 0.06 to 0.18
+     - 0.06 to 0.20
      - 1.54
      - 0.16 to 0.27
-     - 2.42
-     - 0.21, 0.15
+     - 1.70
+     - 0.20, 0.15
+     - 1
    * - tt, typ, 27 C, 3.6 V
      - 0.84 to 0.95
      - 2.79
-     - 2.92 to 3.61
+     - 3.96 to 4.60
      - 2.81
-     - 0.35, 0.31
+     - 0.31, 0.33
+     - 2
    * - ff, bcs, -40 C, 1.6 V
-     - 0.06 to 0.20
-     - 1.55
+     - 0.06 to 0.22
+     - 1.54
      - 0.17 to 0.30
-     - 2.28
-     - 0.32, 0.25
+     - 1.69
+     - 0.30, 0.25
+     - 1
    * - ss, bcs, -40 C, 3.6 V
      - 0.82 to 0.97
      - 2.82
-     - 2.69 to 3.32
-     - 2.84
-     - 0.57, 0.51
+     - 3.57 to 4.17
+     - 2.83
+     - 0.52, 0.54
+     - 2
    * - ff, wcs, 125 C, 3.6 V
      - 0.83 to 0.92
      - 2.79
-     - 3.20 to 3.86
+     - 4.30 to 4.92
      - 2.83
-     - 0.31, 0.31
+     - 0.12, 0.14
+     - 2
 
 At 3.6 V the static current is 4.4 to 5.9 uA in the corner runs above, against 3.0 to 3.5 uA at the typical corner and 3.3 V.
 
 Known limits
 ------------
 
-* The bias-valid threshold spans 0.07 to 0.57 uA over all runs. It is below 0.1 uA at the hot corners at 1.6 V (0.07 uA at ff and 0.10 uA at ss) and above 0.5 uA at ss, -40 C and 3.6 V. A bias of 1 uA and a bias of none are read correctly at every corner. The falling figure includes the detector's release time, which is longest at 1.6 V, so it reads low there.
+* The bias-valid threshold spans 0.06 to 0.53 uA over all runs. It is below 0.1 uA at the hot corners at 1.6 V (0.06 uA at ff and 0.09 uA at ss), 0.12 to 0.16 uA at 125 C and 3.6 V, and above 0.5 uA at ss, -40 C and 3.6 V. A bias of 1 uA and a bias of none are read correctly at every corner. The falling figure includes the detector's release time, which is longest at 1.6 V, so it reads low there.
 * During the supply ramp no device conducts below about 0.4 to 0.75 V of VIN, and PUB follows VIN through the gate capacitance of its load until then. The pull-up's own gate drive is below that voltage, which is why the limit on ramp_release_vin_v is 0.8 V.
 * VL stands 0.8 to 1.0 V above VSS at 3.6 V, higher than VIN - 3.0 V, and the edges of the truth table lift it by up to 0.25 V for a few hundred nanoseconds. An off tap switch with its source near 0.5 V therefore sees about 0.5 V of gate drive, and briefly more during edges, so the divider must tolerate its leakage.
-* With the bench's ideal current source BVI rises to the clamp, up to 2.85 V at 1.6 V. The bias block's PMOS output stops at VIN.
+* With the bias near its threshold, PUB falls back once for about 0.2 us when PDN first falls, at 6 of the 13 corners above (all at 3.6 V) and at typical_bcs (3.3 V) and fast_cold_wcs of the crossings file: the switch's gate charge still lifts VL by 0.4 to 0.7 V, and the detector, which has no hysteresis, reads the bias as absent once before it settles. A driver that took that charge to VSS instead (Design failures, 'Late bias and drive A's supply switch') removed the bounce in this bench but stopped a regulator run on a too small timestep, and was not kept.
 * The floor clamp of the output block draws its current from VF through MTOP, whose small-signal resistance is a few hundred kOhm. No figure for that load is shown here.
-* Only the schematic has been simulated, without wire loads or mismatch. The testbench's own measurements (levels, response times, stress and the threshold crossing) have no separate tests in ``tests/cases``.
+* Only the schematic has been simulated, without wire loads or mismatch. The testbench's own measurements (levels, response times, stress, the threshold crossing and the count of PUB's rises) have no separate tests in ``tests/cases``.

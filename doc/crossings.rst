@@ -213,7 +213,7 @@ Every crossing stays below 100 uA. The highest current is 97.6 uA at fast_cold_w
 Control block
 -------------
 
-The control block's testbench and its limits are described under Verification in Control block. The limits that bind here are 3.0 V on VIN - VL and on gate stress, 0.8 V on the ramp release, 0.05 to 0.6 uA for the bias-valid threshold on the rising sweep and at least 0.01 uA on the falling one, and 1 us and 2 us on the pin and bias responses. The 4 uA limit on static current applies at tt_27c_3v3 only, so it binds no crossing.
+The control block's testbench and its limits are described under Verification in Control block. The limits that bind here are 3.0 V on VIN - VL and on gate stress, 0.8 V on the ramp release, 0.05 to 0.6 uA for the bias-valid threshold on the rising sweep and at least 0.01 uA on the falling one, 1 us and 2 us on the pin and bias responses, and one or two rises of PUB on the sweep (two at typical_bcs and fast_cold_wcs, where PUB bounces once as PDN first falls). The 4 uA limit on static current applies at tt_27c_3v3 only, so it binds no crossing.
 
 .. list-table::
    :header-rows: 1
@@ -233,54 +233,54 @@ The control block's testbench and its limits are described under Verification in
      - 2.79
      - 3.39 to 4.00
      - 2.80
-     - 0.56, 0.50
-     - 0.12, 0.18
-     - 0.786
+     - 0.53, 0.48
+     - 0.12, 0.26
+     - 0.743
      - pass
    * - fast_hot
-     - 0.13 to 0.19
+     - 0.13 to 0.21
      - 1.49
      - 0.38 to 0.51
-     - 2.06
-     - 0.07, 0.02
-     - 0.20, 0.70
-     - 0.388
+     - 1.63
+     - 0.06, 0.02
+     - 0.20, 0.80
+     - 0.372
      - pass
    * - typical_wcs
      - 0.76 to 0.88
      - 2.59
      - 2.90 to 3.38
      - 2.61
-     - 0.33, 0.28
-     - 0.14, 0.22
-     - 0.642
+     - 0.30, 0.26
+     - 0.14, 0.36
+     - 0.615
      - pass
    * - typical_bcs
      - 0.71 to 0.84
      - 2.62
      - 3.05 to 3.53
      - 2.64
-     - 0.33, 0.29
-     - 0.14, 0.20
-     - 0.655
+     - 0.30, 0.31
+     - 0.12, 0.32
+     - 0.615
      - pass
    * - slow_hot_bcs
-     - 0.08 to 0.15
+     - 0.08 to 0.16
      - 1.53
      - 0.22 to 0.33
-     - 2.47
-     - 0.09, 0.04
+     - 1.70
+     - 0.08, 0.04
      - 0.28, 0.76
-     - 0.517
+     - 0.499
      - pass
    * - fast_cold_wcs
      - 0.90 to 1.01
      - 2.72
      - 4.84 to 5.69
      - 2.74
-     - 0.48, 0.44
-     - 0.12, 0.14
-     - 0.663
+     - 0.44, 0.46
+     - 0.12, 0.26
+     - 0.621
      - pass
 
 No level check failed at any crossing. The largest level error is 3.3% of VIN - VL at fast_hot against a limit of 10%, and the device with the largest gate stress is MSENSE everywhere.
@@ -330,6 +330,6 @@ What misses
 
 Regulation holds within 2.3 mV at every crossing and setting, and the quiescent current within 100 uA. An earlier version of the release path, whose sense diode carried 0.5 uA against a dead zone of 6 uA to 8 uA, turned on during the 10 us supply ramp, wound V1 down and left VOUT up to 76 mV high at no load when it was measured (typical_wcs, 1.2 V). Its sense current is now 3 uA, so a ramp lifts G4 by a few millivolts only (see the failures document).
 
-The control block missed one limit in the first run. At slow_cold_high its ramp copy released PUB at VIN = 0.808 V, just past the 0.8 V limit: PDN is a capacitive divider of CPUB against the gate loads on it, and CPUB (38 fF) was too small to hold PDN at VIN while no device conducted. CPUB is now about 200 fF, and the release is at 0.786 V there. The control table above comes from ``tclsh benches/blocks/control.tcl benches/crossings.toml`` (the control part of ``make crossings``), rerun on the schematic after that change; the other tables are from the earlier whole run.
+The control block missed one limit in the first run. At slow_cold_high its ramp copy released PUB at VIN = 0.808 V, just past the 0.8 V limit: PDN is a capacitive divider of CPUB against the gate loads on it, and CPUB (38 fF) was too small to hold PDN at VIN while no device conducted. CPUB is now about 200 fF, and the release is at 0.743 V there in the present run. The control table above comes from ``tclsh benches/blocks/control.tcl benches/crossings.toml`` (the control part of ``make crossings``), rerun on the schematic of the present design, with drive A's supply switch on PDN, the bias block's output leg driving BVI and the fourth clamp diode; the other tables are from the earlier whole run.
 
 Booster A works at every crossing.

@@ -336,7 +336,7 @@ The plan for the transient repairs and the trim was reviewed by a reviewer who h
 Faults found after sign-off
 ---------------------------
 
-Three faults were found in the signed-off design and its documents by probing cases that no bench ran (D1 to D3).
+Four faults were found in the signed-off design and its documents by probing cases that no bench ran (D1 to D4).
 
 .. list-table::
    :header-rows: 1
@@ -362,3 +362,8 @@ Three faults were found in the signed-off design and its documents by probing ca
      - minor
      - Table regenerated from the sign-off run; rows narrowed.
      - the datasheet's characteristics step
+   * - D4
+     - Late IBIAS, fast devices, 3.6 V: the switch's gate charge lifts VL, bias_ok drops, PDN cycles; no start.
+     - serious
+     - A fourth BVI clamp diode lets BVI follow VL; PUB still bounces once at 3.3 to 3.6 V.
+     - late_bias_start, late_bias_start_high_supply, control bench sweep

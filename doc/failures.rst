@@ -166,7 +166,7 @@ Three more changes were simulated and not kept (schematic core unless named):
 
 A seventh attempt held the release off after the pull-down fires, instead of holding the pull-down off: an 8u/0.5u PMOS gated by UD, off at rest where UD sits within 0.1 V of VIN, charged a node OQ while UD was low, through a cascode on VL; two NMOS diodes held OQ below about 2.2 V, a 1u/8u sink on the bias line and about 0.3 pF set how long it stayed up, and a 2u/0.5u NMOS on OQ took LN's gate LG down, so that the release could not fire again while the pull-down's kick lifted VOUT. Added to the extracted core's netlist with an ideal 300 fF capacitor, it ended the cycle in all 20 cases of the row (at most 1.92 mV; with 150 fF in the four cases run as well). On the load step the undershoot fell from 147.5 to 121.1 mV at tt and from 157.1 to 149.4 mV at fast_hot and rose from 157.2 to 158.5 mV at slow_hot, the overshoot at fast_cold rose from 183 to 190 mV, and the settling stayed within 3 us but reached 2.99 us at slow_cold and 1.2 V, with 300 and with 150 fF. Drawn, with a 10u/8u gate capacitor, it ended the cycle at tt and slow_hot (1.0 V: 1.59 and 0.36 mV), but the settling at slow_cold and 1.2 V read 3.06 us against 2.87 us (limit 3 us). In the runs with added devices the slow return from the dip after the release peaked 12.97 mV above the final value against 12.58 mV, just over the 12 mV band, and it was that hump's later end that set the settling. At tt, 3.6 V and 125 C, LG held at ground while the release's output LP sits near VIN put 3.35 V from LN's gate to LP (gate_stress_typical), with LG tied to ground or to LN's source LW alike, and with the tie to LW the fast_cold stress run stopped on a too small timestep. The attempt was not kept; the figures are from `signoff sim` runs of the load-step, no-load and stress benches on the drawn variant (the load-step bench at slow_cold only, the no-load bench at tt and slow_hot with the 1.0 V setting only) and from ngspice runs of copies of the sign-off run's decks for the added devices; no other bench was run on it.
 
-An eighth attempt kept the seventh's hold-off, with its PMOS pair on UD at 2u/0.5u, and mended what that left. An NMOS cascode on NCAS (LNC, 8u/0.5u) between LN and LP held LN's drain below NCAS (about 1.1 V), so that LG, taken to LW, stayed within 3.3 V of LN's drain: gate_stress_typical read 3.263 V at tt, 3.6 V and 125 C, with the worst device in another block. For the settling at slow_cold, taking the hold-off's devices or the cascode out of a copy of the extracted netlist, or setting the couplings that the redrawn wiring moved (VOUT to NCAS and UD, VL to PB, PB to V1) back to their former values, left it at 3.03 to 3.05 us (2.87 us before the hold-off, where the hump after the release's dip already stood 12.64 mV above the final value against the 12 mV band). The probe showed LG standing near 0.55 V for microseconds after the release fired, with LO already off, so LN held the pull-up weakly on while VOUT came back. A 1u/8u sink on the bias line (LX, about 0.5 uA) ended that decay. In the sign-off run of a clean-clone .ci/run of that design (extracted core) no_load_release read at most 1.92 mV at every corner, the settling at most 2.81 us, the undershoot 127.4 mV at tt (from 144.3 mV) and 158.1 mV at slow_hot, the overshoot at most 227 mV, model_agreement 19.7 %, and gate_stress 3.19 V. But small_step_ringing read 2.04 us at fast_hot and 1.0 V (limit 1 us), and .ci/run failed on it. Without LX, in an ngspice run of a copy of that run folder, it read 0.63 us: at fast_hot LO's leakage keeps LG near 0.30 V at rest, which leaves LU and LV a small standing current onto V2 and VFF, and LX took that away; with LX at 0.3u/8u, 0.3u/20u or 0.3u/40u (down to about 30 nA) it read 2.04 to 2.06 us, so any sink on LG takes that rest level away. The attempt was not kept; it stands on the local branch hold-off-8.
+An eighth attempt kept the seventh's hold-off, with its PMOS pair on UD at 2u/0.5u, and mended what that left. An NMOS cascode on NCAS (LNC, 8u/0.5u) between LN and LP held LN's drain below NCAS (about 1.1 V), so that LG, taken to LW, stayed within 3.3 V of LN's drain: gate_stress_typical read 3.263 V at tt, 3.6 V and 125 C, with the worst device in another block. For the settling at slow_cold, taking the hold-off's devices or the cascode out of a copy of the extracted netlist, or setting the couplings that the redrawn wiring moved (VOUT to NCAS and UD, VL to PB, PB to V1) back to their former values, left it at 3.03 to 3.05 us (2.87 us before the hold-off, where the hump after the release's dip already stood 12.64 mV above the final value against the 12 mV band). The probe showed LG standing near 0.55 V for microseconds after the release fired, with LO already off, so LN held the pull-up weakly on while VOUT came back. A 1u/8u sink on the bias line (LX, about 0.5 uA) ended that decay. In the sign-off run of a clean-clone .ci/run of that design (extracted core) no_load_release read at most 1.92 mV at every corner, the settling at most 2.81 us, the undershoot 127.4 mV at tt (from 144.3 mV) and 158.1 mV at slow_hot, the overshoot at most 227 mV, model_agreement 19.7 %, and gate_stress 3.19 V. But small_step_ringing read 2.04 us at fast_hot and 1.0 V (limit 1 us), and .ci/run failed on it. Without LX, in an ngspice run of a copy of that run folder, it read 0.63 us: at fast_hot LO's leakage keeps LG near 0.30 V at rest, which leaves LU and LV a small standing current onto V2 and VFF, and LX took that away; with LX at 0.3u/8u, 0.3u/20u or 0.3u/40u (down to about 30 nA) it read 2.04 to 2.06 us, so any sink on LG takes that rest level away. The attempt was not kept.
 
 The cycle and the load step's recovery use the same pull-down kicks; a cure must tell the release's drops from a load step's and still let the pull-down act inside the step. Holding the release off for a time after each kick does so, with the cascode on LN. What remains is to end LG's slow decay after a firing without taking away its rest level at fast_hot, for example by a sink that acts only after a firing, or to give LU and LV a designed standing current in place of the leakage that the small-step ringing at fast_hot now relies on.
 
@@ -182,3 +182,13 @@ At slow_hot and slow_cold with VIN at 1.6 V, EN falling after VOUT had settled l
 A reference taken from the control block's bias-valid clamp starved at 1.6 V and 125 C (0.4 V on its gate) and was dropped before these. PK at four times its width (40u/1u) held GA low enough at slow_hot, but not at slow_cold, where dref's 0.75 V barely turns it on and GA stayed at 0.68 V against drive A's 12 uA (schematic core).
 
 The fix takes drive A's current away instead of out-pulling it: DAW, a 320u/0.5u PMOS in series with DAP's source and with its gate on PDN, opens while disabled. Drive A then stops feeding GA, PK holds GA at ground, booster A no longer carries SA's sink current out of V2, and the weak pull-ups lift V2 to VIN even where the 1 mm pull-up stays off. A first version lifted drive A's gate PGA to VIN from PUB (a 1u/0.5u PMOS, as PG lifts GB) instead. It fixed the row at every corner, but at 3.6 V it put VIN from DAP's gate to its grounded drain GA (3.64 V, gate_stress and gate_stress_typical, extracted core), and at enable PGA fell back through DAS's 0.3 uA into CA's 4 pF, which stretched the start-up from EN at slow_cold from 23.9 to 36.1 us. The switch leaves PGA at its level. At 80 um it added 7 mV to the undershoot at slow_hot through its resistance at 1.6 V (schematic core); at 320 um it adds about 2 mV. Drawn beside DAP, its 32 fingers shifted the pull-down's devices along their row, and the undershoot on the extracted core rose by 15 to 18 mV at tt, fast_hot and slow_hot and the settling passed 3 us; at the end of the row the devices on the small nodes keep their places. As drawn now, the disable row reads at most 11.8 mV at every corner and at most 0.03 mV at tt with VIN at 1.6 V, the gate stress 3.19 V at fast_cold and 3.26 V at tt, 3.6 V, 125 C, and the disabled current at fast_cold 111.6 uA against 123.6 uA, since drive A no longer feeds the grounded GA (extracted core, ``signoff sim`` of the disabling, stress and disabled benches). At the end of the row the load step reads 144 and 148 mV at tt, 157 mV at slow_hot and 112 and 113 mV at slow_cold, against 146 and 149, 154 and 110 and 111 mV before, and the settling at most 2.87 us at slow_cold (extracted core, ``signoff sim`` of the load-step bench).
+
+Late bias and drive A's supply switch
+-------------------------------------
+
+With IBIAS arriving after VIN at fast devices and 3.6 V (fast_cold, and ff at 125 C), the regulator did not start: when the bias-valid detector first read the bias as valid, the NAND pulled PDN from VIN to VL, and the gate charge of DAW, drive A's 320/0.5 um supply switch (about 1 pF), lifted VL by 0.5 to 0.6 V. With three clamp diodes a valid BVI stood near 1.8 V there, no higher than VL plus MSENSE's threshold, so BVI could not follow VL and MSENSE turned off; bias_ok fell, PDN went back to VIN, and the cycle repeated every 0.2 to 0.5 us while the bias stayed near the threshold. In a late_bias_start run of the design before the fix (fast_hot at 3.6 V, extracted core) ngspice stopped on a too small timestep at 24.8 us. The control block's bench did not see it: it loaded PDN with the output block's pull-down only, and its ideal bias source drove BVI to the clamp whatever VIN was. Its PDN now also carries the switch, BVI comes from a copy of the bias block's PMOS output leg, and a figure counts PUB's rises on the slow bias sweep: the design before the fix read 21 to 69 of them at tt, 3.3 V and at ff, 3.6 V (schematic).
+
+A fourth clamp diode (MCLAMP4) lets a valid BVI rise above the trip point and follow VL through CBVI. The cycle ends: late_bias_start read 3.26 mV at ff, 3.6 V, 125 C and at most 1.93 mV at the five corners (``signoff sim`` of the latebias bench at the 1.2 V setting, extracted core), and the block bench counts at most two rises. The second rise is one bounce of PUB, about 0.2 us long, at 6 of its 13 corners, all at 3.6 V, and at 3.3 V at typical_bcs of the crossings file. Two further changes were simulated and not kept:
+
+* A PDN driver that took the switch's charge to VSS: the NAND drove a small node, PUB came from it, and PDN was lifted by a PMOS and pulled down through two PMOS to VSS, one gated by the NAND's output and one with its gate on VL, to a threshold above VL, with a 0.5/10 um NMOS taking it the last threshold to VL. VL then rose by 0.13 to 0.16 V and PUB rose once at all 13 corners of the block bench, but the late-bias run at fast_cold stopped on a too small timestep at 14.3 us, as bias_ok began to rise; in copies of that deck it ran through with reltol 1e-3 or a 1 ns step, so the stop is numerical, but the configuration's options are the sign-off's. With a 1/0.6 um NMOS for the last threshold and without the two PMOS, with 1 pF on the NAND's node, with the NAND's NMOS at 0.5/2 um or with the two PMOS at 1 um wide it ran through that deck; with the two PMOS and the 1/0.6 um NMOS, or without them and with the 0.5/10 um NMOS, it stopped at the same point. None of these was run further.
+* CFLOOR at 10 pF in place of 3 pF held VL's lift to about 0.3 V and removed the bounce, but VL then lagged a 10 us VIN ramp, and at ss, wcs, 125 C and 3.6 V VIN - VL reached 3.02 V and the gate stress 3.04 V against the block bench's 3.0 V (schematic).

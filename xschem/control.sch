@@ -155,8 +155,8 @@ C {lab_pin.sym} 260 870 0 1 {name=l85 lab=BVI}
 C {lab_pin.sym} 220 900 0 0 {name=l86 lab=BVI}
 C {lab_pin.sym} 260 930 0 1 {name=l87 lab=clamp_mid}
 C {lab_pin.sym} 260 900 0 1 {name=l88 lab=VSS}
-T {three diodes to VSS hold BVI below
-2.9 V and keep the bias current out of VL} 200 950 0 0 0.15 0.15 {}
+T {four diodes to VSS hold BVI below
+VIN and keep the bias current out of VL} 200 950 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 480 900 0 0 {name=MCLAMP2 l=1u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 500 870 0 1 {name=l89 lab=clamp_mid}
 C {lab_pin.sym} 460 900 0 0 {name=l90 lab=clamp_mid}
@@ -166,9 +166,18 @@ T {as MCLAMP1} 440 950 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 720 900 0 0 {name=MCLAMP3 l=1u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 740 870 0 1 {name=l93 lab=clamp_low}
 C {lab_pin.sym} 700 900 0 0 {name=l94 lab=clamp_low}
-C {lab_pin.sym} 740 930 0 1 {name=l95 lab=VSS}
+C {lab_pin.sym} 740 930 0 1 {name=l95 lab=clamp_bot}
 C {lab_pin.sym} 740 900 0 1 {name=l96 lab=VSS}
 T {as MCLAMP1} 680 950 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 960 1500 0 0 {name=MCLAMP4 l=1u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 980 1470 0 1 {name=lc4d lab=clamp_bot}
+C {lab_pin.sym} 940 1500 0 0 {name=lc4g lab=clamp_bot}
+C {lab_pin.sym} 980 1530 0 1 {name=lc4s lab=VSS}
+C {lab_pin.sym} 980 1500 0 1 {name=lc4b lab=VSS}
+T {as MCLAMP1; with four diodes a valid
+BVI stands well above VL plus MSENSE's
+threshold at 3.6 V, so BVI is free to
+follow a bump of VL through CBVI} 920 1550 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cmim.sym} 2160 900 0 0 {name=CBVI model=cap_cmim w=5e-6 l=5e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 2160 870 0 1 {name=l141 lab=BVI}
 C {lab_pin.sym} 2160 930 0 1 {name=l142 lab=VL}

@@ -60,6 +60,8 @@ set limits {
     pin_current_max_na   {}      10    {}
     bias_on_ua           0.05    0.6   {}
     bias_off_ua          0.01    {}    {}
+    sweep_pub_rises      1       2     {}
+    sweep_pub_falls      1       2     {}
     iq_max_ua            {}      4.0   tt_27c_3v3
 }
 set reported {

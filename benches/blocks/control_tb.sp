@@ -10,13 +10,20 @@ control block testbench: truth table, gate stress, supply ramp and bias sweep
 * at the EN pin. 1e12 Ohm from every node to ground moves no figure.
 .options method=gear reltol=1e-4 rshunt=1e12
 
-* pins through 1 kOhm, bias current with 20 MOhm in parallel, next-stage loads
+* pins through 1 kOhm, bias current with 20 MOhm to VSS, next-stage loads;
+* PDN drives the output block's pull-down and the gate of drive A's 320u/0.5u
+* supply switch in stage 2
 .subckt rig supply endrive rangedrive biasdrive
 vsense supply vin 0
 vground vss 0 0
 ren endrive en 1k
 rrange rangedrive range 1k
-gbias vss bvi biasdrive vss 1e-6
+* BVI comes from a copy of the bias block's 2/4 um PMOS output leg, mirroring
+* the bench's current, so that it stops at the supply as in the regulator
+gbias biasgate vss biasdrive vss 1e-6
+xbiasin biasgate biasgate supply supply sg13_hv_pmos w=2u l=4u ng=1 m=1
+xbiasout bvimirror biasgate supply supply sg13_hv_pmos w=2u l=4u ng=1 m=1
+vbvi bvimirror bvi 0
 rbias bvi vss 20meg
 vtap tap vss 0.5
 xdut vin vss en range bvi vl vf pdn pub sel12 sel10 control
@@ -24,6 +31,7 @@ xpullup supply pub supply supply sg13_hv_pmos w=10u l=0.5u ng=1 m=1
 xtap12 tap sel12 tap vss sg13_hv_nmos w=10u l=0.5u ng=1 m=1
 xtap10 tap sel10 tap vss sg13_hv_nmos w=10u l=0.5u ng=1 m=1
 xpulldown vl pdn vl vss sg13_hv_nmos w=20u l=0.6u ng=2 m=1
+xswitch supply pdn supply supply sg13_hv_pmos w=320u l=0.5u ng=32 m=1
 .ends
 
 * truth table, 3 us a state, one input moving at each step
@@ -81,7 +89,8 @@ set table = ( $table mcl10c xdut.sel10_low xdut.sel10_low vss )
 set table = ( $table mleak xdut.leak_gate bvi vl )
 set table = ( $table mclamp1 bvi bvi xdut.clamp_mid )
 set table = ( $table mclamp2 xdut.clamp_mid xdut.clamp_mid xdut.clamp_low )
-set table = ( $table mclamp3 xdut.clamp_low xdut.clamp_low vss )
+set table = ( $table mclamp3 xdut.clamp_low xdut.clamp_low xdut.clamp_bot )
+set table = ( $table mclamp4 xdut.clamp_bot xdut.clamp_bot vss )
 set table = ( $table msense bvi xdut.bias_bad vl )
 set table = ( $table mload vl xdut.bias_bad vin )
 set table = ( $table mokp xdut.bias_bad xdut.bias_ok vin )
@@ -168,16 +177,30 @@ echo ramp_end_error_pct = $&rampenherror
 let margin = v(xsweep.pub) - (v(xsweep.vin) + v(xsweep.vl)) / 2
 let biason = -1
 meas tran turnon when margin=0 rise=1
-meas tran turnondrive find v(sweepbias) at=turnon
+meas tran turnondrive find i(v.xsweep.vbvi) at=turnon
 meas tran turnonbvi find v(xsweep.bvi) at=turnon
-let biason = turnondrive - turnonbvi / 20
+let biason = 1e6 * turnondrive - turnonbvi / 20
 echo bias_on_ua = $&biason
 let biasoff = -1
 meas tran turnoff when margin=0 fall=1
-meas tran turnoffdrive find v(sweepbias) at=turnoff
+meas tran turnoffdrive find i(v.xsweep.vbvi) at=turnoff
 meas tran turnoffbvi find v(xsweep.bvi) at=turnoff
-let biasoff = turnoffdrive - turnoffbvi / 20
+let biasoff = 1e6 * turnoffdrive - turnoffbvi / 20
 echo bias_off_ua = $&biasoff
+
+* the sweep crosses the threshold once each way: the times that PUB rises past
+* 75% of VIN - VL and falls below 25% of it. A detector that cycles near its
+* threshold moves PUB many times; at 3.3 and 3.6 V it can bounce once as PDN
+* first falls
+let pubhigh = (v(xsweep.pub) - v(xsweep.vl)) gt 0.75 * (v(xsweep.vin) - v(xsweep.vl))
+let publow = (v(xsweep.pub) - v(xsweep.vl)) lt 0.25 * (v(xsweep.vin) - v(xsweep.vl))
+let last = length(pubhigh) - 1
+let steps = pubhigh[1,last] - pubhigh[0,last - 1]
+let sweeprises = mean(steps gt 0.5) * last
+let steps = publow[1,last] - publow[0,last - 1]
+let sweepfalls = mean(steps gt 0.5) * last
+echo sweep_pub_rises = $&sweeprises
+echo sweep_pub_falls = $&sweepfalls
 
 * truth table
 * state k starts at 3 us times k with one input edge; the outputs are judged at

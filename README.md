@@ -36,7 +36,7 @@ The architecture follows "An Output-Capacitorless Low-Dropout Regulator with Sle
 | hold | xschem | V1 hold for recovery from dropout, switched on by a V2-floor detector and a pass-device VSD sense |
 | output | xschem | 3.5 mm pass PMOS, feed-forward NMOS, V2 pull-ups, V2 floor clamp, CP (8.2 pF V2 to VOUT, two units), CF and CU, and the disabled state: GB lifted and GA pulled to ground, V2 clamped about 3.1 V above VOUT, VOUT pulled toward ground |
 | divider | xschem | twelve matched rppd units of 2 x 154 um, NMOS tap switches (L = 0.6 um) into FB |
-| control | xschem | floor rail VL, VF, EN and RANGE entry, bias-valid detector, pull-up gate PUB |
+| control | xschem | floor rail VL, VF, EN and RANGE entry, bias-valid detector with a four-diode clamp on BVI, pull-up gate PUB, and PDN for the output block's pull-down and drive A's supply switch |
 | ldo_core | SPICE (spice/ldo_core.spice), drawn in Magic (layout/ldo_core.tcl) | bias, stage1, stage2, hold, pulldown, release, standing, Cm, Ct, Cb, each capacitor two MIM units |
 | ldo | SPICE (spice/ldo.spice) | ldo_core, output, divider, control |
 
@@ -79,6 +79,7 @@ The figures below come from one `signoff run signoff/ldo.toml` (the run that `ma
 | VOUT during a 10 us VIN ramp to the other end of the range and back (project row) | within 60 mV | 47.6 mV | slow_hot, no load, 1.2 V | met |
 | ringing after a 1 to 2 mA step, to within 2 mV (project row) | at most 1 us | 0.88 us | slow_hot, 1.2 V | met |
 | VOUT with IBIAS absent or 20 us late, no load current, 100 pF; not met with 0 pF (project row) | at most 100 mV | 89.0 mV | fast_cold, 1.0 V | met |
+| start with IBIAS arriving after VIN (a step or 5 or 20 us ramps 10 us after the ramp, or a 30 us ramp during it), VOUT 60 us after the bias starts, 1 mA and 100 pF, at every corner and at ff, 3.6 V, 125 C (project rows) | within 15 mV | 3.26 mV at ff, 3.6 V, 125 C; at most 1.93 mV at the corners. From `signoff sim` runs of the latebias bench at each point on this design, not from the run above | ff, 3.6 V, 125 C, 1.2 V | met |
 | recovery from dropout, VIN from the corner's supply to 1.2 V and back in 10 us ramps (project row) | at most 60 mV above the setting | 271 mV; 11 of 30 points above 60 mV | slow_cold, no load, 1.0 V | not met |
 | gate stress (gate-source, gate-drain, or gate-bulk where no channel is formed) over a ramp, EN, RANGE, a load step and a disabled 0 to 20 mA load (project row) | at most 3.3 V | 3.19 V | fast_cold | met |
 | the same at tt, 3.6 V, 27 and 125 C (project row) | at most 3.3 V | 3.26 V | tt, 3.6 V, 125 C | met |
@@ -114,7 +115,7 @@ The project needs the `signoff` command of this machine, ngspice 45, OpenVAF, xs
 | `make sim BENCH=loadstep CORNER=slow_hot` | one bench at one corner through `signoff sim` |
 | `make netlist` | only the netlists |
 | `make model` | compiles the Verilog-A model (model/ldo.va) with OpenVAF into build/model/ldo.osdi, which signoff/ldo.toml loads; `make`, `make sim` and `make test` build it first |
-| `make control` | the control block's own testbench at six corners (about 30 s, not part of CI) |
+| `make control` | the control block's own testbench at six corners (about 50 s, not part of CI) |
 | `make leakage` | the dropout hold's leakage into V1 in regulation, at slow_hot and fast_hot on the schematic (benches/blocks/hold_leakage.sp, about 30 s, not part of CI) |
 | `make booster` | V2's charge budget on the rising load edge (booster A's charge above its standing current, V2's travel and how much of it the edge achieved) at the five corners, on the schematic netlists (about 15 s, not part of CI); results in the V2 charge budget document |
 | `make layout` | draws the core in Magic from layout/ldo_core.tcl into build/layout/ldo_core.gds |
