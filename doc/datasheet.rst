@@ -119,7 +119,7 @@ Every characteristic is taken at the corners below. The first four are the speci
      - 125
      - bcs
 
-The characteristics below come from the sign-off run (``signoff run signoff/ldo.toml``) of the clean-clone CI run of the commit that moved the error bench to a 50 ns step, on the extracted core.
+The characteristics below come from the sign-off run (``signoff run signoff/ldo.toml``) of the clean-clone CI run of the commit that added the fourth BVI clamp diode and the late-bias rows, on the extracted core.
 
 .. include:: characteristics.rst
 

@@ -79,7 +79,7 @@ The figures below come from one `signoff run signoff/ldo.toml` (the run that `ma
 | VOUT during a 10 us VIN ramp to the other end of the range and back (project row) | within 60 mV | 47.6 mV | slow_hot, no load, 1.2 V | met |
 | ringing after a 1 to 2 mA step, to within 2 mV (project row) | at most 1 us | 0.88 us | slow_hot, 1.2 V | met |
 | VOUT with IBIAS absent or 20 us late, no load current, 100 pF; not met with 0 pF (project row) | at most 100 mV | 89.0 mV | fast_cold, 1.0 V | met |
-| start with IBIAS arriving after VIN (a step or 5 or 20 us ramps 10 us after the ramp, or a 30 us ramp during it), VOUT 60 us after the bias starts, 1 mA and 100 pF, at every corner and at ff, 3.6 V, 125 C (project rows) | within 15 mV | 3.26 mV at ff, 3.6 V, 125 C; at most 1.93 mV at the corners. From `signoff sim` runs of the latebias bench at each point on this design, not from the run above | ff, 3.6 V, 125 C, 1.2 V | met |
+| start with IBIAS arriving after VIN (a step or 5 or 20 us ramps 10 us after the ramp, or a 30 us ramp during it), VOUT 60 us after the bias starts, 1 mA and 100 pF, at every corner and at ff, 3.6 V, 125 C (project rows) | within 15 mV | 3.26 mV at ff, 3.6 V, 125 C; at most 1.93 mV at the corners. From the sign-off run of the clean-clone CI of this design (the Electrical characteristics document), not from the run above | ff, 3.6 V, 125 C, 1.2 V | met |
 | recovery from dropout, VIN from the corner's supply to 1.2 V and back in 10 us ramps (project row) | at most 60 mV above the setting | 271 mV; 11 of 30 points above 60 mV | slow_cold, no load, 1.0 V | not met |
 | gate stress (gate-source, gate-drain, or gate-bulk where no channel is formed) over a ramp, EN, RANGE, a load step and a disabled 0 to 20 mA load (project row) | at most 3.3 V | 3.19 V | fast_cold | met |
 | the same at tt, 3.6 V, 27 and 125 C (project row) | at most 3.3 V | 3.26 V | tt, 3.6 V, 125 C | met |
