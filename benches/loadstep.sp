@@ -24,6 +24,10 @@ xdut vin 0 vref ibias en range vout ldo
 iload vout 0 pwl(0 0 1u 0 1.1u 20m 22u 20m 22.1u 0)
 cload vout 0 100p
 
+* KLU, not the sign-off's Sparse: on KLU every run of this bench in a whole sign-off run passed,
+* with the figures of Sparse within 0.01 %, 1.3 times as fast
+.option klu
+
 .control
 set num_threads=1
 save v(vout)

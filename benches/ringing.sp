@@ -24,6 +24,10 @@ xdut vin 0 vref ibias en range vout ldo
 iload vout 0 pwl(0 1m 2u 1m 2.1u 2m 24u 2m 24.1u 1m)
 cload vout 0 100p
 
+* KLU, not the sign-off's Sparse: on KLU every run of this bench in a whole sign-off run passed,
+* with the figures of Sparse within 0.01 %, 1.2 times as fast
+.option klu
+
 .control
 set num_threads=1
 save v(vout)

@@ -36,6 +36,10 @@ iload vout 0 {iload}
 cload vout 0 {cload}
 .csparam vset={vset}
 
+* KLU, not the sign-off's Sparse: on KLU every run of this bench in a whole sign-off run passed,
+* with the figures of Sparse within 0.01 %, 1.5 times as fast
+.option klu
+
 .control
 set num_threads=1
 save v(tap) v(vout) i(vprobetap) i(vprobeout)
