@@ -119,7 +119,7 @@ Every characteristic is taken at the corners below. The first four are the speci
      - 125
      - bcs
 
-The characteristics below come from the sign-off run (``signoff run signoff/ldo.toml``) of the clean-clone CI run of the commit that added the fourth BVI clamp diode and the late-bias rows, on the extracted core.
+The characteristics below come from the sign-off run (``signoff run signoff/ldo.toml``) of the clean-clone CI run of the commit that named KLU in eight decks and took the line step at 20 ns, on the extracted core. Its design is that of the fourth BVI clamp diode; against the run of that commit on Sparse alone, its figures moved only where the design failures record (Design failures, "Sign-off run over CI's time").
 
 .. include:: characteristics.rst
 

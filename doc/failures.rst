@@ -192,3 +192,14 @@ A fourth clamp diode (MCLAMP4) lets a valid BVI rise above the trip point and fo
 
 * A PDN driver that took the switch's charge to VSS: the NAND drove a small node, PUB came from it, and PDN was lifted by a PMOS and pulled down through two PMOS to VSS, one gated by the NAND's output and one with its gate on VL, to a threshold above VL, with a 0.5/10 um NMOS taking it the last threshold to VL. VL then rose by 0.13 to 0.16 V and PUB rose once at all 13 corners of the block bench, but the late-bias run at fast_cold stopped on a too small timestep at 14.3 us, as bias_ok began to rise; in copies of that deck it ran through with reltol 1e-3 or a 1 ns step, so the stop is numerical, but the configuration's options are the sign-off's. With a 1/0.6 um NMOS for the last threshold and without the two PMOS, with 1 pF on the NAND's node, with the NAND's NMOS at 0.5/2 um or with the two PMOS at 1 um wide it ran through that deck; with the two PMOS and the 1/0.6 um NMOS, or without them and with the 0.5/10 um NMOS, it stopped at the same point. None of these was run further.
 * CFLOOR at 10 pF in place of 3 pF held VL's lift to about 0.3 V and removed the bounce, but VL then lagged a 10 us VIN ramp, and at ss, wcs, 125 C and 3.6 V VIN - VL reached 3.02 V and the gate stress 3.04 V against the block bench's 3.0 V (schematic).
+
+Sign-off run over CI's time
+---------------------------
+
+The clean-clone .ci/run of the fourth BVI clamp diode took 8220 s here, 7909 s of it in the spec check of the regulator's configuration, over CI's 7200 s, and CI stopped the submitted run of that design at 7200 s inside the same check. Its 554 ngspice runs added up to 59,786 s on eight cores: the error bench's 300 mismatch runs 9,886 s, the start-up bench 9,818 s, the load step 8,319 s, the no-load release 6,859 s and the line step 6,341 s; the late-bias rows added 2,584 s. The model bench's runs stood last in the queue, where they left most cores idle for about six minutes.
+
+KLU in place of ngspice's default Sparse 1.3, set for every run in the configuration's options, printed the same figures, within 0.04 % on every row but one (no_load_release at fast_hot, 1.2 V, 10 pF read 1.018 against 1.055 mV), and the whole .ci/run took 5484 s. But three of the 554 runs stopped on a too small timestep, where Sparse had run through: two error samples at slow_cold and 1.0 V (samples 12 and 17, at 12.6 and 11.8 us, at the node VREF) and the late-bias start at fast_cold (14.3 us). The kit's ngspice set-up leaves KLU off, saying that it does not work for every simulation. It was not kept as the configuration's option.
+
+Sparse stays the configuration's solver, and the eight decks whose every run passed on KLU and ran faster on it name KLU themselves: start-up (2.4 times as fast), stability (1.5), load step, line step and SRE (1.3 to 1.4), and no-load release, regulation and ringing (1.2). The line-step bench takes a 20 ns step in place of 5 ns: in a ``signoff sim`` of it at every corner, both settings and both loads, the deviation read 0.01 to 0.07 mV higher, in about a third of the time. A 20 ns step was also tried in the dropout-recovery bench, which moved its figures by -0.57 to +0.85 mV, and in the disabling bench, which lowered them by up to 0.002 mV; neither was kept. The model's rows now come first among the configuration's own rows, so that its runs start inside the queue.
+
+The clean-clone .ci/run of this set-up (Sparse for the configuration, KLU named in the eight decks, the line step at 20 ns, the model's rows first) passed in 6009 s, 5708 s of it in the regulator's spec check, whose 554 runs added up to 43,194 s. Of its 414 figures, all were within 0.03 % of the run on Sparse alone but those of two rows: the line deviation read 0.01 to 0.07 mV higher (up to 0.22 %), and no_load_release at fast_hot, 1.2 V, 10 pF read 1.018 against 1.055 mV. That leaves CI less than 20 minutes of its 120; the error bench's 300 runs on Sparse (9,416 s), the load step (5,981 s) and the no-load release (5,399 s) are now the largest parts.

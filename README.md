@@ -111,7 +111,7 @@ The project needs the `signoff` command of this machine, ngspice 45, OpenVAF, xs
 | command | what it does |
 |---|---|
 | `make` | netlists the schematics into build/netlist, compiles the model, draws the core, then runs every bench once at the typical corner in one parallel `signoff sim` (JOBS cores, 8 unless set) and prints their rows as one table (build/typical.md); it fails only where a bench cannot run, and missed rows show in the table |
-| `make test` | netlists, draws the core, measures its latch-up tie distance and wide-line spacing (`make rules`), runs `signoff run` on every configuration in signoff/, then the project's own tests (`tclsh tests/run.tcl`); in the clean-clone .ci/run of the commit that moved the error bench to a 50 ns step, the spec check of signoff/ldo.toml took 62 minutes on eight cores and the whole run 65 minutes, above the 30 minutes that CI aims at |
+| `make test` | netlists, draws the core, measures its latch-up tie distance and wide-line spacing (`make rules`), runs `signoff run` on every configuration in signoff/, then the project's own tests (`tclsh tests/run.tcl`); in the clean-clone .ci/run of the commit that named KLU in eight decks and took the line step at 20 ns, the spec check of signoff/ldo.toml took 5708 s on eight cores and the whole run 6009 s, inside CI's 120 minutes but with less than 20 minutes to spare; the run before those changes took 8220 s (Design failures, "Sign-off run over CI's time") |
 | `make sim BENCH=loadstep CORNER=slow_hot` | one bench at one corner through `signoff sim` |
 | `make netlist` | only the netlists |
 | `make model` | compiles the Verilog-A model (model/ldo.va) with OpenVAF into build/model/ldo.osdi, which signoff/ldo.toml loads; `make`, `make sim` and `make test` build it first |
