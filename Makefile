@@ -12,7 +12,7 @@ PLOT_PYTHON ?= python3
 EXTREMES := tt,slow_hot,slow_cold,fast_cold,fast_hot
 SWEEPS := build/sweeps
 
-.PHONY: all netlist model sim test control booster leakage accuracy crossings datasheet reach layout rules picture sweep-load sweep-line
+.PHONY: all netlist model sim test control booster leakage accuracy crossings datasheet reach layout rules picture sweep-load sweep-line trim-logic flow
 
 all: netlist model layout
 	tclsh scripts/typical.tcl $(CONFIG)
@@ -38,6 +38,12 @@ test: netlist model rules
 
 control:
 	tclsh benches/blocks/control.tcl
+
+trim-logic:
+	tclsh benches/trim_logic.tcl
+
+flow:
+	tclsh flow/run.tcl
 
 booster: netlist
 	tclsh benches/blocks/booster.tcl

@@ -11,7 +11,7 @@ Elevon-rail supplies a digital domain at 1.2 V or 1.0 V from an input of 1.6 to 
 
 The error amplifier has three stages with transconductance-with-capacitances feedback compensation (TCFC) and drives a push-pull output, a 3.5 mm pass PMOS with a feed-forward NMOS. Slew-rate enhancement holds the output through a fast load step. The compensation capacitors Cm and Ct couple an output spike onto current boosters whose gates are driven the opposite way, so the boosters discharge or charge the pass gate during the step and return to their bias once VOUT has settled. The architecture follows "An Output-Capacitorless Low-Dropout Regulator with Slew-Rate Enhancement" (Ni et al., Micromachines 13, 2022), sections 2 and 3, moved to 3.3 V thick-oxide devices. Every transistor is sg13_hv, every resistor rppd and every capacitor cap_cmim.
 
-The output error is specified before trim. The feedback divider has twelve matched rppd units and a switched tap, and a later trim of that tap is planned.
+The output error is specified before trim. The feedback divider has twelve matched rppd units and a switched tap. A one-time trim of that tap is being added: its register and serial port on the kit's 1.2 V standard cells are built (Trim logic), while its fine ladders and level shifters are not, so the regulator runs at its nominal tap. The IP holds no fuse or OTP cell, since the open kit has none, and the host writes the trim code at every power-up from the chip's own non-volatile store.
 
 Block diagram
 =============

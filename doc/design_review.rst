@@ -315,8 +315,8 @@ The plan for the transient repairs and the trim was reviewed by a reviewer who h
    * - T2
      - A cleared register or a missing VDDD does not give the untrimmed tap.
      - serious
-     - Not built yet: the trim stands in pending.
-     - trim rows (pending)
+     - The register drives the ladder in offset binary, so a cleared register gives the nominal position, and TRIM_RST_N clears it and the write-once lock. The VDDD-good detector is not built yet.
+     - trim_logic_failures and trim_reset_unknowns; the fault trim_nominal_code; the detector stands in pending
    * - T3
      - A V1 clamp near V1's level leaks 190 to 380 nA, 9 to 18 mV at VOUT.
      - serious
@@ -330,7 +330,7 @@ The plan for the transient repairs and the trim was reviewed by a reviewer who h
    * - T5
      - The trim row and the flow add 9 to 27 minutes of CI.
      - serious
-     - Not built yet; the CPU table of the plan stands.
+     - The flow runs on one core in about 3 minutes and the logic's testbench in seconds, beside the regulator's runs. The trim bench is not built yet, and the CI run has no room for its 240 runs at the error bench's cost.
      - the CI run's time
 
 Faults found after sign-off

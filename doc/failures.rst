@@ -203,3 +203,8 @@ KLU in place of ngspice's default Sparse 1.3, set for every run in the configura
 Sparse stays the configuration's solver, and the eight decks whose every run passed on KLU and ran faster on it name KLU themselves: start-up (2.4 times as fast), stability (1.5), load step, line step and SRE (1.3 to 1.4), and no-load release, regulation and ringing (1.2). The line-step bench takes a 20 ns step in place of 5 ns: in a ``signoff sim`` of it at every corner, both settings and both loads, the deviation read 0.01 to 0.07 mV higher, in about a third of the time. A 20 ns step was also tried in the dropout-recovery bench, which moved its figures by -0.57 to +0.85 mV, and in the disabling bench, which lowered them by up to 0.002 mV; neither was kept. The model's rows now come first among the configuration's own rows, so that its runs start inside the queue.
 
 The clean-clone .ci/run of this set-up (Sparse for the configuration, KLU named in the eight decks, the line step at 20 ns, the model's rows first) passed in 6009 s, 5708 s of it in the regulator's spec check, whose 554 runs added up to 43,194 s. Of its 414 figures, all were within 0.03 % of the run on Sparse alone but those of two rows: the line deviation read 0.01 to 0.07 mV higher (up to 0.22 %), and no_load_release at fast_hot, 1.2 V, 10 pF read 1.018 against 1.055 mV. That leaves CI less than 20 minutes of its 120; the error bench's 300 runs on Sparse (9,416 s), the load step (5,981 s) and the no-load release (5,399 s) are now the largest parts.
+
+Trim frame accepted from a data line stuck high
+-----------------------------------------------
+
+The first trim register took a frame of eleven bits, both 5-bit codes and an odd check bit. A data line stuck low gave an all-zero frame, which the check rejected, but a line stuck high gave eleven ones, an odd count, so a load after eleven clocks would have locked both codes at -1. The frame now has twelve bits, with a start bit at 0 in front, and twelve equal bits fail the odd check at either level. The testbench sends both stuck frames and a frame whose only fault is its start bit, and expects each to be rejected (``benches/trim_logic.tcl``, RTL in Icarus).

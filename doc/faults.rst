@@ -27,8 +27,13 @@ Faults
      - quiescent (tt, 1.2 V and 1.0 V)
      - 134.7 uA and 125.2 uA
      - 90.4 uA and 88.3 uA
+   * - ``trim_nominal_code.patch``
+     - The trim register in ``rtl/trim.sv`` drives the ladder with its two's complement code as stored, without the offset to binary, so a cleared register selects an end of the ladder.
+     - trim_logic_failures (one Icarus run)
+     - 42 of 46 checks
+     - 0
 
-The limits are 250 mV for dropout and 100 uA for the quiescent current. The figures of the table come from the fault runs of ``signoff run signoff/ldo.toml`` on the present design. The longer pass device roughly halves its current at a given gate drive, so its triode resistance at 20 mA doubles, and the dropout doubles with it. The pass device's large-signal current and gate capacitance are parameters of the behavioural model, which this fault therefore moves. Before the V2 pull-down and the release pull-up were added, on a copy with the patch applied, ``signoff sim signoff/ldo.toml model --corner tt`` gave a model undershoot of 267.7 mV against 148.6 mV on the tree itself, so the model_undershoot row turns from met to missed, and the model's phase margin fell from 60.5 to 58.3 deg. The pass gate's capacitance that the bench fits doubled (c2_on 6.6 to 12.5 pF), and the transistors' own undershoot in that bench rose from 167.2 to 281.1 mV (extracted core with schematic output, divider and control). The short divider units keep the divider's ratio, so VOUT still regulates (-1.9 mV at 1.2 V), but the string falls to about a tenth of its 240 kOhm and draws about 49 uA in place of 5 uA at 1.2 V.
+The limits are 250 mV for dropout, 100 uA for the quiescent current and no failed check for the trim logic. The figures of the table come from the fault runs of ``signoff run signoff/ldo.toml`` on the present design. The longer pass device roughly halves its current at a given gate drive, so its triode resistance at 20 mA doubles, and the dropout doubles with it. The pass device's large-signal current and gate capacitance are parameters of the behavioural model, which this fault therefore moves. Before the V2 pull-down and the release pull-up were added, on a copy with the patch applied, ``signoff sim signoff/ldo.toml model --corner tt`` gave a model undershoot of 267.7 mV against 148.6 mV on the tree itself, so the model_undershoot row turns from met to missed, and the model's phase margin fell from 60.5 to 58.3 deg. The pass gate's capacitance that the bench fits doubled (c2_on 6.6 to 12.5 pF), and the transistors' own undershoot in that bench rose from 167.2 to 281.1 mV (extracted core with schematic output, divider and control). The short divider units keep the divider's ratio, so VOUT still regulates (-1.9 mV at 1.2 V), but the string falls to about a tenth of its 240 kOhm and draws about 49 uA in place of 5 uA at 1.2 V.
 
 A slip of ten times in the pass device's width (350 um, or 10 um entered as the total for 350 fingers) was tried and not kept. VOUT then collapses at 20 mA before the supply ramp starts, the dropout measurement finds no reference output and prints no figure, and such a run is not a catch.
 
@@ -43,3 +48,5 @@ Every figure above comes from the extracted core with the schematic netlists of 
    signoff sim signoff/ldo.toml quiescent --corner tt --out build/faults/quiescent
 
 ``signoff run signoff/ldo.toml --only faults -j 2`` on the tree planted each patch in its own copy. It reran dropout in 18 s and quiescent in 24 s, and reported both rows as failed with the figures above. The check also runs every row on a clean copy to show that the named rows pass without the fault. That clean run is as long as the regulator's whole spec check with its mismatch samples. It was stopped before it finished, so the faults check's own verdict on these two faults has not been recorded yet.
+
+The trim logic's fault was planted by ``signoff run signoff/ldo.toml --only faults -v --out /tmp/sf`` on the design with the trim logic, which reran trim_logic_failures in its copy and reported it as failed with 42 failed checks. That run was also stopped during its clean run. Without the fault the same bench reads 0 (``signoff sim signoff/ldo.toml trim_logic --corner tt``).

@@ -39,6 +39,7 @@ The architecture follows "An Output-Capacitorless Low-Dropout Regulator with Sle
 | control | xschem | floor rail VL, VF, EN and RANGE entry, bias-valid detector with a four-diode clamp on BVI, pull-up gate PUB, and PDN for the output block's pull-down and drive A's supply switch |
 | ldo_core | SPICE (spice/ldo_core.spice), drawn in Magic (layout/ldo_core.tcl) | bias, stage1, stage2, hold, pulldown, release, standing, Cm, Ct, Cb, each capacitor two MIM units |
 | ldo | SPICE (spice/ldo.spice) | ldo_core, output, divider, control |
+| trim | SystemVerilog (rtl/trim.sv), kit's 1.2 V standard cells at VDDD | the one-time trim's register and serial port, its write-once lock and the selection of the setting's code (Trim logic); its fine ladders and level shifters are not built yet, so it is not yet part of ldo |
 
 ## Pins
 
@@ -87,6 +88,8 @@ The figures below come from one `signoff run signoff/ldo.toml` (the run that `ma
 | VOUT from 20 us after EN falls once regulating, 1 mA and 100 pF or no load and 0 pF (project row) | at most 100 mV | 11.8 mV, at most 0.19 mV at the 1.6 V corners | fast_cold, no load | met |
 | the same at tt with VIN at 1.6 V (project row) | at most 100 mV | 0.03 mV | tt, 1.6 V, 1.2 V, no load | met |
 | VIN current with EN low and the bias present (project row) | at most 100 uA | 111.6 uA (30.3 to 50.1 uA at the other corners) | fast_cold | not met |
+| failed checks of the trim logic's testbench, and unknown outputs after reset | 0 | 0 and 0 (`signoff sim signoff/ldo.toml trim_logic --corner tt`, RTL in Icarus) | one run | met |
+| violations after routing the trim logic, worst slack at 1.08 V, 125 C and at 1.32 V, -40 C with a 5 % derate | 0, at least 0 | 0, 0.472 ns and 0.196 ns (`signoff sim signoff/ldo.toml trim_flow --corner tt`, routed logic with its extracted parasitics) | one run | met |
 | VOUT at the AC benches' operating points (project rows) | within 15 mV | -1.93 mV | tt, 1.2 V | met |
 
 The drawn core (`signoff run signoff/ldo_core.toml`) passes DRC, LVS and extraction, its own error row (within 15 mV, 30 samples at tt) and its layout fault, and ends SIGNOFF PASS. It measures 78,876 um2 (ldo_core.area_um2 of `signoff run signoff/ldo_core.toml --only drc,lvs` on this design), as two columns of device rows under the MIM array (0.239 mm2 before). The quiescent budget by block is in the Quiescent budget document. Three attempts at the PSR stretch row, made by hand on a copy of the schematic netlist of the psr bench at slow_hot (CF removed, stage 2's mirror and stage 1's load at twice their length), each moved it by less than 0.1 dB: at 1.6 V and 20 mA the pass device works close to triode and the loop's unity crossing falls to about 100 kHz, which leaves little loop gain at 1 kHz. The stretch row on the boosters' share of the undershoot reads 19.5 % at tt and 27.8 to 36.8 % at the other corners; it gates nothing.
@@ -97,7 +100,7 @@ The drawn core (`signoff run signoff/ldo_core.toml`) passes DRC, LVS and extract
 
 - the overshoot row is the project's own. It names the records of three attempts as out of reach (doc/attempts), so the release accepts it as unmet and prints it.
 - the undershoot row belongs to the specification's locked limits, which the project's configuration cannot mark out of reach, so the release fails on it.
-- dropout_recovery and disabled_current are project rows, not yet met and with no attempts recorded, and the one-time trim is not built yet.
+- dropout_recovery and disabled_current are project rows, not yet met and with no attempts recorded. The one-time trim's logic is built and meets its rows, but its fine ladders, level shifters and trim bench are not built yet, so trimmed_error stands open.
 - no_load_release is a project row that shows a fault of the design: a limit cycle after a load release into no load at slow_hot. The attempts at it are recorded in the design failures document; it is not fixed.
 
 Each unmet row stands in `signoff/pending` with its best figure.
@@ -106,7 +109,7 @@ Each unmet row stands in `signoff/pending` with its best figure.
 
 ## Use
 
-The project needs the `signoff` command of this machine, ngspice 45, OpenVAF, xschem, Magic, Tcl 8.6, a Python with the klayout module (`$PYTHON_EXE`) and the IHP SG13G2 kit under `$PDK_ROOT`. `signoff` is the project's sign-off: only a last line of SIGNOFF PASS is signed off, and SIGNOFF OPEN means that everything that failed stands in `signoff/pending`.
+The project needs the `signoff` command of this machine, ngspice 45, OpenVAF, xschem, Magic, Icarus Verilog, Yosys, OpenROAD with OpenROAD-flow-scripts (`$FLOW_HOME`), Tcl 8.6, a Python with the klayout module (`$PYTHON_EXE`) and the IHP SG13G2 kit under `$PDK_ROOT`. `signoff` is the project's sign-off: only a last line of SIGNOFF PASS is signed off, and SIGNOFF OPEN means that everything that failed stands in `signoff/pending`.
 
 | command | what it does |
 |---|---|
@@ -116,6 +119,8 @@ The project needs the `signoff` command of this machine, ngspice 45, OpenVAF, xs
 | `make netlist` | only the netlists |
 | `make model` | compiles the Verilog-A model (model/ldo.va) with OpenVAF into build/model/ldo.osdi, which signoff/ldo.toml loads; `make`, `make sim` and `make test` build it first |
 | `make control` | the control block's own testbench at six corners (about 50 s, not part of CI) |
+| `make trim-logic` | the trim logic's self-checking testbench and reset test in Icarus (a few seconds; the sign-off runs it as bench trim_logic) |
+| `make flow` | the trim logic through the kit's stock OpenROAD flow into build/flow, then its route violations and worst slack at the slow and fast corners (about 3 minutes on one core; the sign-off runs it as bench trim_flow) |
 | `make leakage` | the dropout hold's leakage into V1 in regulation, at slow_hot and fast_hot on the schematic (benches/blocks/hold_leakage.sp, about 30 s, not part of CI) |
 | `make booster` | V2's charge budget on the rising load edge (booster A's charge above its standing current, V2's travel and how much of it the edge achieved) at the five corners, on the schematic netlists (about 15 s, not part of CI); results in the V2 charge budget document |
 | `make layout` | draws the core in Magic from layout/ldo_core.tcl into build/layout/ldo_core.gds |
@@ -137,9 +142,11 @@ The project needs the `signoff` command of this machine, ngspice 45, OpenVAF, xs
 | xschem/ | leaf schematics, one block a file |
 | spice/ | ldo_core and ldo, hand-written SPICE composites, and ldo_model, the model's drop-in subcircuit |
 | layout/ | the core's Magic Tcl script, and the GDS post-step that adds the rppd marker layer |
-| model/ | the Verilog-A model of the regulator (Behavioural model) |
-| benches/ | plain ngspice testbenches, one per bench of the configuration; model.tcl is the model's command testbench and benches/model its deck templates, sweeps.tcl runs the model's sweeps from the templates in benches/sweeps; benches/blocks holds block testbenches run by hand, crossings.toml the crossing corners, and datasheet.toml with benches/datasheet the datasheet's own testbenches |
+| model/ | the Verilog-A model of the regulator (Behavioural model), and the regulator's output at the trim tap for the trim logic's testbench |
+| rtl/ | the trim logic in SystemVerilog (Trim logic) |
+| flow/ | the trim logic's OpenROAD flow set-up (config.mk, constraint.sdc) and the script that runs it and reads its figures |
+| benches/ | plain ngspice testbenches, one per bench of the configuration; model.tcl is the model's command testbench and benches/model its deck templates, trim_logic.tcl runs the trim logic's Icarus testbench in benches/trim_logic, sweeps.tcl runs the model's sweeps from the templates in benches/sweeps; benches/blocks holds block testbenches run by hand, crossings.toml the crossing corners, and datasheet.toml with benches/datasheet the datasheet's own testbenches |
 | signoff/ | ldo.toml (cells, benches, project rows), ldo_core.toml (the drawn core: DRC, LVS, extraction, its error row and the layout fault), the locked limits files (exact copies), pending (open items) |
 | scripts/ | Tcl: netlisting, the typical-corner table, the measurements that benches call after a run (loop gain, settling, the worst of named figures, dropout, gate stress), the model's parameter extraction, and the step measurements and tables of the model's sweeps; Python: the datasheet's characteristics table and curves, and the sweeps' plots |
-| tests/ | tests of those measurements and of the rule measurement; tests/cases holds their inputs and the scripts that write them; tests/faults the planted faults (Planted faults) |
+| tests/ | tests of those measurements, of the rule measurement and of the trim logic's testbench; tests/cases holds their inputs and the scripts that write them; tests/faults the planted faults (Planted faults) |
 | doc/ | datasheet with its generated characteristics table and curves (doc/plots), design review table, design failures, planted faults, V2 charge budget, control block, behavioural model and its sweeps, accuracy over mismatch, crossings of the ranges, a picture of the drawn core |
