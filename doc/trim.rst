@@ -96,4 +96,4 @@ Implementation
      - 0.196 ns
      - at least 0
 
-The figures come from ``signoff sim signoff/ldo.toml trim_flow --corner tt`` on this RTL (the routed logic, with the flow's extracted parasitics). The worst slack at both corners is a hold path between the registers. The design is 140 um square, the smallest die that the platform's power ring allows.
+The figures come from ``signoff sim signoff/ldo.toml trim_flow --corner tt`` on this RTL (the routed logic, with the flow's extracted parasitics), and the sign-off run of the clean-clone CI read the same. The worst slack at both corners is a hold path between the registers. The design is 140 um square, the smallest die that the platform's power ring allows.

@@ -152,6 +152,10 @@ def parse_where(where, what):
 
 # configuration rows, the included files' first
 
+# benches whose figures come from another view than the transistors
+VIEWS = {"model": "model", "trim_logic": "RTL", "trim_flow": "routed logic"}
+
+
 def read_config(path):
     if not os.path.isfile(path):
         raise SheetError(f"{path}: no such file")
@@ -166,12 +170,14 @@ def read_config(path):
     cells = {
         "drawn": [cell["name"] for cell in config.get("cell", []) if "layout" in cell],
         "schematic": config.get("library", {}).get("cells", []),
+        "uncornered": [bench["name"] for bench in config.get("bench", []) if "no_corners" in bench],
     }
     includes = config.get("include", [])
     for include in [includes] if isinstance(includes, str) else includes:
-        _, included_rows, included_corners, _ = read_config(include)
+        _, included_rows, included_corners, included_cells = read_config(include)
         rows += included_rows
         corners += included_corners
+        cells["uncornered"] += included_cells["uncornered"]
     rows += config.get("spec", [])
     corners += [corner["name"] for corner in config.get("corner", [])]
     for row in rows:
@@ -380,9 +386,11 @@ def characteristics(config_path, values_path, pending_path, command, run):
         if not own and row["name"] not in pending:
             raise SheetError(f"{values_path}: row {row['name']} has no values and is not pending")
         summary = summarise(row, own)
-        corners = [corner for corner in all_corners if any(entry["corner"] == corner for entry in own)]
         bench = row["figure"].split(".")[0]
-        view = "model" if bench == "model" else ("extracted core" if drawn["drawn"] else "schematic")
+        corners = [corner for corner in all_corners if any(entry["corner"] == corner for entry in own)]
+        if bench in drawn["uncornered"]:
+            corners = []
+        view = VIEWS.get(bench) or ("extracted core" if drawn["drawn"] else "schematic")
         state = status(row, summary)
         if summary["met"] is not True:
             unmet.append(row["name"])

@@ -125,6 +125,11 @@ case characteristics_table {
     if {$cells ne $expected} {
         error "overshoot cells $cells"
     }
+    # a row of a bench that no corner bears on: no corner in its conditions, and the logic's view
+    set logic [lrange [split $text \n] [lsearch [split $text \n] "   * - ``logic``"] end]
+    if {[lindex $logic 1] ne "     - failed checks" || [lindex $logic 7] ne "     - RTL"} {
+        error "logic lines [lrange $logic 0 10]"
+    }
     set agreement [lrange [split $text \n] [lsearch [split $text \n] "   * - ``agreement``"] end]
     if {[lindex $agreement 7] ne "     - model" || [lindex $agreement 9] ne "     - not measured"} {
         error "agreement lines [lrange $agreement 0 10]"

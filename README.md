@@ -88,8 +88,8 @@ The figures below come from one `signoff run signoff/ldo.toml` (the run that `ma
 | VOUT from 20 us after EN falls once regulating, 1 mA and 100 pF or no load and 0 pF (project row) | at most 100 mV | 11.8 mV, at most 0.19 mV at the 1.6 V corners | fast_cold, no load | met |
 | the same at tt with VIN at 1.6 V (project row) | at most 100 mV | 0.03 mV | tt, 1.6 V, 1.2 V, no load | met |
 | VIN current with EN low and the bias present (project row) | at most 100 uA | 111.6 uA (30.3 to 50.1 uA at the other corners) | fast_cold | not met |
-| failed checks of the trim logic's testbench, and unknown outputs after reset | 0 | 0 and 0 (`signoff sim signoff/ldo.toml trim_logic --corner tt`, RTL in Icarus) | one run | met |
-| violations after routing the trim logic, worst slack at 1.08 V, 125 C and at 1.32 V, -40 C with a 5 % derate | 0, at least 0 | 0, 0.472 ns and 0.196 ns (`signoff sim signoff/ldo.toml trim_flow --corner tt`, routed logic with its extracted parasitics) | one run | met |
+| failed checks of the trim logic's testbench, and unknown outputs after reset | 0 | 0 and 0 (RTL in Icarus; from the sign-off run of the clean-clone CI of the commit that added the trim logic, not from the run above) | one run | met |
+| violations after routing the trim logic, worst slack at 1.08 V, 125 C and at 1.32 V, -40 C with a 5 % derate | 0, at least 0 | 0, 0.472 ns and 0.196 ns (routed logic with the flow's extracted parasitics; same run) | one run | met |
 | VOUT at the AC benches' operating points (project rows) | within 15 mV | -1.93 mV | tt, 1.2 V | met |
 
 The drawn core (`signoff run signoff/ldo_core.toml`) passes DRC, LVS and extraction, its own error row (within 15 mV, 30 samples at tt) and its layout fault, and ends SIGNOFF PASS. It measures 78,876 um2 (ldo_core.area_um2 of `signoff run signoff/ldo_core.toml --only drc,lvs` on this design), as two columns of device rows under the MIM array (0.239 mm2 before). The quiescent budget by block is in the Quiescent budget document. Three attempts at the PSR stretch row, made by hand on a copy of the schematic netlist of the psr bench at slow_hot (CF removed, stage 2's mirror and stage 1's load at twice their length), each moved it by less than 0.1 dB: at 1.6 V and 20 mA the pass device works close to triode and the loop's unity crossing falls to about 100 kHz, which leaves little loop gain at 1 kHz. The stretch row on the boosters' share of the undershoot reads 19.5 % at tt and 27.8 to 36.8 % at the other corners; it gates nothing.
@@ -114,7 +114,7 @@ The project needs the `signoff` command of this machine, ngspice 45, OpenVAF, xs
 | command | what it does |
 |---|---|
 | `make` | netlists the schematics into build/netlist, compiles the model, draws the core, then runs every bench once at the typical corner in one parallel `signoff sim` (JOBS cores, 8 unless set) and prints their rows as one table (build/typical.md); it fails only where a bench cannot run, and missed rows show in the table |
-| `make test` | netlists, draws the core, measures its latch-up tie distance and wide-line spacing (`make rules`), runs `signoff run` on every configuration in signoff/, then the project's own tests (`tclsh tests/run.tcl`); in the clean-clone .ci/run of the commit that named KLU in eight decks and took the line step at 20 ns, the spec check of signoff/ldo.toml took 5708 s on eight cores and the whole run 6009 s, inside CI's 120 minutes but with less than 20 minutes to spare; the run before those changes took 8220 s (Design failures, "Sign-off run over CI's time") |
+| `make test` | netlists, draws the core, measures its latch-up tie distance and wide-line spacing (`make rules`), runs `signoff run` on every configuration in signoff/, then the project's own tests (`tclsh tests/run.tcl`); in the clean-clone .ci/run of the commit that added the trim logic, the spec check of signoff/ldo.toml took 5988 s on eight cores and the whole run 6298 s, inside CI's 120 minutes but with about 15 minutes to spare (6009 s before the trim logic's testbench and flow; 8220 s before KLU was named in eight decks, Design failures, "Sign-off run over CI's time") |
 | `make sim BENCH=loadstep CORNER=slow_hot` | one bench at one corner through `signoff sim` |
 | `make netlist` | only the netlists |
 | `make model` | compiles the Verilog-A model (model/ldo.va) with OpenVAF into build/model/ldo.osdi, which signoff/ldo.toml loads; `make`, `make sim` and `make test` build it first |
