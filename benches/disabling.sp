@@ -28,7 +28,9 @@ cload vout 0 {cload}
 .control
 set num_threads=1
 save v(vout)
-tran 5n 30u
+* steps of up to 20 ns: every figure of the sign-off's 24 runs read within 0.002 mV of a
+* 5 ns cap, in a third of the time
+tran 5n 30u 0 20n
 
 * from 20 us after en falls to the end
 meas tran highest max v(vout) from=22.1u to=30u
