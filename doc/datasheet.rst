@@ -119,7 +119,7 @@ Every characteristic is taken at the corners below. The first four are the speci
      - 125
      - bcs
 
-The characteristics below come from the sign-off run (``signoff run signoff/ldo.toml``) of the clean-clone CI run of the commit that added the trim logic, on the extracted core, except the trim logic's rows, which come from its RTL in Icarus and from its routed netlist. The regulator's design is that of the fourth BVI clamp diode, and each of its figures equals that of the run of the commit that named KLU in eight decks and took the line step at 20 ns; against the run of that design on Sparse alone, its figures moved only where the design failures record (Design failures, "Sign-off run over CI's time").
+The characteristics below come from the sign-off run (``signoff run signoff/ldo.toml``) of the clean-clone CI run of the commit that capped the disabling bench's step at 20 ns, on the extracted core, except the trim logic's rows, which come from its RTL in Icarus and from its routed netlist. The regulator's design is that of the fourth BVI clamp diode. Against the run of the commit that named KLU in eight decks, only the disabling rows moved, by at most 0.002 mV, and against the run of that design on Sparse alone, its figures moved only where the design failures record (Design failures, "Sign-off run over CI's time").
 
 .. include:: characteristics.rst
 

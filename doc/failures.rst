@@ -210,3 +210,5 @@ Trim frame accepted from a data line stuck high
 The first trim register took a frame of eleven bits, both 5-bit codes and an odd check bit. A data line stuck low gave an all-zero frame, which the check rejected, but a line stuck high gave eleven ones, an odd count, so a load after eleven clocks would have locked both codes at -1. The frame now has twelve bits, with a start bit at 0 in front, and twelve equal bits fail the odd check at either level. The testbench sends both stuck frames and a frame whose only fault is its start bit, and expects each to be rejected (``benches/trim_logic.tcl``, RTL in Icarus).
 
 The disabling bench now caps its step at 20 ns in place of 5 ns. In a ``signoff sim`` of its 24 runs at every corner its figures read within 0.002 mV of the 5 ns cap (at most 1 % of a 0.19 mV figure, against the 100 mV limit), and a run took 33 s in place of about 100 s. The same relief was tried on the load step (a 5 ns cap in place of 1 ns, about five times as fast) and on the no-load release (10 ns in place of 2 ns), and neither was kept. The load step's undershoot read up to 0.65 mV lower, its overshoot 4.2 mV lower to 1.9 mV higher, and its settling at slow_hot and 1.0 V 1.08 against 1.58 us. The no-load release's cycles at slow_hot read 2.9 to 8.6 mV higher, and its figure at fast_hot, 1.2 V, 10 pF 1.77 against 1.02 mV.
+
+The clean-clone .ci/run of the capped disabling bench, with the trim logic's testbench and flow, passed in 4178 s, 3993 s of it in the regulator's spec check, whose runs added up to 31,808 s. The run of the commit before it, without the cap, took 6298 s while a helper's block simulations shared the machine for most of its first 70 minutes. Every run of the spec check was a quarter to a third shorter than in the run of the KLU set-up above, with the same figures but those of the disabling rows, so the machine's own speed moves these times by as much as the changes recorded here.

@@ -70,14 +70,14 @@ The host changes TRIM_DATA and TRIM_LOAD on the falling edge of TRIM_CLK, and re
 Verification
 ------------
 
-``benches/trim_logic.tcl`` runs the self-checking testbench ``benches/trim_logic/testbench.sv`` in Icarus around the RTL and a model of the regulator's output at the tap (``model/ldo_dc.sv``). The model adds a part's own error to the setting and subtracts one ladder step of 1.2 mV per position above the nominal one, which is the plan's largest step. The testbench plays the production search: it reads each part's error at the nominal tap, sends the nearest code, and checks that the trimmed output lies within half a step of the setting, or at the ladder's end with the rest of its error for parts of up to 30 mV. It also checks the write-once lock, rejected frames (a wrong check bit, eleven and thirteen bits, no bits, all zeros, all ones, a start bit at 1), a reset inside a frame and the selection by RANGE. Its reset test holds TRIM_RST_N low with TRIM_DATA and TRIM_LOAD unknown, then clocks unknown data for fourteen cycles, and counts every unknown or floating bit of ``tap`` at both settings. The bench prints ``failures`` and ``reset_unknown_outputs``, which the rows trim_logic_failures and trim_reset_unknowns of ``signoff/ldo.toml`` judge.
+``benches/trim_logic.tcl`` runs the self-checking testbench ``benches/trim_logic/testbench.sv`` in Icarus around the RTL and a model of the regulator's output at the tap (``model/ldo_dc.sv``). The model adds a part's own error to the setting and subtracts one ladder step of 1.2 mV, the largest step that the ladder may have, per position above the nominal one. The testbench plays the production search: it reads each part's error at the nominal tap, sends the nearest code, and checks that the trimmed output lies within half a step of the setting, or at the ladder's end with the rest of its error for parts of up to 30 mV. It also checks the write-once lock, rejected frames (a wrong check bit, eleven and thirteen bits, no bits, all zeros, all ones, a start bit at 1), a reset inside a frame and the selection by RANGE. Its reset test holds TRIM_RST_N low with TRIM_DATA and TRIM_LOAD unknown, then releases it and, with TRIM_LOAD low, clocks unknown data for fourteen cycles, and counts every unknown or floating bit of ``tap`` at both settings. The bench prints ``failures`` and ``reset_unknown_outputs``, which the rows trim_logic_failures and trim_reset_unknowns of ``signoff/ldo.toml`` judge.
 
 The test ``tests/trim_logic.test.tcl`` runs the same bench on copies with deliberate bugs from ``tests/cases/trim_logic`` and checks each count, and the planted fault ``tests/faults/trim_nominal_code.patch`` drops the offset to binary, so that a cleared register selects an end of the ladder.
 
 Implementation
 --------------
 
-``flow/run.tcl`` takes the RTL through the kit's stock OpenROAD flow (OpenROAD-flow-scripts, platform ihp-sg13g2, ``flow/config.mk`` and ``flow/constraint.sdc``) on one core with a fixed seed, into ``build/flow`` (``make flow``) or the sign-off run's folder. It then reads the route's violations from the router's report and log, and the worst setup and hold slack of the routed design with its extracted parasitics at two corners, one Liberty loaded at a time, with a derate of 1.05 on late and 0.95 on early paths. TRIM_CLK is constrained at 50 ns, and TRIM_DATA, TRIM_LOAD, TRIM_RST_N and ``tap`` have 15 ns of the period outside the block. The flow repairs against the kit's Liberty of both corners. Its synthesis maps to the platform's own typical Liberty, an older revision of the same cells.
+``flow/run.tcl`` takes the RTL through the kit's stock OpenROAD flow (OpenROAD-flow-scripts, platform ihp-sg13g2, ``flow/config.mk`` and ``flow/constraint.sdc``) on one core with a fixed seed, into ``build/flow`` (``make flow``) or the sign-off run's folder. It then reads the route's violations from the router's report and log, and the worst setup and hold slack of the routed design with its extracted parasitics at two corners, one Liberty loaded at a time, with a derate of 1.05 on late and 0.95 on early paths. TRIM_CLK is constrained at 50 ns, and TRIM_DATA, TRIM_LOAD, TRIM_RST_N and ``tap`` have 15 ns of the period outside the block. ``range_high`` only selects which code drives ``tap``, and no register samples it, so no path from it is timed. The flow repairs against the kit's Liberty of both corners. Its synthesis maps to the platform's own typical Liberty, an older revision of the same cells.
 
 .. list-table::
    :header-rows: 1
@@ -96,4 +96,4 @@ Implementation
      - 0.196 ns
      - at least 0
 
-The figures come from ``signoff sim signoff/ldo.toml trim_flow --corner tt`` on this RTL (the routed logic, with the flow's extracted parasitics), and the sign-off run of the clean-clone CI read the same. The worst slack at both corners is a hold path between the registers. The design is 140 um square, the smallest die that the platform's power ring allows.
+The figures come from ``signoff sim signoff/ldo.toml trim_flow --corner tt`` on this RTL (the routed logic, with the flow's extracted parasitics), and the sign-off run of the clean-clone CI read the same. The worst slack at both corners is the hold of a register that feeds itself back (a bit of the count at the slow corner and of a code at the fast one). The design is 140 um square, the smallest die that the platform's power ring allows.

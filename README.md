@@ -88,7 +88,7 @@ The figures below come from one `signoff run signoff/ldo.toml` (the run that `ma
 | VOUT from 20 us after EN falls once regulating, 1 mA and 100 pF or no load and 0 pF (project row) | at most 100 mV | 11.8 mV, at most 0.19 mV at the 1.6 V corners | fast_cold, no load | met |
 | the same at tt with VIN at 1.6 V (project row) | at most 100 mV | 0.03 mV | tt, 1.6 V, 1.2 V, no load | met |
 | VIN current with EN low and the bias present (project row) | at most 100 uA | 111.6 uA (30.3 to 50.1 uA at the other corners) | fast_cold | not met |
-| failed checks of the trim logic's testbench, and unknown outputs after reset | 0 | 0 and 0 (RTL in Icarus; from the sign-off run of the clean-clone CI of the commit that added the trim logic, not from the run above) | one run | met |
+| failed checks of the trim logic's testbench, and unknown outputs after reset | 0 | 0 and 0 (RTL in Icarus; from the sign-off run of the clean-clone CI of the commit that capped the disabling bench's step, not from the run above) | one run | met |
 | violations after routing the trim logic, worst slack at 1.08 V, 125 C and at 1.32 V, -40 C with a 5 % derate | 0, at least 0 | 0, 0.472 ns and 0.196 ns (routed logic with the flow's extracted parasitics; same run) | one run | met |
 | VOUT at the AC benches' operating points (project rows) | within 15 mV | -1.93 mV | tt, 1.2 V | met |
 
@@ -114,7 +114,7 @@ The project needs the `signoff` command of this machine, ngspice 45, OpenVAF, xs
 | command | what it does |
 |---|---|
 | `make` | netlists the schematics into build/netlist, compiles the model, draws the core, then runs every bench once at the typical corner in one parallel `signoff sim` (JOBS cores, 8 unless set) and prints their rows as one table (build/typical.md); it fails only where a bench cannot run, and missed rows show in the table |
-| `make test` | netlists, draws the core, measures its latch-up tie distance and wide-line spacing (`make rules`), runs `signoff run` on every configuration in signoff/, then the project's own tests (`tclsh tests/run.tcl`); in the clean-clone .ci/run of the commit that added the trim logic, the spec check of signoff/ldo.toml took 5988 s on eight cores and the whole run 6298 s, inside CI's 120 minutes but with about 15 minutes to spare (6009 s before the trim logic's testbench and flow; 8220 s before KLU was named in eight decks, Design failures, "Sign-off run over CI's time") |
+| `make test` | netlists, draws the core, measures its latch-up tie distance and wide-line spacing (`make rules`), runs `signoff run` on every configuration in signoff/, then the project's own tests (`tclsh tests/run.tcl`); in the clean-clone .ci/run of the commit that capped the disabling bench's step, the spec check of signoff/ldo.toml took 3993 s on eight cores and the whole run 4178 s. The same run of the commit before it took 6298 s, with other simulations on the machine for most of its first 70 minutes, and that of the design before the trim logic 6009 s, so these times vary by a third from run to run; 8220 s before KLU was named in eight decks (Design failures, "Sign-off run over CI's time") |
 | `make sim BENCH=loadstep CORNER=slow_hot` | one bench at one corner through `signoff sim` |
 | `make netlist` | only the netlists |
 | `make model` | compiles the Verilog-A model (model/ldo.va) with OpenVAF into build/model/ldo.osdi, which signoff/ldo.toml loads; `make`, `make sim` and `make test` build it first |
@@ -149,4 +149,4 @@ The project needs the `signoff` command of this machine, ngspice 45, OpenVAF, xs
 | signoff/ | ldo.toml (cells, benches, project rows), ldo_core.toml (the drawn core: DRC, LVS, extraction, its error row and the layout fault), the locked limits files (exact copies), pending (open items) |
 | scripts/ | Tcl: netlisting, the typical-corner table, the measurements that benches call after a run (loop gain, settling, the worst of named figures, dropout, gate stress), the model's parameter extraction, and the step measurements and tables of the model's sweeps; Python: the datasheet's characteristics table and curves, and the sweeps' plots |
 | tests/ | tests of those measurements, of the rule measurement and of the trim logic's testbench; tests/cases holds their inputs and the scripts that write them; tests/faults the planted faults (Planted faults) |
-| doc/ | datasheet with its generated characteristics table and curves (doc/plots), design review table, design failures, planted faults, V2 charge budget, control block, behavioural model and its sweeps, accuracy over mismatch, crossings of the ranges, a picture of the drawn core |
+| doc/ | datasheet with its generated characteristics table and curves (doc/plots), design review table, design failures, planted faults, V2 charge budget, control block, behavioural model and its sweeps, accuracy over mismatch, crossings of the ranges, the trim logic, a picture of the drawn core |
