@@ -387,9 +387,8 @@ def characteristics(config_path, values_path, pending_path, command, run):
             raise SheetError(f"{values_path}: row {row['name']} has no values and is not pending")
         summary = summarise(row, own)
         bench = row["figure"].split(".")[0]
-        corners = [corner for corner in all_corners if any(entry["corner"] == corner for entry in own)]
-        if bench in drawn["uncornered"]:
-            corners = []
+        corners = [] if bench in drawn["uncornered"] else [
+            corner for corner in all_corners if any(entry["corner"] == corner for entry in own)]
         view = VIEWS.get(bench) or ("extracted core" if drawn["drawn"] else "schematic")
         state = status(row, summary)
         if summary["met"] is not True:

@@ -52,6 +52,16 @@ proc expect_counts {result failures unknowns} {
     }
 }
 
+# a run that must exit non-zero with fragment in its error text
+proc expect_error {result fragment} {
+    if {[dict get $result status] == 0} {
+        error "exit 0, expected an error with \"$fragment\""
+    }
+    if {[string first $fragment [dict get $result errors]] < 0} {
+        error "error text: [dict get $result errors]"
+    }
+}
+
 case design_passes {
     expect_counts [run_bench [copy_with design {}]] 0 0
 }
@@ -82,23 +92,11 @@ case planted_fault_counts_misses {
 case missing_logic_fails {
     set folder [copy_with missing {}]
     file delete [file join $folder rtl trim.sv]
-    set result [run_bench $folder]
-    if {[dict get $result status] == 0} {
-        error "no error without rtl/trim.sv"
-    }
-    if {[string first "rtl/trim.sv is missing" [dict get $result errors]] < 0} {
-        error "error text: [dict get $result errors]"
-    }
+    expect_error [run_bench $folder] "rtl/trim.sv is missing"
 }
 
 case testbench_cut_short_fails {
-    set result [run_bench [copy_with cut_short cut_short]]
-    if {[dict get $result status] == 0} {
-        error "no error from a testbench that stopped before its figures"
-    }
-    if {[string first "did not reach its end" [dict get $result errors]] < 0} {
-        error "error text: [dict get $result errors]"
-    }
+    expect_error [run_bench [copy_with cut_short cut_short]] "did not reach its end"
 }
 
 case garbled_logic_fails {
@@ -106,13 +104,7 @@ case garbled_logic_fails {
     set handle [open [file join $folder rtl trim.sv] a]
     puts $handle "module garbled ("
     close $handle
-    set result [run_bench $folder]
-    if {[dict get $result status] == 0} {
-        error "no error from logic that does not compile"
-    }
-    if {[string first "iverilog" [dict get $result errors]] < 0} {
-        error "error text: [dict get $result errors]"
-    }
+    expect_error [run_bench $folder] "iverilog"
 }
 
 file delete -force $scratch
